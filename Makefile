@@ -1,0 +1,48 @@
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIG := signoff/rapidtune.toml
+CORNER ?= tt
+TEMP ?= 27
+VDD ?= 1.8
+START ?= 0
+
+RTL := rtl/tune_fsm.sv rtl/tune_fsm_cosim.sv
+
+.PHONY: all rtl tables size bench cal test check clean
+
+all: rtl
+
+rtl: build/rtl/tune_fsm.vvp
+
+build/rtl/tune_fsm.vvp: $(RTL)
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ -s tune_fsm_cosim $(RTL)
+
+tables:
+	$(PYTHON) -m rapidtune.tables
+
+size:
+	$(PYTHON) -m rapidtune.size
+
+bench:
+	$(SIGNOFF) sim $(CONFIG) sparam --corner $(CORNER) --at temp=$(TEMP) --at vdd=$(VDD)
+	$(PYTHON) -m rapidtune.sparam --table \
+	  --dir "$$(ls -d build/signoff/rapidtune.sim.sparam/spec/sparam/$(CORNER)_* | head -n 1)" \
+	  --touchstone build/bench/rapidtune_$(CORNER)_$(TEMP)C_$(VDD)V.s2p
+
+cal: rtl
+	$(PYTHON) -m rapidtune.calibration --start $(START) --corner $(CORNER) --temp $(TEMP) \
+	  --vdd $(VDD) --steps --plot
+
+test: rtl
+	$(PYTHON) -m pytest -q tests
+
+check: test
+	@for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  echo "== signoff run $$config"; \
+	  $(SIGNOFF) run $$config || exit 1; \
+	done
+
+clean:
+	rm -rf build

@@ -1,0 +1,1 @@
+"""Sizing, simulation and measurement code of rapidtune-lna."""

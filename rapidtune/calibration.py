@@ -1,0 +1,170 @@
+"""The calibration bench: start-up and search on the whole circuit, then S21 at every code."""
+import argparse
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import rf, sparam
+from .corners import compose, header, schematic_netlist
+from .spice import ROOT, SimulationError, read_wrdata, run_ngspice
+
+START_CODES = (0, 15)
+TRAN_VECTORS = ["vdd", "rst_n", "done", "i_vsup", "hold_a", "hold_b",
+                "code3", "code2", "code1", "code0"]
+FSM_IMAGE = ROOT / "build/rtl/tune_fsm.vvp"
+
+
+def read_transient(path):
+    data = read_wrdata(path, len(TRAN_VECTORS))
+    time = data[:, 0]
+    return time, {name: data[:, 2 * index + 1] for index, name in enumerate(TRAN_VECTORS)}
+
+
+def code_at(wave, index, vdd):
+    bits = []
+    for name in ("code3", "code2", "code1", "code0"):
+        level = wave[name][index] / vdd
+        if 0.2 < level < 0.8:
+            raise SimulationError(f"{name} sits at {level * vdd:.3f} V, neither 0 nor 1")
+        bits.append(int(level >= 0.8))
+    return bits[0] * 8 + bits[1] * 4 + bits[2] * 2 + bits[3]
+
+
+def code_steps(time, wave, vdd, after):
+    """Code held at each settled stretch after reset release, as (time, code) pairs."""
+    steps = []
+    start = np.searchsorted(time, after)
+    for index in range(start, len(time)):
+        levels = [wave[name][index] / vdd for name in ("code3", "code2", "code1", "code0")]
+        if any(0.2 < level < 0.8 for level in levels):
+            continue
+        code = code_at(wave, index, vdd)
+        if not steps or steps[-1][1] != code:
+            steps.append((time[index], code))
+    return steps
+
+
+def transient_figures(time, wave, vdd):
+    release = rf.crossing(time, wave["rst_n"], vdd / 2)
+    try:
+        finish = rf.crossing(time, wave["done"], vdd / 2, after=release)
+    except rf.MeasurementError as exc:
+        raise SimulationError("the search did not reach done") from exc
+    window = (time >= finish + 0.1e-6)
+    if time[-1] - (finish + 0.1e-6) < 0.1e-6:
+        raise SimulationError("the run stops too soon after done to read the supply current")
+    power = -np.trapezoid(wave["i_vsup"][window] * wave["vdd"][window], time[window])
+    power /= time[window][-1] - time[window][0]
+    return {
+        "search_us": (finish - release) * 1e6,
+        "code": code_at(wave, len(time) - 1, vdd),
+        "power_mw": power * 1e3,
+        "steps": code_steps(time, wave, vdd, release),
+        "release": release,
+        "finish": finish,
+    }
+
+
+def run_transient(start_code, folder, header_path, netlist_path):
+    if not FSM_IMAGE.is_file():
+        raise SimulationError(f"missing {FSM_IMAGE}; run make rtl first")
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / f"calibration_start{start_code}.sp"
+    deck.write_text(compose(ROOT / "benches/calibration.sp", header_path, netlist_path,
+                            params={"start_code": start_code},
+                            replace={'"build/rtl/tune_fsm.vvp"': f'"{FSM_IMAGE}"'}))
+    run_ngspice(deck, folder)
+    out = folder / "calibration_tran.txt"
+    target = folder / f"calibration_start{start_code}.txt"
+    out.replace(target)
+    return read_transient(target)
+
+
+def run_small_signal(folder, header_path, netlist_path):
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / "sparam.sp"
+    deck.write_text(compose(ROOT / "benches/sparam.sp", header_path, netlist_path))
+    run_ngspice(deck, folder)
+    return [sparam.code_figures(folder, code) for code in sparam.CODES]
+
+
+def plot(path, time, wave, figures, start_code):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    fig, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(7, 4.5))
+    micro = time * 1e6
+    top.plot(micro, wave["hold_a"], label="hold_a", lw=0.8)
+    top.plot(micro, wave["hold_b"], label="hold_b", lw=0.8)
+    top.set_ylabel("V")
+    top.legend(loc="lower right", fontsize=8)
+    step_times = [t * 1e6 for t, _ in figures["steps"]] + [micro[-1]]
+    step_codes = [code for _, code in figures["steps"]]
+    bottom.step(step_times[:-1] + [step_times[-1]], step_codes + [step_codes[-1]], where="post")
+    bottom.set_ylabel("code")
+    bottom.set_xlabel("time (us)")
+    bottom.set_ylim(-0.5, 15.5)
+    top.set_title(f"start code {start_code}: search {figures['search_us']:.2f} us, "
+                  f"final code {figures['code']}")
+    fig.tight_layout()
+    path.parent.mkdir(parents=True, exist_ok=True)
+    fig.savefig(path, dpi=90)
+    plt.close(fig)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--start", type=int, action="append",
+                        help="start code (repeatable; default 0 and 15)")
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--temp", type=float, default=27)
+    parser.add_argument("--vdd", type=float, default=1.8)
+    parser.add_argument("--dir", help="run folder (default: $SIGNOFF_DIR, else build/cal)")
+    parser.add_argument("--plot", action="store_true", help="write a PNG of each search")
+    parser.add_argument("--steps", action="store_true", help="print the code at every step")
+    args = parser.parse_args(argv)
+    starts = args.start or list(START_CODES)
+    if any(not 0 <= start <= 15 for start in starts):
+        parser.error("start codes run from 0 to 15")
+    try:
+        if os.environ.get("SIGNOFF_HEADER"):
+            folder = Path(os.environ["SIGNOFF_DIR"])
+            header_path = Path(os.environ["SIGNOFF_HEADER"])
+            netlist_path = Path(os.environ["SIGNOFF_NETLIST"])
+            vdd = float(os.environ["SIGNOFF_VDD"])
+        else:
+            folder = Path(args.dir or ROOT / "build/cal")
+            folder.mkdir(parents=True, exist_ok=True)
+            header_path = folder / "header.spice"
+            header_path.write_text(header(args.corner, args.temp, args.vdd))
+            netlist_path = folder / "cells.spice"
+            netlist_path.write_text(schematic_netlist())
+            vdd = args.vdd
+        rows = run_small_signal(folder / "small_signal", header_path, netlist_path)
+        gains = [row["s21_db"] for row in rows]
+        best = float(max(gains))
+        for start in starts:
+            time, wave = run_transient(start, folder / f"start{start}", header_path, netlist_path)
+            figures = transient_figures(time, wave, vdd)
+            if args.steps:
+                for when, code in figures["steps"]:
+                    print(f"# start {start}: {when * 1e6:7.3f} us  code {code}")
+            if args.plot:
+                plot(ROOT / f"build/cal/calibration_start{start}.png", time, wave, figures, start)
+            s21 = gains[figures["code"]]
+            print(f"# start {start}: final code {figures['code']}, best code {int(np.argmax(gains))}")
+            print(f"s21_db = {s21:.4f}")
+            print(f"loss_db = {best - s21:.4f}")
+            print(f"search_us = {figures['search_us']:.4f}")
+            print(f"power_mw = {figures['power_mw']:.4f}")
+    except (SimulationError, rf.MeasurementError, KeyError, ValueError) as exc:
+        print(f"calibration: {exc}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

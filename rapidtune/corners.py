@@ -1,0 +1,75 @@
+"""Model headers for runs outside the sign-off tool, and the deck composer."""
+import re
+from pathlib import Path
+
+from .spice import ROOT, SimulationError, kit_root, standard_cells
+
+CORNERS = {
+    "tt": ("tt", "nom", "nom", "res_typical__cap_typical"),
+    "ss": ("ss", "high", "high", "res_high__cap_high"),
+    "ff": ("ff", "low", "low", "res_low__cap_low"),
+}
+
+CELLS = ["lna_core", "bias_gen", "peak_detector", "strongarm"]
+
+
+def header(corner, temp, vdd, mismatch_seed=None):
+    if corner not in CORNERS:
+        raise SimulationError(f"unknown corner {corner!r}; known: {', '.join(CORNERS)}")
+    fet, res, cap, rescap = CORNERS[corner]
+    models = kit_root() / "libs.tech/combined"
+    lines = [f"* {corner}, {vdd} V, {temp} C",
+             f".param MC_MM_SWITCH={0 if mismatch_seed is None else 1}",
+             ".param MC_PR_SWITCH=0", ".param corner_factor=1",
+             ".param process_mc_factor=1", ".param mismatch_factor=1"]
+    for name in (f"continuous/parameters_fet_{fet}", f"continuous/parameters_res_{res}",
+                 f"continuous/parameters_cap_{cap}", "continuous/models_global",
+                 "continuous/models_fet", "continuous/models_bjt", "continuous/models_diodes",
+                 "continuous/models_resistors", "continuous/models_capacitors",
+                 f"corners/{fet}", f"corners/{fet}/specialized_cells", f"rescap/{rescap}",
+                 f"rescap/{rescap}__lin"):
+        path = models / f"{name}.spice"
+        if not path.is_file():
+            raise SimulationError(f"missing kit model file {path}")
+        lines.append(f".include {path}")
+    if mismatch_seed is not None:
+        lines.append(f".option seed={mismatch_seed}")
+    lines += [f".temp {temp}", f".param vdd={vdd}"]
+    return "\n".join(lines) + "\n"
+
+
+def schematic_netlist():
+    parts = []
+    for cell in CELLS:
+        path = ROOT / "circuits" / f"{cell}.spice"
+        if not path.is_file():
+            raise SimulationError(f"missing cell {path}")
+        parts.append(f".include {path}")
+    return "\n".join(parts) + "\n"
+
+
+def compose(deck, header_path, netlist_path, params=None, replace=None):
+    """A bench deck with the model header, the kit's standard cells and the cells'
+    netlist in front; .param lines named in params take the given values."""
+    lines = Path(deck).read_text().splitlines()
+    title, body = lines[0], lines[1:]
+    params = dict(params or {})
+    replace = dict(replace or {})
+    out = [title, f".include {header_path}", f".include {standard_cells()}",
+           f".include {netlist_path}"]
+    seen = set()
+    for line in body:
+        match = re.match(r"^\.param\s+(\w+)\s*=", line, re.IGNORECASE)
+        if match and match.group(1) in params:
+            line = f".param {match.group(1)}={params[match.group(1)]}"
+            seen.add(match.group(1))
+        for old, new in replace.items():
+            if old in line:
+                line = line.replace(old, new)
+                seen.add(old)
+        line = re.sub(r"^(\.include\s+)(circuits|benches)/", rf"\1{ROOT}/\2/", line)
+        out.append(line)
+    missing = (set(params) | set(replace)) - seen
+    if missing:
+        raise SimulationError(f"{Path(deck).name} has no place for {', '.join(sorted(missing))}")
+    return "\n".join(out) + "\n"

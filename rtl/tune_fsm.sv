@@ -1,0 +1,156 @@
+// Hill-climb of the tank capacitor code on the detector's held carrier peak.
+`timescale 1ns / 1ps
+
+module tune_fsm (
+  input  logic       clk,
+  input  logic       rst_n,
+  input  logic [3:0] start_code,
+  input  logic       a_above_b,   // hold_a > hold_b, valid one cycle after compare rises
+  output logic [3:0] code,
+  output logic       sample_a,    // high: hold cap A tracks the detector
+  output logic       sample_b,
+  output logic       det_reset,
+  output logic       compare,
+  output logic       done
+);
+
+  typedef enum logic [1:0] {MEASURE, CLIMB, RESTORE, FINISHED} state_t;
+
+  // RESET SYNCHRONISER
+  logic [1:0] rst_sync;
+  logic       run;
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) rst_sync <= 2'b00;
+    else        rst_sync <= {rst_sync[0], 1'b1};
+
+  assign run = rst_sync[1];
+
+  // SEARCH STATE
+  state_t     state;
+  logic [1:0] phase;        // cycle within a step
+  logic [3:0] code_q;
+  logic [3:0] start_q;
+  logic [3:0] best_code;
+  logic       best_is_a;    // which hold cap keeps the best value
+  logic       going_up;
+  logic       reversed;     // the second side of the start is being searched
+  logic [1:0] fails;        // successive codes that did not beat the best
+  logic       track_a;
+  logic       track_b;
+  logic       hold_early;   // set on the falling edge in the middle of cycle 2
+
+  // DECISION AT THE END OF A STEP
+  logic       new_wins;
+  logic [1:0] fails_next;
+  logic       at_end;
+  logic       other_side;
+  logic       side_over;
+  logic [3:0] best_next;
+
+  assign new_wins   = best_is_a ? !a_above_b : a_above_b;
+  assign fails_next = new_wins ? 2'd0 : fails + 2'd1;
+  assign at_end     = going_up ? (code_q == 4'd15) : (code_q == 4'd0);
+  assign other_side = going_up ? (start_q != 4'd0) : (start_q != 4'd15);
+  assign side_over  = (fails_next == 2'd2) || at_end;
+  assign best_next  = new_wins ? code_q : best_code;
+
+  always_ff @(posedge clk) begin
+    if (!run) begin
+      code_q  <= start_code;
+      start_q <= start_code;
+    end else if (state == MEASURE && phase == 2'd3) begin
+      best_code <= code_q;
+      going_up  <= (code_q != 4'd15);
+      reversed  <= 1'b0;
+      fails     <= 2'd0;
+      code_q    <= (code_q != 4'd15) ? code_q + 4'd1 : code_q - 4'd1;
+    end else if (state == CLIMB && phase == 2'd3) begin
+      best_code <= best_next;
+      if (!side_over) begin
+        fails  <= fails_next;
+        code_q <= going_up ? code_q + 4'd1 : code_q - 4'd1;
+      end else if (!reversed && other_side) begin
+        // A false win in the first direction must not end the search, so the
+        // other side of the start is always tried against the held best.
+        reversed <= 1'b1;
+        going_up <= !going_up;
+        fails    <= 2'd0;
+        code_q   <= going_up ? start_q - 4'd1 : start_q + 4'd1;
+      end else begin
+        code_q <= best_next;
+      end
+    end
+  end
+
+  // CONTROL SEQUENCE
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      state     <= MEASURE;
+      phase     <= 2'd0;
+      best_is_a <= 1'b1;
+      track_a   <= 1'b1;
+      track_b   <= 1'b1;
+      det_reset <= 1'b1;
+      compare   <= 1'b0;
+      done      <= 1'b0;
+    end else if (!run) begin
+      state     <= MEASURE;
+      phase     <= 2'd0;
+      best_is_a <= 1'b1;
+      track_a   <= 1'b1;
+      track_b   <= 1'b1;
+      det_reset <= 1'b1;
+      compare   <= 1'b0;
+      done      <= 1'b0;
+    end else begin
+      case (state)
+        MEASURE, CLIMB: begin
+          phase     <= phase + 2'd1;
+          det_reset <= 1'b0;
+          compare   <= (phase == 2'd2) && (state == CLIMB);
+          case (phase)
+            2'd0: if (state == MEASURE) track_b <= 1'b0;
+            2'd2: begin
+              track_a <= 1'b0;
+              track_b <= 1'b0;
+            end
+            2'd3: begin
+              if (state == MEASURE) begin
+                best_is_a <= 1'b1;
+                state     <= CLIMB;
+              end else begin
+                if (new_wins) best_is_a <= !best_is_a;
+                if (side_over && (reversed || !other_side)) state <= RESTORE;
+              end
+              det_reset <= 1'b1;
+              track_a   <= (state == CLIMB) && (new_wins ? best_is_a : !best_is_a);
+              track_b   <= (state == MEASURE) || (new_wins ? !best_is_a : best_is_a);
+            end
+            default: ;
+          endcase
+          // The restore step keeps both caps holding and the detector in reset.
+          if (phase == 2'd3 && state == CLIMB && side_over && (reversed || !other_side)) begin
+            track_a <= 1'b0;
+            track_b <= 1'b0;
+          end
+        end
+        RESTORE: begin
+          state <= FINISHED;
+          done  <= 1'b1;
+        end
+        default: ;
+      endcase
+    end
+  end
+
+  // The free cap opens half a cycle into cycle 2, a quarter step before compare.
+  always_ff @(negedge clk or negedge rst_n)
+    if (!rst_n) hold_early <= 1'b0;
+    else        hold_early <= run && (state == MEASURE || state == CLIMB) && (phase == 2'd2);
+
+  assign code     = run ? code_q : start_code;
+  assign sample_a = track_a && !hold_early;
+  assign sample_b = track_b && !hold_early;
+
+endmodule
