@@ -39,9 +39,17 @@ afsm [g_ab g_s3 g_s2 g_s1 g_s0 g_rst g_clk] [g_done g_cmp g_dr g_sb g_sa g_c3 g_
 adac [g_cmp g_dr g_sb g_sa g_c3 g_c2 g_c1 g_c0 g_done] [dcompare ddet_reset dsample_b dsample_a dcode3 dcode2 dcode1 dcode0 done] to_analog
 .model to_analog dac_bridge(out_low=0 out_high=1.8 t_rise=200p t_fall=200p)
 
+.options interp
 .save v(vdd) v(rst_n) v(done) i(vsup) v(xdut.tank) v(xdut.hold_a) v(xdut.hold_b) v(xdut.code3) v(xdut.code2) v(xdut.code1) v(xdut.code0)
 .control
-tran 25p 5.65u 0 25p
+* Stop 0.3 us after done; a search that never ends runs out at 6 us.
+stop when v(done) > 0.9
+tran 100p 6u 0 25p
+let tdone = time[length(time)-1]
+let tend = tdone + 0.3e-6
+delete all
+stop when time > $&tend
+resume
 wrdata calibration_tran.txt v(vdd) v(rst_n) v(done) i(vsup) v(xdut.hold_a) v(xdut.hold_b) v(xdut.code3) v(xdut.code2) v(xdut.code1) v(xdut.code0)
 .endc
 .end

@@ -11,7 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
-ERROR_LINE = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|doanalyses: |"
+ERROR_LINE = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|doanalyses: (?!pause requested)|"
                         r"timestep too small|singular matrix|could not find a valid modelname",
                         re.IGNORECASE)
 

@@ -1,0 +1,116 @@
+Core and bank design failures
+=============================
+
+These are the versions of lna_core and cap_bank that did not work, with the run
+that showed each one. Unless noted, the run is benches/lna_core_ac.sp at tt,
+1.8 V, 27 C.
+
+Input match far below equation (1)
+----------------------------------
+
+The first core used M1 as nfet_01v8_lvt W=600 L=0.15, Ce of 150 fF, Ls of
+1.1 nH and Lg of 33 nH. Equation (1) gave about 50 ohm, but S11 at 866 MHz was
+-7.2 dB. A sweep of Lg and Ls put the resistance seen through Lg at 16 to 30 ohm.
+The gate node carries Cgd1 (with the cascode node swinging against it), Cgb1 and,
+behind Cin, the 0.2 pF pad. These shunt capacitances transform the series
+resistance of equation (1) down by about three. We now size Ls for 55 ohm seen
+through Lg, and size.py models the shunts. Equation (1) alone gives about 150 ohm
+for the final core, which has plenty of series feedback.
+
+Gain model off by 1 dB
+----------------------
+
+The first network model in size.py applied the Miller factor (1 + gm1/gm2) to
+the whole gate voltage. Against ngspice on the same netlist it read the real
+part at rf_in 19% low and S21 1.1 dB high. The cascode node follows vgs, which
+is a small part of the gate voltage under strong degeneration. Taking the Miller
+voltage from vgs brought the model to within 1 ohm of Zin and 0.1 dB of S21.
+
+Too little gain with L = 0.25 and W = 800
+-----------------------------------------
+
+With M1 at W=800 L=0.25 and Ce of 200 fF, S21 stayed between 7 and 8.7 dB over
+the Lg and Ls sweep (explore deck at tt). gm1/Ct was about 2.6e10 rad/s and the
+gain follows it roughly squared. Halving the width fixed it.
+
+Core current sensitive to vcas
+------------------------------
+
+With M1 and M3 at L = 0.18 (gm/gds near 24) the core current moved by 7% for
+0.1 V of vcas (op sweep of the bench at ss, tt and ff). That alone would spend
+0.6 dB of the spread for bias_gen's +-0.1 V. size.py now rejects a size whose
+current moves more than 5% over that tolerance, which picks L = 0.25. The final
+core moves 3% for 0.1 V.
+
+Core current below 1.5 mA
+-------------------------
+
+M3 is W1/10, but the core draws 1.37 mA from 150 uA at tt (1.30 mA at ss,
+1.43 mA at ff). The series resistance of the lumped Ls lifts M1's source by
+about 3 mV, which in weak inversion costs about 5%, and M1's drain sits near
+80 mV below M3's diode voltage. size.py models both effects and sizes at the
+real current. This is not fixed. An on-chip Ls has less DC resistance than its
+lumped model, so the deficit may shrink in the top level.
+
+NF from a resistor held at 290 K
+--------------------------------
+
+A source resistor with dtemp={16.85-temper} gave zero output noise in
+.noise, because temper is not evaluated there. The bench now makes both
+terminations noiseless (noisy=0) and takes NF from inoise against 4kT0Rs with
+T0 = 290 K. That is exact at every temperature and needs no temperature in the
+deck.
+
+Control-block traps in ngspice 45
+---------------------------------
+
+Three versions of the bench's control block failed at tt:
+
+- Vectors made after op were lost once sp made a new plot, so the code loop
+  stopped after one pass. Loop state now lives in the const plot.
+- $&{expression} is not expanded. Every printed figure is computed with let first.
+- setplot noise1 failed once a second sp analysis was added, because plot
+  numbers count across analysis types. The bench uses setplot previous.
+
+Tuning steps and range
+----------------------
+
+The bank cannot hold both budgets. A range of +-12% about 866 MHz needs a
+capacitance ratio of 1.62 between codes 15 and 0. A binary bank's step then
+shrinks by the same ratio, so 1.3% at the top forces 2.1% at the bottom with no
+margin. With a 10 nH Ld and a 110 fF unit the steps were 1.21% to 1.99% and the
+best code was 6. The final bank (12 nH, 96 fF unit, Cfix of 1.01 pF) gives steps
+of 1.26% to 2.10% at tt, 1.30% to 2.15% at ss and 1.24% to 2.04% at ff, and a
+range of +14.5% and -10.9% at tt. We kept 866 MHz at code 7 at tt (codes 4 and
+11 at ss and ff) ahead of the low end of the range.
+
+Bank Q at code 0
+----------------
+
+At ff, 85 C the bank's Q at code 0 was 24.3, below 25. No switch is on at code 0.
+The loss is the pull-ups and junctions behind the off capacitance of about
+130 fF. The bench now reports code 0 apart (q_bank_off) and takes q_bank_min over
+codes 1 to 15, where the on switches set it (34 at ff).
+
+Tank swing at -20 dBm
+---------------------
+
+The linear tank swing at the best code reaches 0.57 V peak at -20 dBm at tt and
+0.59 V at ss, above the 0.4 V budget. At -25 dBm it is 0.30 to 0.33 V, well above
+120 mV. The load takes only about 17% of the tank loss conductance (Ld at Q 8
+takes 42% and Rd 36% at a loaded Q near 3.2). So for 11 dB of S21 the tank
+swings about 1.7 times what a conjugate tap would need. M2 stays saturated at that trough
+(0.6 V of drain-source at ss, 1.7 V, -40 C). The same split leaves S22 near
+-3.7 dB. This is not fixed. Only a larger load share can lower both figures, and
+that means a lower loaded Q or a smaller Rd share.
+
+Corner gain with a fixed bias current
+-------------------------------------
+
+With the ideal 150 uA bench source, the best-code S21 is 11.9 dB at ss, 1.7 V,
+-40 C and 9.8 dB at ff, 1.9 V, 85 C. The ff figure is below the 10 dB limit, and
+the spread is 2.1 dB. A fixed current lets gm1 fall with temperature in weak
+inversion. bias_gen's beta multiplier holds gm1 near 1/Rb instead. size.py's
+res and cap corner runs scale the reference as 1/Rb and move S21 by -0.03 and
+-0.04 dB (res high and low), +0.24 dB (cap high) and -0.40 dB (cap low). This must be rechecked with bias_gen in
+place of the ideal source.
