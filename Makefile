@@ -21,7 +21,7 @@ build/rtl/tune_fsm.vvp: $(RTL)
 tables:
 	$(PYTHON) -m rapidtune.tables
 
-size:
+size: tables
 	$(PYTHON) -m rapidtune.size
 
 bench:
@@ -37,7 +37,7 @@ cal: rtl
 test: rtl
 	$(PYTHON) -m pytest -q tests
 
-check: test
+check: test size
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  echo "== signoff run $$config"; \

@@ -7,12 +7,16 @@ bias_gen start-up and outputs
 .param rsense_l=100
 
 * SUPPLY RAMP
-vsup supply 0 pwl(0 0 {tramp*1e-6} {vdd})
+* The dc value gives the operating point that the ramp must reach.
+vsup supply 0 dc {vdd} pwl(0 0 {tramp*1e-6} {vdd})
 rsup supply vdd 0.5
 
 xbias ibias vcas ibias_det vdd 0 bias_gen
 
 * CORE STAND-IN
+* The stand-in has no input network, so this bench shows the bias alone. The
+* settling of M1's gate through Rg and Cin is seen in the startup bench of the
+* whole circuit.
 * M3 is narrower than W1/10 because M1's drain sits 0.35 V below M3's and DIBL at
 * l=0.15 would otherwise take 22% off the mirror ratio.
 xm3 ibias ibias 0 0 sky130_fd_pr__nfet_01v8 w=7.75 l=0.15 ad=2.25 as=2.25 pd=16.08 ps=16.08
@@ -47,6 +51,15 @@ vcal rcal 0 1
 .control
 set width=200
 
+* DESIGN VALUE
+* The constant-gm current follows mobility and Rb, so the design value is the
+* operating point at the run's corner and temperature.
+op
+let idesign = l.xld.l1#branch
+set idesign_a = $&idesign
+let design_ma = 1e3*idesign
+echo "design_ma = $&design_ma"
+
 foreach ramp 1 20
   destroy all
   alterparam tramp=$ramp
@@ -68,14 +81,15 @@ foreach ramp 1 20
   let startup_ua = 1e6*(v(xbias.start_top)[n] - v(xbias.start_gate)[n])/rsense
   let startup_gate_v = v(xbias.start_gate)[n]
   let run_us = tstop_s*1e6
+  let idesign = $idesign_a
 
   * A run that stopped early or never reached 90% of vdd fails, as does a core
-  * current off by more than 20%, a start-up branch still drawing 1 uA, or a
-  * start device whose gate is above 0.1 V.
+  * current more than 20% off the design value, a start-up branch still drawing
+  * 1 uA, or a start device whose gate is above 0.1 V.
   let settle = run_us
   if time[n] ge 0.999*tstop_s
     if t90 lt tstop_s
-      if abs(iend - 1.5e-3) le 0.3e-3
+      if abs(iend - idesign) le 0.2*abs(idesign)
         if startup_ua lt 1
           if startup_gate_v le 0.1
             let settle = 1e6*(tlast - t90)

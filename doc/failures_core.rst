@@ -49,8 +49,17 @@ M3 is W1/10, but the core draws 1.37 mA from 150 uA at tt (1.30 mA at ss,
 1.43 mA at ff). The series resistance of the lumped Ls lifts M1's source by
 about 3 mV, which in weak inversion costs about 5%, and M1's drain sits near
 80 mV below M3's diode voltage. size.py models both effects and sizes at the
-real current. This is not fixed. An on-chip Ls has less DC resistance than its
-lumped model, so the deficit may shrink in the top level.
+real current. In the top level bias_gen now sources 170 uA into ibias, which
+brings the core to 1.54 mA at tt (startup bench, design_ma) and S21 up by about
+0.4 dB at every corner (sparam bench, schematic).
+
+We also tried to size at the 170 uA reference. size.py then chose M1 at
+W = 350 um with Ce of 169 fF, and predicted 11.2 dB at tt with ideal bias, but
+the whole circuit gave 10.7 dB at tt and 10.07 dB at ss, -40 C (sparam bench,
+schematic), 0.45 dB below the 300 um core on the same bias. We kept the 300 um
+core sized at 150 uA. The gap between size.py's check bench and the top level
+(ideal against real bias and vcas, wire loads, the detector's load) is not
+modelled yet.
 
 NF from a resistor held at 290 K
 --------------------------------

@@ -64,3 +64,12 @@ peak_detector_tb). The follower is still slewing at the hold, so the held value
 depends more on time than on the carrier. The fix to try next is a reset level a
 little below the zero-carrier output, taken from a replica follower with its gate
 at vdd, so that only the carrier-dependent part of the climb remains.
+
+Follower gate overstress during reset (open)
+--------------------------------------------
+
+While det_reset holds the detector node at ground, the follower's gate sits on the
+tank at vdd plus the carrier, so its gate-source voltage reaches 2.2 V at tt,
+-25 dBm and about 2.5 V at ff, 1.9 V, -20 dBm, above the 1.8 V rating of the
+device. No run has checked its lifetime. The replica reset level planned for the
+slope at ss would also keep the gate-source voltage near its normal value.

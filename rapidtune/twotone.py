@@ -20,8 +20,9 @@ def input_dbm():
 
 
 def iip3_from_wave(time, voltage):
-    keep = time >= time[-1] - WINDOW + 1e-15
-    time, voltage = time[keep][1:], voltage[keep][1:]
+    step = time[-1] - time[-2]
+    keep = time > time[-1] - WINDOW + step / 2
+    time, voltage = time[keep], voltage[keep]
     f1, f2 = TONES
     fundamental, lower, upper = tone_power_dbm(time, voltage, [f1, 2 * f1 - f2, 2 * f2 - f1])
     return iip3_dbm(input_dbm(), fundamental, max(lower, upper))
