@@ -1,12 +1,13 @@
 import csv
-import os
-import shutil
-import subprocess
 import sys
 import tempfile
 from pathlib import Path
 
 import numpy as np
+
+from . import spice
+from .corners import header
+from .spice import SimulationError
 
 ROOT = Path(__file__).resolve().parents[1]
 TABLE_DIR = ROOT / "build" / "tables"
@@ -20,46 +21,12 @@ VGS_SWEEP = (0.1, 1.8, 0.025)
 VDS_SWEEP = (0.1, 1.8, 0.1)
 DIFFUSION_LENGTH = 0.29   # um, contact-to-gate diffusion of one strip
 
-TYPICAL_INCLUDES = (
-    "continuous/parameters_fet_tt.spice",
-    "continuous/parameters_res_nom.spice",
-    "continuous/parameters_cap_nom.spice",
-    "continuous/models_global.spice",
-    "continuous/models_fet.spice",
-    "continuous/models_bjt.spice",
-    "continuous/models_diodes.spice",
-    "continuous/models_resistors.spice",
-    "continuous/models_capacitors.spice",
-    "corners/tt.spice",
-    "corners/tt/specialized_cells.spice",
-    "rescap/res_typical__cap_typical.spice",
-    "rescap/res_typical__cap_typical__lin.spice",
-)
 COLUMNS = ("l", "vds", "vgs", "id_per_w", "gm_id", "ft", "gm_gds",
            "gds_per_w", "cgs_per_w", "cgd_per_w", "cgg_per_w")
 
 
-class SimulationError(RuntimeError):
-    pass
-
-
 def model_header(temperature=27.0):
-    pdk_root = os.environ.get("PDK_ROOT")
-    if not pdk_root:
-        raise SimulationError("PDK_ROOT is not set, so the sky130A models cannot be found")
-    combined = Path(pdk_root) / "sky130A" / "libs.tech" / "combined"
-    if not (combined / TYPICAL_INCLUDES[0]).is_file():
-        raise SimulationError(f"no sky130A model files under {combined}")
-    lines = [
-        ".param MC_MM_SWITCH=0",
-        ".param MC_PR_SWITCH=0",
-        ".param corner_factor=1",
-        ".param process_mc_factor=1",
-        ".param mismatch_factor=1",
-    ]
-    lines += [f".include {combined / name}" for name in TYPICAL_INCLUDES]
-    lines.append(f".temp {temperature}")
-    return "\n".join(lines) + "\n"
+    return header("tt", temperature, 1.8)
 
 
 def diffusion(width, fingers):
@@ -82,27 +49,10 @@ def mos_geometry(width, fingers):
 
 def run_ngspice(deck, outputs, workdir=None):
     """Run one deck in batch mode and return its log and the named output files' text."""
-    binary = shutil.which("ngspice")
-    if binary is None:
-        raise SimulationError("ngspice is not on PATH")
     with tempfile.TemporaryDirectory(prefix="rapidtune_", dir=workdir) as folder:
         folder = Path(folder)
-        (folder / ".spiceinit").write_text(
-            "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
         (folder / "deck.sp").write_text(deck)
-        try:
-            result = subprocess.run([binary, "-b", "deck.sp"], cwd=folder,
-                                    capture_output=True, text=True, timeout=1800)
-        except subprocess.TimeoutExpired as error:
-            raise SimulationError("ngspice did not finish within 30 min") from error
-        log = result.stdout + result.stderr
-        if result.returncode != 0:
-            tail = "\n".join(log.splitlines()[-15:])
-            raise SimulationError(f"ngspice exited with {result.returncode}:\n{tail}")
-        for line in log.splitlines():
-            lowered = line.lower()
-            if lowered.startswith("error") or "could not find a valid modelname" in lowered:
-                raise SimulationError(f"ngspice reported: {line.strip()}")
+        log = spice.run_ngspice(folder / "deck.sp", folder)
         texts = {}
         for name in outputs:
             path = folder / name

@@ -84,17 +84,10 @@ module tune_fsm (
   end
 
   // CONTROL SEQUENCE
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
-      state     <= MEASURE;
-      phase     <= 2'd0;
-      best_is_a <= 1'b1;
-      track_a   <= 1'b1;
-      track_b   <= 1'b1;
-      det_reset <= 1'b1;
-      compare   <= 1'b0;
-      done      <= 1'b0;
-    end else if (!run) begin
+  // run falls at once with rst_n and rises on a clock edge, so it serves as the
+  // asynchronous reset of the control flops.
+  always_ff @(posedge clk or negedge run) begin
+    if (!run) begin
       state     <= MEASURE;
       phase     <= 2'd0;
       best_is_a <= 1'b1;
@@ -145,9 +138,9 @@ module tune_fsm (
   end
 
   // The free cap opens half a cycle into cycle 2, a quarter step before compare.
-  always_ff @(negedge clk or negedge rst_n)
-    if (!rst_n) hold_early <= 1'b0;
-    else        hold_early <= run && (state == MEASURE || state == CLIMB) && (phase == 2'd2);
+  always_ff @(negedge clk or negedge run)
+    if (!run) hold_early <= 1'b0;
+    else      hold_early <= (state == MEASURE || state == CLIMB) && (phase == 2'd2);
 
   assign code     = run ? code_q : start_code;
   assign sample_a = track_a && !hold_early;
