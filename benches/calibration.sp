@@ -40,7 +40,7 @@ adac [g_cmp g_dr g_sb g_sa g_c3 g_c2 g_c1 g_c0 g_done] [dcompare ddet_reset dsam
 .model to_analog dac_bridge(out_low=0 out_high=1.8 t_rise=200p t_fall=200p)
 
 .options interp
-.save v(vdd) v(rst_n) v(done) i(vsup) v(xdut.tank) v(xdut.hold_a) v(xdut.hold_b) v(xdut.code3) v(xdut.code2) v(xdut.code1) v(xdut.code0)
+.save v(vdd) v(rst_n) v(done) i(vsup) v(xdut.xdet.det) v(xdut.hold_a) v(xdut.hold_b) v(xdut.code3) v(xdut.code2) v(xdut.code1) v(xdut.code0)
 .control
 * Stop 0.3 us after done; a search that never ends runs out at 6 us.
 stop when v(done) > 0.9
@@ -50,6 +50,6 @@ let tend = tdone + 0.3e-6
 delete all
 stop when time > $&tend
 resume
-wrdata calibration_tran.txt v(vdd) v(rst_n) v(done) i(vsup) v(xdut.hold_a) v(xdut.hold_b) v(xdut.code3) v(xdut.code2) v(xdut.code1) v(xdut.code0)
+wrdata calibration_tran.txt v(vdd) v(rst_n) v(done) i(vsup) v(xdut.hold_a) v(xdut.hold_b) v(xdut.code3) v(xdut.code2) v(xdut.code1) v(xdut.code0) v(xdut.xdet.det)
 .endc
 .end

@@ -80,6 +80,7 @@ foreach ramp 1 20
   end
 
   let core_ma = 1e3*iend
+  echo "ramp_us = $ramp"
   echo "settle_us = $&settle"
   echo "core_ma = $&core_ma"
   echo "startup_ua = $&startup_ua"

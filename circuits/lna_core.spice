@@ -16,7 +16,7 @@ xcb vcas vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 ; 2 pF
 * BIAS MIRROR
 xm3 ibias ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.25 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32 ; W1/10, same finger width
 xcf ibias vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 ; 2 pF, filters M3 and bias noise ahead of Rg
-xrg ibias gate vss sky130_fd_pr__res_high_po w=0.35 l=49.21 ; 50 kohm, far above the gate impedance
+xrg ibias gate vss sky130_fd_pr__res_high_po w=0.35 l=19.7 ; 20 kohm, well above the gate impedance; with Cin it sets the gate's settling at start-up
 
 * TANK
 xrd1 vdd tank vss sky130_fd_pr__res_high_po w=1.41 l=9.49 ; four of 2.47 kohm, 36% of the tank loss

@@ -7,7 +7,7 @@
 
 * CORE AND TANK
 xcore rf_in rf_out tank src ibias vcas code3 code2 code1 code0 vdd vss lna_core
-xls src vss lumped_inductor l=3.41n q=8
+xls src vss lumped_inductor l=3.33n q=8
 xld vdd tank lumped_inductor l=12n q=8
 
 * BIAS

@@ -45,8 +45,12 @@ the plan added cases 11 and 12, and the first simulations of the search added ca
      - The startup row could not see a start-up that never fires or never releases.
      - serious
      - settle_us is measured against the end current, prints the run length when that current
-       is more than 20% off 1.5 mA or the start-up branch still draws 1 uA, and prints 0 when
-       the bias has settled by the 90% point.
+       is more than 20% off its design value or the start-up branch still draws 1 uA, and
+       prints 0 when the bias has settled by the 90% point. The constant-gm bias holds gm1, so
+       its current follows mobility and Rb, from 0.97 mA at ss, -40 C to 2.41 mA at ff, 85 C
+       (startup bench, schematic). The design value is therefore the operating point at the
+       same corner and temperature (1.54 mA at tt), and a design value outside 0.6 to 3 mA
+       also prints the run length.
      - startup row; the planted fault that removes the start-up device.
    * - 6
      - Hold and compare on one edge can swap between ss cold and ff hot.
@@ -93,7 +97,8 @@ the plan added cases 11 and 12, and the first simulations of the search added ca
      - serious
      - The calibration bench prints s21_db once for each start code, so the minimum and
        maximum rows each see every value.
-     - calibration bench output (two s21_db lines a run).
+     - The calibration bench prints two s21_db lines a run, and the s21 and s21_top rows of
+       the sign-off run report every value from both start codes.
    * - 13
      - A decision error of one sign toward each new sample (droop of the held best, kickback
        that builds up on it) lets a chain of false wins walk the code down the slope. At

@@ -12,7 +12,7 @@ from .spice import ROOT, SimulationError, read_wrdata, run_ngspice
 
 START_CODES = (0, 15)
 TRAN_VECTORS = ["vdd", "rst_n", "done", "i_vsup", "hold_a", "hold_b",
-                "code3", "code2", "code1", "code0"]
+                "code3", "code2", "code1", "code0", "detector"]
 FSM_IMAGE = ROOT / "build/rtl/tune_fsm.vvp"
 
 
@@ -97,6 +97,7 @@ def plot(path, time, wave, figures, start_code):
 
     fig, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(7, 4.5))
     micro = time * 1e6
+    top.plot(micro, wave["detector"], label="detector", lw=0.5, color="0.6")
     top.plot(micro, wave["hold_a"], label="hold_a", lw=0.8)
     top.plot(micro, wave["hold_b"], label="hold_b", lw=0.8)
     top.set_ylabel("V")
