@@ -1,4 +1,3 @@
-* Board side of the LNA: off-chip Lg and the SoC's pads
 .subckt board_in port rf_in vss
 xlg port rf_in lumped_inductor l=44.4n q=40
 cpad rf_in vss 0.2p

@@ -1,8 +1,9 @@
+.subckt cap_bank tank code3 code2 code1 code0 vdd vss
+
 * Each bit is a MIM in series with an nfet switch to vss. An off switch's node is held at
 * vdd by its pull-up so the junction stays reverse biased. The gate resistors stretch the
 * bank edges to at least 10 ns, because a fast edge on bit 3 steps the tank and the peak
 * detector keeps the overshoot.
-.subckt cap_bank tank code3 code2 code1 code0 vdd vss
 
 * BIT 0
 xc0a tank n0 sky130_fd_pr__cap_mim_m3_1 w=6.75 l=6.75 ; 96 fF unit, about 1.6% of frequency per code

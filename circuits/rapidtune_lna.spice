@@ -1,5 +1,3 @@
-* rapidtune_lna top level: the analog blocks, the lumped Ls and Ld, the kit buffers
-* between the tuning logic and the blocks, and wire-load estimates around each cell
 .include inductors.spice
 
 .subckt rapidtune_lna rf_in rf_out d_code3 d_code2 d_code1 d_code0 d_sample_a d_sample_b

@@ -21,8 +21,10 @@ the plan added cases 11 and 12, and the first simulations of the search added ca
      - fatal
      - Gain centred at 11.0 dB. Rd of res_high_po at Rb's width carries 35 to 45% of the tank
        loss, the input resistance sits near 60 ohm, and MIM is at most 30% of Ct.
-     - ``make size`` prints the gain's sensitivity to the res and cap corners. The spread goal
-       over the calibration and model rows waits for the model (listed in signoff/pending).
+     - ``make size`` prints the gain's sensitivity to the res and cap corners (-0.06 to
+       +0.25 dB, -0.40 dB at cap low). The calibration rows span 10.55 to 11.24 dB over the
+       three corners (sign-off run, schematic). The spread goal over the calibration and model
+       rows waits for the model (listed in signoff/pending).
    * - 2
      - Stopping at the first failed step loses up to 0.7 dB at a loaded Q of 3.
      - serious

@@ -1,1 +1,0 @@
-"""Sizing, simulation and measurement code of rapidtune-lna."""

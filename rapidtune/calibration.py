@@ -1,4 +1,3 @@
-"""The calibration bench: start-up and search on the whole circuit, then S21 at every code."""
 import argparse
 import os
 import sys
@@ -117,7 +116,7 @@ def plot(path, time, wave, figures, start_code):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="Whole-circuit calibration from start-up, then S21 at every code.")
     parser.add_argument("--start", type=int, action="append",
                         help="start code (repeatable; default 0 and 15)")
     parser.add_argument("--corner", default="tt")

@@ -1,4 +1,3 @@
-"""Model headers for runs outside the sign-off tool, and the deck composer."""
 import re
 from pathlib import Path
 

@@ -1,4 +1,3 @@
-"""RF and calibration figures from simulated data."""
 import numpy as np
 
 BOLTZMANN = 1.380649e-23

@@ -1,4 +1,3 @@
-"""Figures of the sparam bench from the files that its deck wrote."""
 import argparse
 import os
 import sys
@@ -45,6 +44,8 @@ def code_figures(folder, code):
         "s22_db": float(db20(s[0, 1, 1])),
         "nf_db": float(noise_figure_db(noise[0, 1])),
         "k_min": float(np.min(rollett_k(s_band))),
+        "band": band,
+        "s_band": s_band,
     }
 
 
@@ -62,18 +63,22 @@ def summary(rows):
 
 
 def write_touchstone(path, row):
-    """One-frequency Touchstone file of the given code's S-parameters."""
-    s = row["s"]
+    """Touchstone file of one code's S-parameters over the band, with 866 MHz added."""
+    frequency = np.append(row["band"], 866e6)
+    s = np.concatenate([row["s_band"], row["s"][np.newaxis]])
+    order = np.argsort(frequency)
     path.parent.mkdir(parents=True, exist_ok=True)
     with open(path, "w") as handle:
         handle.write(f"! rapidtune-lna at code {row['code']}, written by rapidtune.sparam\n")
         handle.write("# Hz S RI R 50\n")
-        values = [s[0, 0], s[1, 0], s[0, 1], s[1, 1]]
-        handle.write("866000000 " + " ".join(f"{v.real:.9e} {v.imag:.9e}" for v in values) + "\n")
+        for index in order:
+            values = [s[index, 0, 0], s[index, 1, 0], s[index, 0, 1], s[index, 1, 1]]
+            handle.write(f"{frequency[index]:.6e} "
+                         + " ".join(f"{v.real:.9e} {v.imag:.9e}" for v in values) + "\n")
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="Figures of the sparam bench from the files that its deck wrote.")
     parser.add_argument("--dir", help="run folder (default: $SIGNOFF_DIR)")
     parser.add_argument("--touchstone", help="write the best code's S-parameters here")
     parser.add_argument("--table", action="store_true", help="print a line for each code")

@@ -1,4 +1,3 @@
-"""Running ngspice and reading what it prints and writes."""
 import os
 import re
 import shutil

@@ -1,4 +1,3 @@
-"""Input IP3 from the two_tone bench's output waveform."""
 import argparse
 import os
 import sys
@@ -29,7 +28,7 @@ def iip3_from_wave(time, voltage):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="Input IP3 from the two_tone bench output.")
     parser.add_argument("--dir", help="run folder (default: $SIGNOFF_DIR)")
     args = parser.parse_args(argv)
     folder = args.dir or os.environ.get("SIGNOFF_DIR")

@@ -193,3 +193,16 @@ def test_ngspice_error_fails(tmp_path):
     deck.write_text("broken\nr1 a 0 nosuchmodel_xyz\nv1 a 0 1\n.control\nop\n.endc\n.end\n")
     with pytest.raises(SimulationError):
         run_ngspice(deck, tmp_path)
+
+
+def test_touchstone_reads_back_in_scikit_rf(tmp_path):
+    from rapidtune.sparam import write_touchstone
+    band = np.array([1e8, 1e9, 5e9])
+    s_band = np.array([[[0.1 + 0.2j, 0.01j], [3.0 - 1.0j, -0.4]]] * 3)
+    spot = np.array([[0.05, 0.02], [2.5j, 0.3 - 0.1j]])
+    path = tmp_path / "lna.s2p"
+    write_touchstone(path, {"code": 7, "band": band, "s_band": s_band, "s": spot})
+    network = skrf.Network(str(path))
+    assert list(network.f) == [1e8, 866e6, 1e9, 5e9]
+    assert np.allclose(network.s[1], spot)
+    assert np.allclose(network.s[0], s_band[0])

@@ -22,7 +22,32 @@ FSM hill-climb the bank code on the reader's own carrier leakage, so the tank la
 
 ## Results
 
-RESULTS_TABLE
+The figures below come from the sign-off run of `make check` on commit 56e70c3 in a clean
+clone (22 December 2026). Every one is simulated on the schematic: no block is drawn yet.
+Each row holds at the locked corners tt (1.8 V, 27 C), ss (1.7 V, -40 C, res and cap high) and
+ff (1.9 V, 85 C, res and cap low), and the rows marked with a temperature sweep also at -40,
+27 and 85 C at each corner.
+
+| Figure | Limit | Worst | Range over the points | Status |
+|---|---|---|---|---|
+| S21 at the calibrated code, starts 0 and 15 | at least 10 dB | 10.55 dB (ss) | 10.55 to 11.24 dB | met |
+| NF, source at 290 K, temperature sweep | at most 3.5 dB | 1.68 dB (ss, 85 C) | 1.00 to 1.68 dB | met |
+| S11, temperature sweep | at most -9 dB | -16.3 dB (ff, 85 C) | -21.9 to -16.3 dB | met |
+| Rollett K, 0.1 to 5 GHz, every code | above 1 | 9.1 (ff, 85 C) | 9.1 to 15.8 | met |
+| Calibration loss, starts 0 and 15 | at most 0.5 dB | 0.002 dB (tt) | 0 to 0.002 dB | met |
+| Calibration loss, five mismatch samples at tt | at most 0.5 dB | 0.004 dB | 0.001 to 0.004 dB | met |
+| Search time from reset release | at most 4 us | 3.13 us (ss, start 15) | 1.33 to 3.13 us | met |
+| Power after calibration, tt | at most 6 mW | 3.71 mW | 3.69 to 3.71 mW | met |
+| Bias start-up, ramps of 1 us and 20 us | at most 1 us | 0.56 us (ss, -40 C) | 0 to 0.56 us | met |
+| IIP3 at the best code, tt (stretch) | at least -12 dBm | +0.9 dBm | | met |
+| Highest calibrated S21 (stretch) | at most 12 dB | 11.24 dB (ff) | | met |
+| S22 (stretch) | at most -10 dB | -2.4 dB (ff, 27 C) | -3.8 to -2.4 dB | missed |
+
+The rows of the real-number model, of the FSM's own bench and flow, and the S21 spread goal
+are not measured yet, and the run's last line is SIGNOFF OPEN. The power figure is the supply
+current of the transistors; the FSM runs in d_cosim and draws nothing in the simulation. The
+whole CI run took 6 min 20 s of wall time on 8 cores. One calibration transient at tt takes
+about 3.3 CPU minutes (`make cal START=0`, 200 s with the small-signal sweep).
 
 ## Use
 
@@ -32,7 +57,8 @@ ngspice's d_cosim:
     make cal START=0            # or START=15, CORNER=ss TEMP=-40 VDD=1.7
 
 It prints the code at every step, the search time and S21 at the final and the best code, and
-writes a PNG of the hold capacitors and the code against time under build/cal/.
+writes a PNG of the detector node, the hold capacitors and the code against time under
+build/cal/.
 
 The tests and the sign-off:
 
@@ -67,4 +93,4 @@ and the design failures met so far are in doc/.
 | rapidtune/ | sizing, tables, measurement and the calibration bench's command |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | pytest tests, test inputs in tests/cases/, planted faults in tests/faults/ |
-| doc/ | design review, design failures and plots |
+| doc/ | design review, design failures and plots (doc/plots/gmid_tables.png is written by `make tables`) |
