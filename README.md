@@ -22,8 +22,8 @@ FSM hill-climb the bank code on the reader's own carrier leakage, so the tank la
 
 ## Results
 
-The figures below come from the sign-off run of `make check` on commit 56e70c3 in a clean
-clone (22 December 2026). Every one is simulated on the schematic: no block is drawn yet.
+The figures below come from the sign-off run of `make check` (.ci/run) on commit da815be in
+a clean clone (22 December 2026). Every one is simulated on the schematic: no block is drawn yet.
 Each row holds at the locked corners tt (1.8 V, 27 C), ss (1.7 V, -40 C, res and cap high) and
 ff (1.9 V, 85 C, res and cap low), and the rows marked with a temperature sweep also at -40,
 27 and 85 C at each corner.
@@ -46,7 +46,7 @@ ff (1.9 V, 85 C, res and cap low), and the rows marked with a temperature sweep 
 The rows of the real-number model, of the FSM's own bench and flow, and the S21 spread goal
 are not measured yet, and the run's last line is SIGNOFF OPEN. The power figure is the supply
 current of the transistors; the FSM runs in d_cosim and draws nothing in the simulation. The
-whole CI run took 6 min 20 s of wall time on 8 cores. One calibration transient at tt takes
+whole CI run took 6 min 20 s of wall time on 8 cores (commit 56e70c3, same circuits). One calibration transient at tt takes
 about 3.3 CPU minutes (`make cal START=0`, 200 s with the small-signal sweep).
 
 ## Use
