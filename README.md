@@ -46,8 +46,9 @@ ff (1.9 V, 85 C, res and cap low), and the rows marked with a temperature sweep 
 The rows of the real-number model, of the FSM's own bench and flow, and the S21 spread goal
 are not measured yet, and the run's last line is SIGNOFF OPEN. The power figure is the supply
 current of the transistors; the FSM runs in d_cosim and draws nothing in the simulation. The
-whole CI run took 6 min 20 s of wall time on 8 cores (commit 56e70c3, same circuits). One calibration transient at tt takes
-about 3.3 CPU minutes (`make cal START=0`, 200 s with the small-signal sweep).
+whole CI run took 6 min 20 s of wall time on 8 cores (commit 56e70c3, same circuits). One
+calibration transient at tt takes about 3.3 CPU minutes (`make cal START=0`, 200 s with the
+small-signal sweep), a little over the 3-minute budget of a transient.
 
 ## Use
 
