@@ -12,10 +12,14 @@ CORNERS = {
 CELLS = ["lna_core", "bias_gen", "peak_detector", "strongarm"]
 
 
-def header(corner, temp, vdd, mismatch_seed=None):
+def header(corner, temp, vdd, mismatch_seed=None, res=None, cap=None):
+    """Model header of a corner; res and cap, if given, replace its resistor and
+    capacitor parameter sets (nom, high or low) alone."""
     if corner not in CORNERS:
         raise SimulationError(f"unknown corner {corner!r}; known: {', '.join(CORNERS)}")
-    fet, res, cap, rescap = CORNERS[corner]
+    fet, corner_res, corner_cap, rescap = CORNERS[corner]
+    res = res or corner_res
+    cap = cap or corner_cap
     models = kit_root() / "libs.tech/combined"
     lines = [f"* {corner}, {vdd} V, {temp} C",
              f".param MC_MM_SWITCH={0 if mismatch_seed is None else 1}",

@@ -5,6 +5,7 @@ import sys
 import numpy as np
 
 from rapidtune import tables
+from rapidtune.corners import header
 from rapidtune.tables import SimulationError
 
 # DESIGN TARGETS
@@ -436,9 +437,7 @@ end
 
 
 def header_for(resistor="nom", capacitor="nom"):
-    text = tables.model_header()
-    text = text.replace("parameters_res_nom.spice", f"parameters_res_{resistor}.spice")
-    return text.replace("parameters_cap_nom.spice", f"parameters_cap_{capacitor}.spice")
+    return header("tt", 27.0, 1.8, res=resistor, cap=capacitor)
 
 
 def simulate(design, resistor="nom", capacitor="nom", bias_current=150e-6):
