@@ -1,4 +1,5 @@
-PYTHON ?= python3
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
 SIGNOFF ?= signoff
 CONFIG := signoff/rapidtune.toml
 CORNER ?= tt
@@ -8,9 +9,21 @@ START ?= 0
 
 RTL := rtl/tune_fsm.sv rtl/tune_fsm_cosim.sv
 
-.PHONY: all rtl tables size bench cal test check clean
+# signoff's post scripts and command benches call python3, so the environment's
+# interpreter comes first on PATH for every recipe.
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+.PHONY: all venv rtl tables size bench cal test check clean
 
 all: rtl
+
+venv: $(VENV)/installed
+
+$(VENV)/installed: requirements.txt
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --upgrade pip
+	$(PYTHON) -m pip install --quiet -r requirements.txt
+	touch $@
 
 rtl: build/rtl/tune_fsm.vvp
 
@@ -18,23 +31,23 @@ build/rtl/tune_fsm.vvp: $(RTL)
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ -s tune_fsm_cosim $(RTL)
 
-tables:
+tables: venv
 	$(PYTHON) -m rapidtune.tables
 
 size: tables
 	$(PYTHON) -m rapidtune.size
 
-bench:
+bench: venv
 	$(SIGNOFF) sim $(CONFIG) sparam --corner $(CORNER) --at temp=$(TEMP) --at vdd=$(VDD)
 	$(PYTHON) -m rapidtune.sparam --table \
 	  --dir "$$(ls -d build/signoff/rapidtune.sim.sparam/spec/sparam/$(CORNER)_* | head -n 1)" \
 	  --touchstone build/bench/rapidtune_$(CORNER)_$(TEMP)C_$(VDD)V.s2p
 
-cal: rtl
+cal: venv rtl
 	$(PYTHON) -m rapidtune.calibration --start $(START) --corner $(CORNER) --temp $(TEMP) \
 	  --vdd $(VDD) --steps --plot
 
-test: rtl
+test: venv rtl
 	$(PYTHON) -m pytest -q tests
 
 check: test size
