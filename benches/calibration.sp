@@ -2,6 +2,7 @@ calibration: the whole LNA through start-up, with the tuning logic in d_cosim
 .include circuits/rapidtune_lna.spice
 .include benches/board.spice
 .param start_code=0
+.param carrier_dbm=-25
 
 * DUT
 xdut rf_in rf_out dcode3 dcode2 dcode1 dcode0 dsample_a dsample_b ddet_reset dcompare da_above_b vdd 0 rapidtune_lna
@@ -11,8 +12,8 @@ vsup vdd 0 pwl(0 0 1u {vdd})
 vrst rst_n 0 pwl(0 0 2u 0 2.001u {vdd})
 
 * READER CARRIER
-* -25 dBm available from 50 ohm is 35.57 mV peak of EMF.
-vrf drive 0 sin(0 35.57m 866e6)
+* Available power from 50 ohm, as peak EMF: -25 dBm is 35.57 mV.
+vrf drive 0 sin(0 {sqrt(0.4*pwr(10, carrier_dbm/10))} 866e6)
 rs drive p1 50
 xbin p1 rf_in 0 board_in
 xbout rf_out 0 board_out

@@ -66,13 +66,13 @@ def transient_figures(time, wave, vdd):
     }
 
 
-def run_transient(start_code, folder, header_path, netlist_path):
+def run_transient(start_code, folder, header_path, netlist_path, carrier_dbm=-25.0):
     if not FSM_IMAGE.is_file():
         raise SimulationError(f"missing {FSM_IMAGE}; run make rtl first")
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / f"calibration_start{start_code}.sp"
     deck.write_text(compose(ROOT / "benches/calibration.sp", header_path, netlist_path,
-                            params={"start_code": start_code},
+                            params={"start_code": start_code, "carrier_dbm": carrier_dbm},
                             replace={'"build/rtl/tune_fsm.vvp"': f'"{FSM_IMAGE}"'}))
     run_ngspice(deck, folder)
     out = folder / "calibration_tran.txt"
@@ -89,7 +89,7 @@ def run_small_signal(folder, header_path, netlist_path):
     return [sparam.code_figures(folder, code) for code in sparam.CODES]
 
 
-def plot(path, time, wave, figures, start_code):
+def plot(path, time, wave, figures, start_code, point):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -107,8 +107,8 @@ def plot(path, time, wave, figures, start_code):
     bottom.set_ylabel("code")
     bottom.set_xlabel("time (us)")
     bottom.set_ylim(-0.5, 15.5)
-    top.set_title(f"start code {start_code}: search {figures['search_us']:.2f} us, "
-                  f"final code {figures['code']}")
+    top.set_title(f"{point}, start code {start_code}: search {figures['search_us']:.2f} us, "
+                  f"final code {figures['code']}", fontsize=9)
     fig.tight_layout()
     path.parent.mkdir(parents=True, exist_ok=True)
     fig.savefig(path, dpi=90)
@@ -122,6 +122,8 @@ def main(argv=None):
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--temp", type=float, default=27)
     parser.add_argument("--vdd", type=float, default=1.8)
+    parser.add_argument("--carrier-dbm", type=float, default=-25.0,
+                        help="carrier power available at rf_in (default -25 dBm)")
     parser.add_argument("--dir", help="run folder (default: $SIGNOFF_DIR, else build/cal)")
     parser.add_argument("--plot", action="store_true", help="write a PNG of each search")
     parser.add_argument("--steps", action="store_true", help="print the code at every step")
@@ -135,6 +137,8 @@ def main(argv=None):
             header_path = Path(os.environ["SIGNOFF_HEADER"])
             netlist_path = Path(os.environ["SIGNOFF_NETLIST"])
             vdd = float(os.environ["SIGNOFF_VDD"])
+            corner = os.environ.get("SIGNOFF_CORNER", args.corner)
+            temp = float(os.environ.get("SIGNOFF_TEMP", args.temp))
         else:
             folder = Path(args.dir or ROOT / "build/cal")
             folder.mkdir(parents=True, exist_ok=True)
@@ -143,23 +147,29 @@ def main(argv=None):
             netlist_path = folder / "cells.spice"
             netlist_path.write_text(schematic_netlist())
             vdd = args.vdd
+            corner, temp = args.corner, args.temp
+        point = f"{corner}, {temp:g} C, {vdd:g} V, {args.carrier_dbm:g} dBm"
         rows = run_small_signal(folder / "small_signal", header_path, netlist_path)
         gains = [row["s21_db"] for row in rows]
         best = float(max(gains))
         for start in starts:
-            time, wave = run_transient(start, folder / f"start{start}", header_path, netlist_path)
+            time, wave = run_transient(start, folder / f"start{start}", header_path, netlist_path,
+                                       args.carrier_dbm)
             figures = transient_figures(time, wave, vdd)
             if args.steps:
                 for when, code in figures["steps"]:
                     print(f"# start {start}: {when * 1e6:7.3f} us  code {code}")
-            if args.plot:
-                plot(ROOT / f"build/cal/calibration_start{start}.png", time, wave, figures, start)
             s21 = gains[figures["code"]]
-            print(f"# start {start}: final code {figures['code']}, best code {int(np.argmax(gains))}")
+            print(f"# {point}, start {start}: final code {figures['code']}, "
+                  f"best code {int(np.argmax(gains))}")
             print(f"s21_db = {s21:.4f}")
             print(f"loss_db = {best - s21:.4f}")
             print(f"search_us = {figures['search_us']:.4f}")
-            print(f"power_mw = {figures['power_mw']:.4f}")
+            print(f"power_mw = {figures['power_mw']:.4f}", flush=True)
+            if args.plot:
+                name = f"calibration_{corner}_{temp:g}C_{vdd:g}V_start{start}.png"
+                plot(ROOT / "build/cal" / name, time, wave, figures, start, point)
+                print(f"# plot: build/cal/{name}")
     except (SimulationError, rf.MeasurementError, KeyError, ValueError) as exc:
         print(f"calibration: {exc}", file=sys.stderr)
         return 1

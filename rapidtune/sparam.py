@@ -62,6 +62,18 @@ def summary(rows):
     }
 
 
+def summary_codes(rows):
+    """The code that each summary figure is taken from."""
+    gains = np.array([row["s21_db"] for row in rows])
+    near = np.flatnonzero(gains >= gains.max() - 0.5)
+    codes = {"s21_best_db": int(np.argmax(gains)), "best_code": int(np.argmax(gains))}
+    for name in ("nf_db", "s11_db", "s22_db"):
+        values = np.array([rows[index][name] for index in near])
+        codes[name] = int(near[np.argmax(values)])
+    codes["k_min"] = int(np.argmin([row["k_min"] for row in rows]))
+    return codes
+
+
 def write_touchstone(path, row):
     """Touchstone file of one code's S-parameters over the band, with 866 MHz added."""
     frequency = np.append(row["band"], 866e6)
@@ -97,9 +109,12 @@ def main(argv=None):
             print(f"# code {row['code']:2d}  S21 {row['s21_db']:6.2f} dB  S11 {row['s11_db']:6.2f} dB"
                   f"  S22 {row['s22_db']:6.2f} dB  NF {row['nf_db']:5.2f} dB  Kmin {row['k_min']:6.2f}")
     figures = summary(rows)
+    codes = summary_codes(rows)
     if args.touchstone:
         write_touchstone(Path(args.touchstone), rows[figures["best_code"]])
     for name, value in figures.items():
+        if args.table and name != "best_code":
+            print(f"# {name} is taken from code {codes[name]}")
         print(f"{name} = {value:.6g}")
     return 0
 

@@ -206,3 +206,19 @@ def test_touchstone_reads_back_in_scikit_rf(tmp_path):
     assert list(network.f) == [1e8, 866e6, 1e9, 5e9]
     assert np.allclose(network.s[1], spot)
     assert np.allclose(network.s[0], s_band[0])
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_summary_names_the_code_of_each_figure(order):
+    from rapidtune.sparam import summary, summary_codes
+    gains = [9.0, 10.8, 11.2, 11.0, 10.1]
+    nf = [3.0, 2.9, 2.1, 2.6, 1.0]
+    k = [4.0, 2.0, 3.0, 1.5, 5.0]
+    rows = [{"code": code, "s21_db": g, "nf_db": n, "s11_db": -n, "s22_db": -n, "k_min": kk}
+            for code, (g, n, kk) in enumerate(zip(gains[::order], nf[::order], k[::order]))]
+    codes = summary_codes(rows)
+    figures = summary(rows)
+    assert rows[codes["nf_db"]]["nf_db"] == figures["nf_db"] == 2.9
+    assert rows[codes["s11_db"]]["s11_db"] == figures["s11_db"] == -2.1
+    assert rows[codes["k_min"]]["k_min"] == figures["k_min"] == 1.5
+    assert codes["best_code"] == figures["best_code"]
