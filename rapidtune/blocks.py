@@ -1,6 +1,7 @@
 import argparse
 import re
 import sys
+from concurrent.futures import ThreadPoolExecutor, as_completed
 from pathlib import Path
 
 from .corners import CELLS, CORNERS, compose, header, schematic_netlist
@@ -55,32 +56,100 @@ def seeds(text):
     return [int(part) for part in text.split(",")]
 
 
+# Supply and temperature of each corner, as signoff runs it
+CORNER_POINTS = {"tt": (27.0, 1.8), "ss": (-40.0, 1.7), "ff": (85.0, 1.9)}
+
+
+def figure_range(values):
+    low, high = min(values), max(values)
+    return f"{low:.4g}" if low == high else f"{low:.4g} to {high:.4g}"
+
+
+def run_note(command):
+    """Names the run: command, date and commit, for a generated document."""
+    import datetime
+    import subprocess
+    commit = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT,
+                            capture_output=True, text=True).stdout.strip() or "unknown"
+    date = datetime.datetime.now().strftime("%d %B %Y")
+    return (f"Written by ``{command}`` on {date} at commit {commit}, on the schematics "
+            "of the blocks. Each cell gives the figure's range over the cases that the bench "
+            "prints it for.")
+
+
+def rst_table(bench, runs):
+    """A list-table of one bench: a row a run, a column a figure (its range over the
+    bench's cases where it prints more than one)."""
+    names = []
+    for _, figures in runs:
+        names += [name for name in figures if name not in names]
+    lines = [f".. list-table:: {bench}", "   :header-rows: 1", "",
+             "   * - point"] + [f"     - {name}" for name in names]
+    for label, figures in runs:
+        lines.append(f"   * - {label}")
+        lines += [f"     - {figure_range(figures[name]) if name in figures else 'not printed'}"
+                  for name in names]
+    return "\n".join(lines) + "\n"
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="One block bench at one point, with optional mismatch seeds.")
-    parser.add_argument("bench", help="name of a deck under benches/")
-    parser.add_argument("--corner", default="tt", choices=sorted(CORNERS))
-    parser.add_argument("--temp", type=float, default=27)
-    parser.add_argument("--vdd", type=float, default=1.8)
+    parser = argparse.ArgumentParser(description="Block benches at corners, with optional mismatch seeds.")
+    parser.add_argument("benches", nargs="+", help="names of decks under benches/")
+    parser.add_argument("--corners", "--corner", default="tt", help="corners, with commas (tt, ss, ff)")
+    parser.add_argument("--temp", type=float, help="temperature (default: the corner's own)")
+    parser.add_argument("--vdd", type=float, help="supply (default: the corner's own)")
     parser.add_argument("--res", choices=["nom", "high", "low"])
     parser.add_argument("--cap", choices=["nom", "high", "low"])
     parser.add_argument("--seeds", type=seeds, help="mismatch seeds, as 1-5 or 1,3")
-    parser.add_argument("--dir", help="run folder (default build/blocks/BENCH)")
+    parser.add_argument("--jobs", type=int, default=1, help="simulations at once, one thread each")
+    parser.add_argument("--rst", help="also write the results as tables into this file")
+    parser.add_argument("--dir", help="run folder (default build/blocks)")
     args = parser.parse_args(argv)
-    base = Path(args.dir or ROOT / "build/blocks" / args.bench)
-    runs = [None] if args.seeds is None else args.seeds
-    try:
-        for seed in runs:
-            label = "nominal" if seed is None else f"seed {seed}"
-            folder = base / ("nominal" if seed is None else f"seed{seed}")
-            figures = run_bench(args.bench, folder, args.corner, args.temp, args.vdd,
-                                args.res, args.cap, seed)
-            print(f"# {args.bench}, {args.corner}, {args.temp:g} C, {args.vdd:g} V, {label}")
+    corners = args.corners.split(",")
+    unknown = [corner for corner in corners if corner not in CORNER_POINTS]
+    if unknown:
+        parser.error(f"unknown corner {', '.join(unknown)}; known: {', '.join(CORNER_POINTS)}")
+    base = Path(args.dir or ROOT / "build/blocks")
+    points = []
+    for bench in args.benches:
+        for corner in corners:
+            temp = CORNER_POINTS[corner][0] if args.temp is None else args.temp
+            vdd = CORNER_POINTS[corner][1] if args.vdd is None else args.vdd
+            for seed in [None] if args.seeds is None else args.seeds:
+                label = f"{corner}, {temp:g} C, {vdd:g} V, " + ("nominal" if seed is None else f"seed {seed}")
+                folder = base / bench / (f"{corner}_{temp:g}C_{vdd:g}V_" + ("nominal" if seed is None else f"seed{seed}"))
+                points.append((bench, label, folder, corner, temp, vdd, seed))
+
+    def run(point):
+        bench, label, folder, corner, temp, vdd, seed = point
+        return run_bench(bench, folder, corner, temp, vdd, args.res, args.cap, seed)
+
+    results = {}
+    failed = False
+    with ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
+        futures = {pool.submit(run, point): point for point in points}
+        for future in as_completed(futures):
+            bench, label = futures[future][:2]
+            try:
+                figures = future.result()
+            except SimulationError as exc:
+                print(f"blocks: {bench}, {label}: {exc}", file=sys.stderr)
+                failed = True
+                continue
+            results[(bench, label)] = figures
+            print(f"# {bench}, {label}", flush=True)
             for name, values in figures.items():
                 for value in values:
-                    print(f"{name} = {value:.6g}")
-    except SimulationError as exc:
-        print(f"blocks: {exc}", file=sys.stderr)
+                    print(f"{name} = {value:.6g}", flush=True)
+    if failed:
         return 1
+    if args.rst:
+        tables = [rst_table(bench, [(point[1], results[(bench, point[1])])
+                                    for point in points if point[0] == bench])
+                  for bench in args.benches]
+        command = "python -m rapidtune.blocks " + " ".join(argv if argv is not None else sys.argv[1:])
+        title = "Block benches over corners and mismatch"
+        Path(args.rst).write_text("\n".join([title, "=" * len(title), "", run_note(command), ""] + tables))
     return 0
 
 

@@ -51,7 +51,7 @@ RD_SEGMENTS = 4
 GAMMA = 2.0 / 3.0
 DELTA = 4.0 / 3.0
 ALPHA = 1.0
-CORRELATION = 0.395
+CORRELATION = 0.395j       # gate and drain noise currents, both into the device
 
 # KIT PASSIVES
 MIM_DENSITY = 2e-15         # F/um2
@@ -68,13 +68,29 @@ def zin_equation_1(gm1, ct, ls, gm2, gds1):
     return (gm1 / ct) * ls * gm2 / (gds1 + gm2)
 
 
+def noise_transfers(omega, ct, gm1, r01, ls, lg, rs):
+    """Short-circuit drain current of M1 per unit of the source EMF, of the drain
+    noise current (drain to source) and of the induced gate noise current (gate to
+    source), with r01 between drain and source and the drain at AC ground."""
+    source_branch = rs + 1j * omega * lg
+    ct_admittance = 1j * omega * ct
+    ls_admittance = 1 / (1j * omega * ls)
+    gds1 = 1 / r01
+    nodal = np.array([[1 / source_branch + ct_admittance, -ct_admittance],
+                      [-ct_admittance - gm1, ct_admittance + gm1 + gds1 + ls_admittance]])
+    transfers = []
+    for excitation, channel in (((1 / source_branch, 0), 0), ((0, 1), 1), ((-1, 1), 0)):
+        gate, source = np.linalg.solve(nodal, np.array(excitation, dtype=complex))
+        transfers.append(gm1 * (gate - source) + channel - gds1 * source)
+    return tuple(transfers)
+
+
 def noise_factor_equation_3(omega, cgs1, ct, gm1, r01, ls, lg, rs):
     """Equation (3), term by term.
 
-    The correlation term is printed with the square root over the whole fraction
-    and with A + omega^2 r01^2 [...]^2 under it, the reading that makes it
-    dimensionless (2|c| times the geometric mean of the gate and drain terms).
-    Its sign is taken as printed.
+    The gate and drain terms are the paper's closed forms. The correlation term is
+    the cross term 2 Re{c* Hd Hg*} of the same short-circuit analysis, scaled like
+    the other two, because the printed form has no real reading.
     """
     feedback = ls * (1 + gm1 * rs) + gm1 * r01 * (lg + ls)
     a_term = (gm1 * r01 ** 2 * rs - omega ** 2 * ls * (ls + gm1 * r01 * (ls + lg))) ** 2
@@ -85,8 +101,10 @@ def noise_factor_equation_3(omega, cgs1, ct, gm1, r01, ls, lg, rs):
     gate = (DELTA * ALPHA / 5) * omega ** 2 * cgs1 ** 2 / (rs * gm1) * (a_term + b_term) / (
         omega ** 2 * ct ** 2 * (r01 ** 2 + omega ** 2 * ls ** 2) * x_term ** 2)
     drain = GAMMA * gm1 / (ALPHA * rs) * r01 ** 2 * tuning / (omega ** 2 * ct ** 2 * x_term ** 2)
-    correlation = 2 * CORRELATION * omega * cgs1 * r01 / (rs * omega ** 2 * ct ** 2 * x_term ** 2) * math.sqrt(
-        DELTA * GAMMA / 5 * (a_term + b_term) * tuning / (r01 ** 2 + omega ** 2 * ls ** 2))
+
+    source, drain_noise, gate_noise = noise_transfers(omega, ct, gm1, r01, ls, lg, rs)
+    cross = (CORRELATION.conjugate() * drain_noise * gate_noise.conjugate()).real
+    correlation = 2 * cross * omega * cgs1 * math.sqrt(GAMMA * DELTA / 5) / (abs(source) ** 2 * rs)
     return 1 + gate + drain + correlation, {"gate": gate, "drain": drain, "correlation": correlation}
 
 
@@ -465,6 +483,134 @@ def simulate(design, resistor="nom", capacitor="nom", bias_current=150e-6):
     return max(records, key=lambda record: record["s21_db"])
 
 
+# EQUATIONS ON THEIR OWN CIRCUIT
+def reduced_deck(header, design, xm1_line, xm2_line, xm3_line):
+    """M1 with Ce, lossless Ls and Lg, and a noiseless source: exactly what equations
+    (1) and (3) hold. The gate is biased from the M3 mirror through a 1 H choke, so
+    that no bias resistor shunts it at 866 MHz."""
+    ce, ls, lg = design["ce"], design["ls"], design["lg"]
+    return f"""* equations (1) and (3) on their reduced circuit
+{header}
+.param vdd=1.8
+vsup vdd 0 {{vdd}}
+vground vss 0 0
+vcs vcas 0 {VCAS}
+ibias vdd ibias {CORE_CURRENT / MIRROR_RATIO:g}
+{xm3_line}
+
+* EQUATION (1): GATE OF THE CASCODE
+{xm1_line.replace('xm1 mid gate src ', 'xm1_z mid_z gate_z src_z ')}
+{xm2_line.replace(' tank vcas mid ', ' vdd vcas mid_z ')}
+cce_z gate_z src_z {ce:.6g}
+ls_z src_z 0 {ls:.6g}
+lchoke_z ibias gate_z 1
+vac_z drive_z 0 dc 0 ac 1
+cac_z drive_z gate_z 1
+
+* EQUATION (3): SHORT-CIRCUIT DRAIN CURRENT
+{xm1_line.replace('xm1 mid gate src ', 'xm1_n drain_n gate_n src_n ')}
+vdrain_n vdrain drain_n 0
+vdd_n vdrain 0 {M1_VDS}
+hout out_n 0 vdrain_n 1
+cce_n gate_n src_n {ce:.6g}
+ls_n src_n 0 {ls:.6g}
+lchoke_n ibias gate_n 1
+vemf emf 0 dc 0 ac 1
+rsource emf source 50 noisy=0
+cblock source port 1
+lg_n port gate_n {lg:.6g}
+
+.control
+op
+let gm1 = @m.xm1_n.msky130_fd_pr__{design['device']}[gm]
+let gds1 = @m.xm1_n.msky130_fd_pr__{design['device']}[gds]
+let cgs1 = @m.xm1_n.msky130_fd_pr__{design['device']}[cgso] - @m.xm1_n.msky130_fd_pr__{design['device']}[cgs]
+let gm1_z = @m.xm1_z.msky130_fd_pr__{design['device']}[gm]
+let gds1_z = @m.xm1_z.msky130_fd_pr__{design['device']}[gds]
+let cgs1_z = @m.xm1_z.msky130_fd_pr__{design['device']}[cgso] - @m.xm1_z.msky130_fd_pr__{design['device']}[cgs]
+let cgd1_z = @m.xm1_z.msky130_fd_pr__{design['device']}[cgdo] - @m.xm1_z.msky130_fd_pr__{design['device']}[cgd]
+let cgg1_z = @m.xm1_z.msky130_fd_pr__{design['device']}[cgso] + @m.xm1_z.msky130_fd_pr__{design['device']}[cgdo] + @m.xm1_z.msky130_fd_pr__{design['device']}[cgg]
+let gm2_z = @m.xm2.msky130_fd_pr__{M2_DEVICE}[gm]
+echo "gm1 = $&gm1"
+echo "gds1 = $&gds1"
+echo "cgs1 = $&cgs1"
+echo "gm1_z = $&gm1_z"
+echo "gds1_z = $&gds1_z"
+echo "cgs1_z = $&cgs1_z"
+echo "cgd1_z = $&cgd1_z"
+echo "cgg1_z = $&cgg1_z"
+echo "gm2_z = $&gm2_z"
+ac lin 1 {FREQUENCY:g} {FREQUENCY:g}
+let current = -i(vac_z)
+let zgate = v(gate_z) / current
+let mid_ratio = v(mid_z) / v(gate_z)
+let zgate_re = real(zgate)
+let zgate_im = imag(zgate)
+let mid_re = real(mid_ratio)
+let mid_im = imag(mid_ratio)
+echo "zgate_re = $&zgate_re"
+echo "zgate_im = $&zgate_im"
+echo "mid_re = $&mid_re"
+echo "mid_im = $&mid_im"
+noise v(out_n) vemf lin 1 {FREQUENCY:g} {FREQUENCY:g}
+setplot noise1
+let density = inoise_spectrum
+echo "inoise = $&density"
+.endc
+.end
+"""
+
+
+def reduced_figures(design):
+    """Equations (1) and (3) beside ngspice on the same reduced circuit and the same
+    operating point."""
+    text = (tables.ROOT / "circuits" / "lna_core.spice").read_text()
+    lines = {}
+    for name in ("xm1", "xm2", "xm3"):
+        match = re.search(rf"^{name}\s.*$", text, re.MULTILINE)
+        if match is None:
+            raise SimulationError(f"circuits/lna_core.spice has no {name}")
+        lines[name] = match.group(0).split(";")[0].strip()
+    deck = reduced_deck(header_for(), design, lines["xm1"], lines["xm2"], lines["xm3"])
+    log, _ = tables.run_ngspice(deck, [])
+    values = {}
+    for line in log.splitlines():
+        match = re.match(r"^(\w+) = (\S+)\s*$", line.strip())
+        if match:
+            try:
+                values[match.group(1)] = float(match.group(2))
+            except ValueError as error:
+                raise SimulationError(f"ngspice printed {line.strip()!r}") from error
+    needed = ("gm1", "gds1", "cgs1", "gm1_z", "gds1_z", "cgs1_z", "cgd1_z", "cgg1_z", "gm2_z",
+              "zgate_re", "zgate_im", "mid_re", "mid_im", "inoise")
+    missing = [name for name in needed if name not in values]
+    if missing:
+        raise SimulationError(f"reduced circuit printed no {', '.join(missing)}")
+
+    # EQUATION (1)
+    ce, ls, lg = design["ce"], design["ls"], design["lg"]
+    ct_z = values["cgs1_z"] + ce
+    eq1 = zin_equation_1(values["gm1_z"], ct_z, ls, values["gm2_z"], values["gds1_z"])
+    eq1_long = zin_equation_1(values["gm1_z"], ct_z, ls, values["gm2_z"], 0.0)
+    gate = complex(values["zgate_re"], values["zgate_im"])
+    mid = complex(values["mid_re"], values["mid_im"])
+    cgb = values["cgg1_z"] - values["cgs1_z"] - values["cgd1_z"]
+    shunt = 1j * OMEGA * (cgb + values["cgd1_z"] * (1 - mid))
+    branch = 1 / (1 / gate - shunt)
+
+    # EQUATION (3)
+    ct = values["cgs1"] + ce
+    factor, terms = noise_factor_equation_3(OMEGA, values["cgs1"], ct, values["gm1"],
+                                            1 / values["gds1"], ls, lg, SOURCE_RESISTANCE)
+    factor_long, _ = noise_factor_equation_3(OMEGA, values["cgs1"], ct, values["gm1"], 1e9,
+                                             ls, lg, SOURCE_RESISTANCE)
+    kelvin = 27.0 + 273.15
+    simulated = 1 + values["inoise"] ** 2 / (4 * 1.380649e-23 * kelvin * SOURCE_RESISTANCE)
+    return {"eq1": eq1, "eq1_long": eq1_long, "branch": branch, "gate": gate,
+            "nf_eq3": 10 * math.log10(factor), "nf_eq3_long": 10 * math.log10(factor_long),
+            "nf_ngspice": 10 * math.log10(simulated), "terms": terms}
+
+
 def report(design, tank):
     ct = design["cgs1"] + design["ce"]
     print("ENHANCED PCSNIM SIZING, tt, 27 C")
@@ -490,28 +636,40 @@ def report(design, tank):
 def main():
     try:
         design, tank = optimise()
-        ct = report(design, tank)
+        report(design, tank)
         rows = core_lines(design, tank)
         mismatches = check_netlist(rows, design)
 
         stage_z = network(design, design, design["ce"], design["ls"], design["lg"])
-        eq1 = zin_equation_1(design["gm1"], ct, design["ls"], design["gm2"], design["gds1"])
-        eq1_long = zin_equation_1(design["gm1"], ct, design["ls"], design["gm2"], 0.0)
+        reduced = reduced_figures(design)
         simulated = simulate(design)
 
         print()
-        print("PREDICTED AGAINST NGSPICE (best code)")
+        print("EQUATIONS AGAINST NGSPICE ON THEIR REDUCED CIRCUIT (tt, 27 C, same operating point)")
+        print(f"zin_eq1_ohm = {reduced['eq1']:.1f}")
+        print(f"zin_eq1_long_channel_ohm = {reduced['eq1_long']:.1f}")
+        branch = reduced["branch"]
+        print(f"zin_branch_ngspice_ohm = {branch.real:.1f}")
+        print(f"# gate impedance {reduced['gate'].real:.1f} {reduced['gate'].imag:+.1f}j ohm, "
+              f"less the Cgd and Cgb admittance: {branch.real:.1f} {branch.imag:+.1f}j ohm")
+        terms = reduced["terms"]
+        print(f"nf_eq3_db = {reduced['nf_eq3']:.3f}")
+        print(f"nf_eq3_long_channel_db = {reduced['nf_eq3_long']:.3f}")
+        print(f"# eq3 terms: gate {terms['gate']:.4f}, drain {terms['drain']:.4f}, "
+              f"correlation {terms['correlation']:+.4f}")
+        print(f"nf_eq3_drain_term_only_db = {10 * math.log10(1 + terms['drain']):.3f}")
+        print(f"nf_ngspice_db = {reduced['nf_ngspice']:.3f}")
+        print("# The kit's BSIM4 noise (tnoimod 1) has no induced gate current noise, so ngspice")
+        print("# is to be read against the drain term alone; the gate and correlation terms use")
+        print("# the long-channel gamma 2/3, delta 4/3 and c 0.395j.")
+
+        print()
+        print("NETWORK MODEL AGAINST NGSPICE ON THE WHOLE CORE (best code)")
         print(f"best code = {simulated['code']}")
-        print(f"zin_eq1_ohm = {eq1:.1f}")
-        print(f"zin_eq1_long_channel_ohm = {eq1_long:.1f}")
         coupled = stage_z["coupled"]
         print(f"zin_rf_in_model = {coupled.real:.1f} {coupled.imag:+.1f}j")
         print(f"zin_rf_in_ngspice = {simulated['zin_re']:.1f} {simulated['zin_im']:+.1f}j")
-        print(f"nf_eq3_db = {design['nf_eq3_db']:.2f}")
-        terms = design["terms"]
-        print(f"eq3 terms: gate {terms['gate']:.4f}, drain {terms['drain']:.4f}, "
-              f"correlation {terms['correlation']:.4f}")
-        print(f"nf_eq3_with_inductor_loss_db = {design['nf_db']:.2f}")
+        print(f"nf_model_with_inductor_loss_db = {design['nf_db']:.2f}")
         print(f"nf_ngspice_db = {simulated['nf_db']:.2f}")
         print(f"s21_model_db = {design['gain_db']:.2f}")
         print(f"s21_ngspice_db = {simulated['s21_db']:.2f}")
