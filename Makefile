@@ -6,6 +6,7 @@ CORNER ?= tt
 TEMP ?= 27
 VDD ?= 1.8
 START ?= 0
+JOBS ?= 2
 
 RTL := rtl/tune_fsm.sv rtl/tune_fsm_cosim.sv
 
@@ -13,7 +14,7 @@ RTL := rtl/tune_fsm.sv rtl/tune_fsm_cosim.sv
 # interpreter comes first on PATH for every recipe.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv rtl tables size bench cal test check clean
+.PHONY: all venv rtl tables size bench blocks cal test check clean
 
 all: rtl
 
@@ -42,6 +43,10 @@ bench: venv
 	$(PYTHON) -m rapidtune.sparam --table \
 	  --dir "$$(ls -d build/signoff/rapidtune.sim.sparam/spec/sparam/$(CORNER)_* | head -n 1)" \
 	  --touchstone build/bench/rapidtune_$(CORNER)_$(TEMP)C_$(VDD)V.s2p
+
+blocks: venv
+	$(PYTHON) -m rapidtune.blocks peak_detector_tb strongarm_tb --corners tt,ss,ff --seeds 1-5 \
+	  --jobs $(JOBS) --rst doc/blocks.rst
 
 cal: venv rtl
 	$(PYTHON) -m rapidtune.calibration --start $(START) --corner $(CORNER) --temp $(TEMP) \
