@@ -13,7 +13,7 @@ RTL := rtl/tune_fsm.sv rtl/tune_fsm_cosim.sv
 # interpreter comes first on PATH for every recipe.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv rtl tables size bench cal test check clean
+.PHONY: all venv rtl layout tables size bench cal test check clean
 
 all: rtl
 
@@ -30,6 +30,11 @@ rtl: build/rtl/tune_fsm.vvp
 build/rtl/tune_fsm.vvp: $(RTL)
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ -s tune_fsm_cosim $(RTL)
+
+# The script takes a second, so it always runs: a patched copy must never keep an older GDS.
+layout: venv
+	$(PYTHON) layout/lna_core.py
+	GDS=build/layout/lna_core.gds PNG=doc/plots/lna_core_layout.png klayout -zz -r layout/plot.py
 
 tables: venv
 	$(PYTHON) -m rapidtune.tables
