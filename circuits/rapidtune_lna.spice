@@ -27,12 +27,11 @@ xbuf_compare d_compare vss vss vdd vdd compare sky130_fd_sc_hd__buf_2
 xbuf_decision a_above_b vss vss vdd vdd d_a_above_b sky130_fd_sc_hd__buf_2
 
 * WIRE LOADS
-* Estimates for the undrawn routing: 0.1 to 0.2 fF/um of metal 2 to 4 at the lengths
-* of a 300 um by 300 um floor plan.
-cw_rf_in rf_in vss 15f
-cw_rf_out rf_out vss 15f
-cw_tank tank vss 25f
-cw_src src vss 10f
+* Estimates for the undrawn routing between blocks: 0.1 to 0.2 fF/um of metal 2 to 4
+* at the lengths of a 300 um by 300 um floor plan. lna_core is drawn, so its extraction
+* carries rf_in, rf_out, src and its own part of tank, ibias, vcas and the codes; only
+* the runs from the core's edge to the detector, the bias and the buffers stay here.
+cw_tank tank vss 10f
 cw_ibias ibias vss 10f
 cw_vcas vcas vss 10f
 cw_ibias_det ibias_det vss 20f

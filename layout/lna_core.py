@@ -373,7 +373,11 @@ def build(subckts):
     pcin = Placed(cin, ce_x - 2.5 - cin_side, capm_top - cin_side)
     for placed in (pcin, pce):
         top.place(placed.device, placed.x, placed.y)
-    top.rect(MET4, min(pcin.box("top")[0], rg_land[0]), capm_top - 1.0, max(pce.box("top")[2], gx + 0.4), gate_y + 0.4)
+    plate = capm_top - 1.0
+    rg_x = rg_bottom[2] + 0.8
+    top.rect(MET4, rg_x - 0.4, plate, rg_x + 0.4, gate_y + 0.4)
+    top.rect(MET4, gx - 0.4, plate, gx + 0.4, gate_y + 0.4)
+    top.rect(MET4, pcin.box("top")[2] - 1.0, plate, pce.box("top")[0] + 1.0, plate + 0.8)
     rim = pcin.box("bottom")
     top.label(MET3, "rf_in", rim[0] + 0.3, (rim[1] + rim[3]) / 2, (rim[0], rim[1] + 1, rim[0] + MIM_RIM, rim[3] - 1))
 
