@@ -542,94 +542,92 @@ def build(subckts):
     lines_right = max(lines_right, row_right + 1.0)
 
     # RESISTOR FIELD
+    # The field stands right of the array with every end at the bottom. Chains
+    # with an end on a bit bus come first, and the buses run on over their bodies
+    # to the risers, so those bodies must reach above the buses.
     resistors = [name for name in sorted(bank) if bank[name]["model"].endswith("res_high_po")]
-    by_net = {}
-    for name in resistors:
-        by_net.setdefault(bank[name]["nets"][1], name)
-    channel = lambda i: (switch_tap[1] - 2.0 - i * 1.6, switch_tap[1] - 1.2 - i * 1.6)
-    field_top = channel(len(bits))[0] - 1.5
+    gates = {bank[name]["nets"][1]: net for name, net, _, _ in placed_switches}
+    ends = lambda name: bank[name]["nets"][:2]
+    nets = sorted({net for name in resistors for net in ends(name)} | set(gates))
+    channel_nets = ["vdd"] + [net for net in nets if net not in bits and net not in ("vdd", "vss") and not net.startswith("code")]
+    channel = lambda net: (switch_tap[1] - 2.0 - channel_nets.index(net) * 1.6,
+                           switch_tap[1] - 1.2 - channel_nets.index(net) * 1.6)
+    order = [name for name in resistors if set(bits) & set(ends(name))]
+    order += [name for name in resistors if not set(bits) & set(ends(name))]
+    base = switch_tap[1] + HEAD
     chains = []
-    x = xb
-    order = [by_net[bank[name]["nets"][1]] for name, _, _, _ in placed_switches]
-    order += [by_net[net] for net in bits]
-    for position, name in enumerate(order):
-        if position == len(bits):
-            x = max(x, row_right + 3.0)
+    x = max(xb + grid * pitch, row_right + 1.0) + 2.0
+    for name in order:
         w, l = params(bank[name], "w", "l")
         segments = 2 * max(1, math.ceil(l / (2 * SEGMENT)))
         cell = device(Resistor("lna_core_" + name, w, l, segments=segments))
-        pr = Placed(cell, x - cell.pins["extent"][0], field_top - HEAD, mirror=True)
-        top.place(cell, pr.x, pr.y, mirror=True)
+        pr = Placed(cell, x - cell.pins["extent"][0], base)
+        top.place(cell, pr.x, pr.y)
         chains.append((name, pr))
         x = pr.box("extent")[2] + 2.0
     field_right = x
-    field_bottom = min(pr.box("extent")[1] for _, pr in chains)
 
-    vdd_line = channel(0)
-    gate_tap = {}
+    rail_y = switch_tap[1] - 1.2 - len(channel_nets) * 1.6 - 2.0
+    taps = {net: [] for net in channel_nets}
     for name, pr in chains:
-        a_net, b_net = bank[name]["nets"][0], bank[name]["nets"][1]
-        head_a, head_b = pr.box("a"), pr.box("b")
-        if a_net.startswith("code"):
-            top.label(MET1, a_net, *centre(head_a), head_a)
-            k = bits.index(next(net for net in bits if by_drain[net] and bank[by_drain[net]]["nets"][1] == b_net))
-            y0, y1 = channel(1 + k)
-            hx = centre(head_b)[0]
-            gate_tap[b_net] = hx
-            top.via(MET1, MET3, hx - 0.4, head_b[1], hx + 0.4, head_b[1] + 0.8)
-            top.rect(MET3, hx - 0.4, head_b[1], hx + 0.4, y1)
-            top.via(MET1, MET3, hx - 0.4, y0, hx + 0.4, y1)
-            pad_x = next(centre(ps.box("gate"))[0] for n, _, ps, _ in placed_switches if bank[n]["nets"][1] == b_net)
-            top.rect(MET1, min(hx, pad_x) - 0.4, y0, max(hx, pad_x) + 0.4, y1)
-        else:
-            for head, net in ((head_a, a_net), (head_b, b_net)):
-                hx = centre(head)[0]
-                top.via(MET1, MET2, hx - 0.175, head[1], hx + 0.175, head[1] + 0.8)
-                if net == "vdd":
-                    top.rect(MET2, hx - 0.25, head[1], hx + 0.25, vdd_line[1])
-                    top.via(MET1, MET2, hx - 0.25, vdd_line[0], hx + 0.25, vdd_line[1])
-                else:
-                    y0, y1 = line(1 + bits.index(net))
-                    top.rect(MET2, hx - 0.25, head[1], hx + 0.25, y1)
-                    top.via(MET1, MET2, hx - 0.25, y0, hx + 0.25, y1)
+        for head, net in ((pr.box("a"), ends(name)[0]), (pr.box("b"), ends(name)[1])):
+            hx = centre(head)[0]
+            if net.startswith("code"):
+                top.label(MET1, net, *centre(head), head)
+            elif net in bits or net == "vss":
+                y0, y1 = line(1 + bits.index(net)) if net in bits else (rail_y - 2.0, rail_y)
+                top.via(MET1, MET2, hx - 0.175, head[3] - 0.8, hx + 0.175, head[3])
+                top.rect(MET2, hx - 0.25, min(y0, head[1]), hx + 0.25, max(y1, head[3]))
+                top.via(MET1, MET2, hx - 0.25, y0, hx + 0.25, y1)
+                if net in bits:
                     lines_right = max(lines_right, hx + 1.0)
+            else:
+                y0, y1 = channel(net)
+                top.via(MET1, MET3, hx - 0.4, head[1], hx + 0.4, head[1] + 0.8)
+                top.rect(MET3, hx - 0.4, y0, hx + 0.4, head[1] + 0.8)
+                top.via(MET1, MET3, hx - 0.4, y0, hx + 0.4, y1)
+                taps[net].append(hx)
+    for name, pr in chains:
+        cut = pr.box("extent")
+        if cut[0] < lines_right and cut[3] - HEAD - 0.5 < line(0)[1]:
+            sys.exit(f"layout: {name} is too short for the bit buses to cross it; give it fewer segments")
     for i in range(len(bits) + 1):
         y0, y1 = line(i)
         top.rect(MET1, xb - 1.0, y0, lines_right, y1)
 
     for name, net, ps, _ in placed_switches:
         pad = ps.box("gate")
-        k = bits.index(net)
-        y0, y1 = channel(1 + k)
+        gate = bank[name]["nets"][1]
+        y0, y1 = channel(gate)
         px = centre(pad)[0]
         top.via(MET1, MET2, *pad)
         top.rect(MET2, px - 0.3, y0, px + 0.3, pad[3])
-        hx = gate_tap[bank[name]["nets"][1]]
-        if abs(hx - px) < 1.5:
-            top.rect(MET2, min(hx, px) - 0.3, y0, max(hx, px) + 0.3, y1)
-        else:
-            top.via(MET1, MET2, px - 0.3, y0, px + 0.3, y1)
+        top.via(MET1, MET2, px - 0.3, y0, px + 0.3, y1)
+        taps[gate].append(px)
+
+    vdd_x = xb - 3.5
+    taps["vdd"].append(vdd_x)
+    for net, xs in taps.items():
+        if xs:
+            y0, y1 = channel(net)
+            top.rect(MET1, min(xs) - 0.4, y0, max(xs) + 0.4, y1)
 
     # SUPPLY AND GROUND
-    vdd_x = xb - 3.5
-    top.rect(MET1, vdd_x - 0.4, vdd_line[0], field_right, vdd_line[1])
+    vdd_line = channel("vdd")
     top.wire(MET1, [(centre(vdd_join)[0], vdd_join[1] + 0.4), (centre(vdd_join)[0], vdd_join[1] - 1.5), (vdd_x, vdd_join[1] - 1.5)], 0.8)
     top.via(MET1, MET2, *square(vdd_x, vdd_join[1] - 1.5))
     top.rect(MET2, vdd_x - 0.4, vdd_line[0], vdd_x + 0.4, vdd_join[1] - 1.1)
     top.via(MET1, MET2, vdd_x - 0.4, vdd_line[0], vdd_x + 0.4, vdd_line[1])
 
+    rail = (column_x - 2.0, rail_y - 2.0, max(field_right, lines_right), rail_y)
     vss_line = line(0)
     top.via(MET1, MET2, xb - 1.8, vss_line[0], xb - 1.0, vss_line[1])
     top.rect(MET1, xb - 1.8, vss_line[0], xb - 1.0, vss_line[1])
-    top.rect(MET2, xb - 1.8, switch_tap[1], xb - 1.0, vss_line[1])
+    top.rect(MET2, xb - 1.8, rail[1], xb - 1.0, vss_line[1])
     top.via(MET1, MET2, xb - 1.8, switch_tap[1], xb - 1.0, switch_tap[3])
-
-    rail_right = max(field_right, lines_right) + 4.0
-    rail = (column_x - 2.0, field_bottom - 4.0, rail_right, field_bottom - 2.0)
+    top.via(MET1, MET2, xb - 1.8, rail[1], xb - 1.0, rail[3])
     top.rect(MET1, *rail)
     top.label(MET1, "vss", rail[0] + 1.0, centre(rail)[1], (rail[0], rail[1], rail[0] + 2.0, rail[3]))
-    top.rect(MET1, rail_right - 2.0, rail[1], rail_right, switch_tap[3])
-    top.rect(MET1, switch_tap[2] - 0.5, switch_tap[1], rail_right, switch_tap[3])
     drop_x = x3 + m3.pins["low"][2] / 2
     top.rect(MET1, drop_x - 0.4, rail[1], drop_x + 0.4, tap_bottom[3])
     for placed in (pcb, pcfix, pc2):

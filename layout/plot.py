@@ -26,5 +26,7 @@ for info in layout.layer_infos():
         props.dither_pattern = 2 if info.layer in (70, 71, 89) else 5
     view.insert_layer(view.end_layers(), props)
 view.set_config("background-color", "#ffffff")
-view.zoom_fit()
-view.save_image(png, size, int(size * 0.75))
+view.set_config("grid-visible", "false")
+box = layout.top_cell().dbbox()
+view.zoom_box(box.enlarged(pya.DVector(box.width() * 0.02, box.width() * 0.02)))
+view.save_image(png, size, int(size * (box.height() + box.width() * 0.04) / (box.width() * 1.04)))
