@@ -1,6 +1,5 @@
 import math
 import os
-import re
 import sys
 
 import gdstk
@@ -9,7 +8,6 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 GDS = os.path.join(ROOT, "build", "layout", "lna_core.gds")
 
 # LAYERS
-NWELL = (64, 20)
 DIFF = (65, 20)
 TAP = (65, 44)
 POLY = (66, 20)
@@ -148,9 +146,6 @@ class Placed:
             y0, y1 = -y1, -y0
         return (self.x + x0, self.y + y0, self.x + x1, self.y + y1)
 
-    def extent(self):
-        return self.box("extent")
-
 
 # DEVICES
 
@@ -285,10 +280,6 @@ def nfet_cell(name, device):
 
 def centre(box):
     return ((box[0] + box[2]) / 2, (box[1] + box[3]) / 2)
-
-
-def grow(box, d):
-    return (box[0] - d, box[1] - d, box[2] + d, box[3] + d)
 
 
 def square(x, y, half=0.4):
@@ -521,17 +512,17 @@ def build(subckts):
         name = by_drain[net]
         cell = device(nfet_cell("lna_core_" + name, bank[name]))
         finger = snap(bank[name]["params"]["w"] / bank[name]["params"]["nf"])
-        gx_ = next((g for g in gaps if g - 0.5 >= left), left + 0.5)
-        gaps = [g for g in gaps if g > gx_]
-        ps = Placed(cell, gx_ - 0.5, row_top - finger - BAR_GAP - BAR)
+        stub_x = next((g for g in gaps if g - 0.5 >= left), left + 0.5)
+        gaps = [g for g in gaps if g > stub_x]
+        ps = Placed(cell, stub_x - 0.5, row_top - finger - BAR_GAP - BAR)
         top.place(cell, ps.x, ps.y)
-        placed_switches.append((name, net, ps, gx_))
+        placed_switches.append((name, net, ps, stub_x))
         left = ps.box("low")[2] + 4.5
         y0, y1 = line(1 + k)
         bar = ps.box("high")
-        top.rect(MET2, gx_ - 0.25, bar[1], gx_ + 0.25, y1)
-        top.via(MET1, MET2, gx_ - 0.25, bar[1], gx_ + 0.25, bar[3])
-        top.via(MET1, MET2, gx_ - 0.25, y0, gx_ + 0.25, y1)
+        top.rect(MET2, stub_x - 0.25, bar[1], stub_x + 0.25, y1)
+        top.via(MET1, MET2, stub_x - 0.25, bar[1], stub_x + 0.25, bar[3])
+        top.via(MET1, MET2, stub_x - 0.25, y0, stub_x + 0.25, y1)
     row_right = max(ps.box("low")[2] for _, _, ps, _ in placed_switches)
     switch_low = min(ps.box("low")[1] for _, _, ps, _ in placed_switches)
     switch_tap = (xb - 2.0, switch_low - 1.2, row_right + 1.0, switch_low - 0.6)
