@@ -31,7 +31,7 @@ build/rtl/tune_fsm.vvp: $(RTL)
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ -s tune_fsm_cosim $(RTL)
 
-# The script takes a second, so it always runs: a patched copy must never keep an older GDS.
+# The script takes a second, so the target always runs and a patched copy never keeps an older GDS.
 layout: venv
 	$(PYTHON) layout/lna_core.py
 	GDS=build/layout/lna_core.gds PNG=doc/plots/lna_core_layout.png klayout -zz -r layout/plot.py
