@@ -239,8 +239,10 @@ Cfix at 22.32 um until the gain is re-centred.
 The calibration bench also runs on the extracted core. ``signoff sim
 signoff/rapidtune.toml calibration --corner tt --samples 0 -j 2`` ended at
 code 3 from starts 0 and 15 (best code 4), with S21 of 11.02 dB, a loss of
-0.007 dB, search times of 1.33 and 3.13 us and 3.69 mW. The other corners of
-the calibration were not run.
+0.007 dB, search times of 1.33 and 3.13 us and 3.69 mW. At ss (1.7 V, -40 C)
+the same command ended at code 1 from both starts, with S21 of 10.28 dB, no
+loss, search times of 0.93 and 3.33 us and 2.38 mW. The calibration at ff and
+its mismatch samples were not run.
 
 We also ran the script on a scratch copy with other sizes (M1 in 50 fingers,
 M2 at 330 um in 66 fingers, Cin 35 um, Ce 9.5 um, Cfix 20 um, C1 23 um, units
