@@ -14,7 +14,7 @@ RTL := rtl/tune_fsm.sv rtl/tune_fsm_cosim.sv
 # interpreter comes first on PATH for every recipe.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv rtl tables size bench blocks cal test check clean
+.PHONY: all venv rtl layout tables size bench blocks cal test check clean
 
 all: rtl
 
@@ -31,6 +31,11 @@ rtl: build/rtl/tune_fsm.vvp
 build/rtl/tune_fsm.vvp: $(RTL)
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ -s tune_fsm_cosim $(RTL)
+
+# The script takes a second, so the target always runs and a patched copy never keeps an older GDS.
+layout: venv
+	$(PYTHON) layout/lna_core.py
+	GDS=build/layout/lna_core.gds PNG=doc/plots/lna_core_layout.png klayout -zz -r layout/plot.py
 
 tables: venv
 	$(PYTHON) -m rapidtune.tables
@@ -55,7 +60,7 @@ cal: venv rtl
 test: venv rtl
 	$(PYTHON) -m pytest -q tests
 
-check: test size
+check: test size layout
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  echo "== signoff run $$config"; \
