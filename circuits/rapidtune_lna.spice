@@ -16,15 +16,15 @@ xdet tank det_reset sample_a sample_b hold_a hold_b ibias_det vdd vss peak_detec
 xcmp hold_a hold_b compare a_above_b vdd vss strongarm
 
 * LOGIC BUFFERS
-xbuf_code3 d_code3 vss vss vdd vdd code3 sky130_fd_sc_hd__buf_2
-xbuf_code2 d_code2 vss vss vdd vdd code2 sky130_fd_sc_hd__buf_2
-xbuf_code1 d_code1 vss vss vdd vdd code1 sky130_fd_sc_hd__buf_2
-xbuf_code0 d_code0 vss vss vdd vdd code0 sky130_fd_sc_hd__buf_2
-xbuf_sample_a d_sample_a vss vss vdd vdd sample_a sky130_fd_sc_hd__buf_2
-xbuf_sample_b d_sample_b vss vss vdd vdd sample_b sky130_fd_sc_hd__buf_2
-xbuf_det_reset d_det_reset vss vss vdd vdd det_reset sky130_fd_sc_hd__buf_2
-xbuf_compare d_compare vss vss vdd vdd compare sky130_fd_sc_hd__buf_2
-xbuf_decision a_above_b vss vss vdd vdd d_a_above_b sky130_fd_sc_hd__buf_2
+xbuf_code3 d_code3 vss vss vdd vdd code3 sky130_fd_sc_hd__buf_1
+xbuf_code2 d_code2 vss vss vdd vdd code2 sky130_fd_sc_hd__buf_1
+xbuf_code1 d_code1 vss vss vdd vdd code1 sky130_fd_sc_hd__buf_1
+xbuf_code0 d_code0 vss vss vdd vdd code0 sky130_fd_sc_hd__buf_1
+xbuf_sample_a d_sample_a vss vss vdd vdd sample_a sky130_fd_sc_hd__buf_1
+xbuf_sample_b d_sample_b vss vss vdd vdd sample_b sky130_fd_sc_hd__buf_1
+xbuf_det_reset d_det_reset vss vss vdd vdd det_reset sky130_fd_sc_hd__buf_1
+xbuf_compare d_compare vss vss vdd vdd compare sky130_fd_sc_hd__buf_1
+xbuf_decision a_above_b vss vss vdd vdd d_a_above_b sky130_fd_sc_hd__buf_1
 
 * WIRE LOADS
 * Estimates for the undrawn routing between blocks: 0.1 to 0.2 fF/um of metal 2 to 4

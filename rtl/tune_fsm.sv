@@ -102,8 +102,9 @@ module tune_fsm (
           phase     <= phase + 2'd1;
           det_reset <= 1'b0;
           compare   <= (phase == 2'd2) && (state == CLIMB);
+          // Both caps take the start code's value in MEASURE, so that the comparator
+          // sees two held inputs at every decision, the first one included.
           case (phase)
-            2'd0: if (state == MEASURE) track_b <= 1'b0;
             2'd2: begin
               track_a <= 1'b0;
               track_b <= 1'b0;
