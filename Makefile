@@ -13,7 +13,7 @@ RTL := rtl/tune_fsm.sv rtl/tune_fsm_cosim.sv
 # interpreter comes first on PATH for every recipe.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv rtl tables size bench cal test check clean
+.PHONY: all venv rtl tables size bench cal crossings carrier test check clean
 
 all: rtl
 
@@ -46,6 +46,13 @@ bench: venv
 cal: venv rtl
 	$(PYTHON) -m rapidtune.calibration --start $(START) --corner $(CORNER) --temp $(TEMP) \
 	  --vdd $(VDD) --steps --plot
+
+crossings: venv rtl
+	$(PYTHON) -m rapidtune.crossings
+
+# RUNS picks a subset, as corner:dBm:start[:seed] separated by commas.
+carrier: venv rtl
+	$(PYTHON) -m rapidtune.carrier $(if $(RUNS),--runs $(RUNS) --command "make carrier RUNS=$(RUNS)")
 
 test: venv rtl
 	$(PYTHON) -m pytest -q tests

@@ -42,6 +42,12 @@ adac [g_cmp g_dr g_sb g_sa g_c3 g_c2 g_c1 g_c0 g_done] [dcompare ddet_reset dsam
 
 .options interp
 .save v(vdd) v(rst_n) v(done) i(vsup) v(xdut.xdet.det) v(xdut.hold_a) v(xdut.hold_b) v(xdut.code3) v(xdut.code2) v(xdut.code1) v(xdut.code0)
+
+* STRESS READ-OUT
+* Terminals of the devices on the tank, read by rapidtune.calibration.read_stress.
+.save v(xdut.tank) v(xdut.vcas) v(xdut.xcore.mid) v(xdut.xdet.follower_drain)
+.save v(xdut.xcore.xbank.n0) v(xdut.xcore.xbank.n1) v(xdut.xcore.xbank.n2) v(xdut.xcore.xbank.n3)
+.save v(xdut.xcore.xbank.g0) v(xdut.xcore.xbank.g1) v(xdut.xcore.xbank.g2) v(xdut.xcore.xbank.g3)
 .control
 * Stop 0.3 us after done; a search that never ends runs out at 6 us.
 stop when v(done) > 0.9
@@ -52,5 +58,12 @@ delete all
 stop when time > $&tend
 resume
 wrdata calibration_tran.txt v(vdd) v(rst_n) v(done) i(vsup) v(xdut.hold_a) v(xdut.hold_b) v(xdut.code3) v(xdut.code2) v(xdut.code1) v(xdut.code0) v(xdut.xdet.det)
+
+* Stress read-out, with a header of vector names
+set wr_singlescale
+set wr_vecnames
+wrdata calibration_stress.txt v(done) v(xdut.tank) v(xdut.vcas) v(xdut.xcore.mid) v(xdut.xdet.follower_drain) v(xdut.xdet.det) v(xdut.xcore.xbank.n0) v(xdut.xcore.xbank.n1) v(xdut.xcore.xbank.n2) v(xdut.xcore.xbank.n3) v(xdut.xcore.xbank.g0) v(xdut.xcore.xbank.g1) v(xdut.xcore.xbank.g2) v(xdut.xcore.xbank.g3)
+unset wr_singlescale
+unset wr_vecnames
 .endc
 .end

@@ -3,7 +3,7 @@
 .include circuits/lna_core.spice
 
 * Lg and Ls as printed by python -m rapidtune.size
-.param lg=44.6n ls=3.41n ld=12n vcas_bias=1.2
+.param lg=44.8n ls=3.32n ld=12n vcas_bias=1.2
 
 * SUPPLY AND BIAS STAND-INS
 vsup vdd 0 {vdd}

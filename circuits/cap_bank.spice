@@ -1,21 +1,28 @@
 .subckt cap_bank tank code3 code2 code1 code0 vdd vss
 
-* Each bit is a MIM in series with an nfet switch to vss. An off switch's node is held at
-* vdd by its pull-up so the junction stays reverse biased. The gate resistors stretch the
+* Each bit is a MIM in series with an nfet switch to vss. The gate resistors stretch the
 * bank edges to at least 10 ns, because a fast edge on bit 3 steps the tank and the peak
 * detector keeps the overshoot.
+
+* OFF-NODE BIAS
+* An off switch's node carries the tank swing. Held at vdd it peaked 2.2 to 2.3 V above
+* the grounded gate at -20 dBm, so the pull-ups return to about 0.55 vdd instead. That
+* keeps the node above vss over the swing, so the junction stays reverse biased.
+xbias_top vdd off_bias vss sky130_fd_pr__res_high_po w=0.35 l=44.19 ; 45 kohm
+xbias_bottom off_bias vss vss sky130_fd_pr__res_high_po w=0.35 l=54.23 ; 55 kohm
+xbias_cap off_bias vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 ; 1 pF
 
 * BIT 0
 xc0a tank n0 sky130_fd_pr__cap_mim_m3_1 w=6.75 l=6.75 ; 96 fF unit, about 1.6% of frequency per code
 xs0 n0 g0 vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 ; Ron 33 ohm, bit Q near 40, width doubles per bit
-xp0 vdd n0 vss sky130_fd_pr__res_high_po w=0.35 l=200 ; 200 kohm, 9 uA when on
+xp0 off_bias n0 vss sky130_fd_pr__res_high_po w=0.35 l=200 ; 200 kohm, 5 uA when on
 xr0 code0 g0 vss sky130_fd_pr__res_high_po w=0.35 l=248.3 ; 248 kohm, halves per bit for the same RC
 
 * BIT 1
 xc1a tank n1 sky130_fd_pr__cap_mim_m3_1 w=6.75 l=6.75
 xc1b tank n1 sky130_fd_pr__cap_mim_m3_1 w=6.75 l=6.75
 xs1 n1 g1 vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
-xp1 vdd n1 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xp1 off_bias n1 vss sky130_fd_pr__res_high_po w=0.35 l=200
 xr1 code1 g1 vss sky130_fd_pr__res_high_po w=0.35 l=123.67
 
 * BIT 2
@@ -24,7 +31,7 @@ xc2b tank n2 sky130_fd_pr__cap_mim_m3_1 w=6.75 l=6.75
 xc2c tank n2 sky130_fd_pr__cap_mim_m3_1 w=6.75 l=6.75
 xc2d tank n2 sky130_fd_pr__cap_mim_m3_1 w=6.75 l=6.75
 xs2 n2 g2 vss vss sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
-xp2 vdd n2 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xp2 off_bias n2 vss sky130_fd_pr__res_high_po w=0.35 l=200
 xr2 code2 g2 vss sky130_fd_pr__res_high_po w=0.35 l=61.35
 
 * BIT 3
@@ -37,7 +44,7 @@ xc3f tank n3 sky130_fd_pr__cap_mim_m3_1 w=6.75 l=6.75
 xc3g tank n3 sky130_fd_pr__cap_mim_m3_1 w=6.75 l=6.75
 xc3h tank n3 sky130_fd_pr__cap_mim_m3_1 w=6.75 l=6.75
 xs3 n3 g3 vss vss sky130_fd_pr__nfet_01v8 w=160 l=0.15 nf=32 ad=23.2 as=24.65 pd=169.28 ps=179.86
-xp3 vdd n3 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xp3 off_bias n3 vss sky130_fd_pr__res_high_po w=0.35 l=200
 xr3 code3 g3 vss sky130_fd_pr__res_high_po w=0.35 l=30.14
 
 .ends cap_bank

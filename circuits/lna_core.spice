@@ -6,28 +6,28 @@
 
 * INPUT
 xcin gate rf_in sky130_fd_pr__cap_mim_m3_1 w=38.6 l=38.6 ; 3 pF, six times Ct so it barely detunes the input
-xm1 mid gate src vss sky130_fd_pr__nfet_01v8_lvt w=300 l=0.25 nf=60 ad=43.5 as=44.95 pd=317.4 ps=328 ; lowest NF of eq. (3) at the gain target with gm/gds above 40, gm/ID 16.8
-xce gate src sky130_fd_pr__cap_mim_m3_1 w=8.4 l=8.4 ; 146 fF, sets Ct for 11 dB and stays under 30% of Ct
+xm1 mid gate src vss sky130_fd_pr__nfet_01v8_lvt w=200 l=0.5 nf=40 ad=29 as=30.45 pd=211.6 ps=222.2 ; lowest NF of eq. (3) at the gain target and the board's Lg, gm/ID 11.4; L = 0.5 keeps gm1 near the bias's 1/Rb over temperature
+xce gate src sky130_fd_pr__cap_mim_m3_1 w=4.28 l=4.28 ; 39 fF, sets Ct for 11 dB, 7% of Ct
 
 * CASCODE
 xm2 tank vcas mid vss sky130_fd_pr__nfet_01v8_lvt w=300 l=0.15 nf=60 ad=43.5 as=44.95 pd=317.4 ps=328 ; gm2 near gm1 keeps eq. (1) close to its long-channel value
 xcb vcas vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 ; 2 pF
 
 * BIAS MIRROR
-xm3 ibias ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.25 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32 ; W1/10, same finger width
+xm3 ibias ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 ; W1/10, same finger width
 xcf ibias vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 ; 2 pF, filters M3 and bias noise ahead of Rg
 xrg ibias gate vss sky130_fd_pr__res_high_po w=0.35 l=19.7 ; 20 kohm, well above the gate impedance; with Cin it sets the gate's settling at start-up
 
 * TANK
-xrd1 vdd tank vss sky130_fd_pr__res_high_po w=1.41 l=9.49 ; four of 2.47 kohm, 36% of the tank loss
-xrd2 vdd tank vss sky130_fd_pr__res_high_po w=1.41 l=9.49
-xrd3 vdd tank vss sky130_fd_pr__res_high_po w=1.41 l=9.49
-xrd4 vdd tank vss sky130_fd_pr__res_high_po w=1.41 l=9.49
-xcfix tank vss sky130_fd_pr__cap_mim_m3_1 w=22.32 l=22.32 ; 1.01 pF, puts 866 MHz at code 7 with 12 nH
+xrd1 vdd tank vss sky130_fd_pr__res_high_po w=1.41 l=12.14 ; four of 3.08 kohm, 28% of the tank loss
+xrd2 vdd tank vss sky130_fd_pr__res_high_po w=1.41 l=12.14
+xrd3 vdd tank vss sky130_fd_pr__res_high_po w=1.41 l=12.14
+xrd4 vdd tank vss sky130_fd_pr__res_high_po w=1.41 l=12.14
+xcfix tank vss sky130_fd_pr__cap_mim_m3_1 w=5.55 l=5.55 ; 65 fF, puts 866 MHz at code 7 with 12 nH
 xbank tank code3 code2 code1 code0 vdd vss cap_bank
 
 * OUTPUT TAP
-xc1 tank rf_out sky130_fd_pr__cap_mim_m3_1 w=21.66 l=21.66 ; 0.95 pF, loads the tank with 0.77 mS from 50 ohm
-xc2 rf_out vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 ; 2 pF
+xc1 tank rf_out sky130_fd_pr__cap_mim_m3_1 w=33.68 l=33.68 ; 2.29 pF, loads the tank with 1.22 mS from 50 ohm
+xc2 rf_out vss sky130_fd_pr__cap_mim_m3_1 w=54.62 l=54.62 ; 6 pF, its susceptance well above the 50 ohm's conductance, so the load follows C1:C2 more than the MIM corner
 
 .ends lna_core

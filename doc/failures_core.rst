@@ -123,3 +123,60 @@ inversion. bias_gen's beta multiplier holds gm1 near 1/Rb instead. size.py's
 res and cap corner runs scale the reference as 1/Rb and move S21 by -0.03 and
 -0.04 dB (res high and low), +0.24 dB (cap high) and -0.40 dB (cap low). This must be rechecked with bias_gen in
 place of the ideal source.
+
+S21 under 10 dB at a passive crossing
+-------------------------------------
+
+With ss transistors, res high and cap low at -40 C and 1.7 V, the best code gave
+9.97 dB, and the 32 crossing points spanned 9.97 to 11.95 dB (sparam bench through
+rapidtune.crossings, schematic, commit 1a65ea5). Three effects of about the same
+size added up:
+
+- cap low took 0.6 dB. C2 was 2 pF, whose susceptance at 866 MHz (12 mS) is below
+  the 50 ohm's 20 mS, so the load conductance at the tank followed the absolute value
+  of C1 rather than the C1:C2 ratio.
+- res high took 0.7 dB, because gm1 follows 1/Rb and Rd carried only 36% of the loss.
+- 85 C gave 0.6 dB more than -40 C, because M1 at gm/ID 16.8 (L = 0.25) gains more
+  gm1 from the bias current's rise with temperature than the beta multiplier's own
+  devices do.
+
+We raised C2 to 6 pF and C1 to hold the load (Cfix gives up what the tap adds to the
+tank). The cap effect fell to 0.1 dB or less, but the six outermost points still
+spanned 10.28 to 11.70 dB, and raising C1 for 0.6 dB more gain put the top at
+12.28 dB (ff, res low, cap high, 85 C, 1.9 V). Two more versions were set aside on
+the same six points:
+
+- Ls of 4.0 and 4.7 nH, with Ce trimmed to hold the input resonance, cut the spread
+  to 1.31 and 1.29 dB, but cost 0.7 to 1.2 dB of gain and took S11 to -10 dB.
+- M1 at W = 250 and 200 with L = 0.25 cut it to 1.31 and 1.18 dB, but Ce had to grow
+  to about half of Ct to keep the input tuned to the board's Lg.
+
+A longer channel did better: L = 0.35 gave a spread of 1.06 dB and L = 0.5 at W =
+150 gave 0.56 dB, with the gain 0.5 and 1.5 dB lower. In stronger inversion M1's
+gm follows the beta multiplier's 1/Rb over temperature. The tables hold L = 0.5 and
+not 0.35, so the core now uses M1 at W = 200, L = 0.5 (gm/ID 11.4), Ce of 39 fF, Rd
+of 770 ohm (28% of the loss) and a load of 1.22 mS (C1 2.29 pF, C2 6 pF). size.py
+sizes that core with a port resistance of 45 ohm, which returns the top level's Ls
+of 3.33 nH, and it now rejects any width whose Lg is more than 5% from the board's
+44.4 nH. The crossing run spans 10.77 to 11.66 dB (doc/crossings.rst).
+
+Bank switches above 1.98 V
+--------------------------
+
+The off bank switches' nodes were pulled up to vdd, and the node follows the tank's
+swing through its MIM, so the drain rose 2.2 to 2.3 V above the grounded gate with
+a -20 dBm carrier (design review, finding 14). The pull-ups now return to a node
+held at 0.55 vdd by a 45 and 55 kohm res_high_po divider with a 1 pF MIM. In a
+transient of the top level at a fixed code with a -20 dBm carrier (ss, tt and ff
+with each res and cap pairing, codes 0, 1, 4, 7, 11, 14 and 15, schematic), the
+off drains stayed between 0.45 and 1.39 V, so the junctions stay reverse biased and
+no gate-drain pair exceeds 1.3 V. M2's drain-source peaked at 1.70 V (ff, res high,
+cap low, -40 C, 1.9 V, code 1).
+
+Bank steps
+----------
+
+The bank itself is unchanged, and so is its binary-weighting limit. Over the
+lna_core_ac runs at tt, ss and ff and at the four mixed pairings, the steps span
+1.21 to 2.22% against 1.3 to 2.1%. 866 MHz falls within codes 4 to 11 and the bank
+Q is at least 33 at codes 1 to 15 (27 at code 0).

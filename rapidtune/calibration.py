@@ -89,6 +89,71 @@ def run_small_signal(folder, header_path, netlist_path):
     return [sparam.code_figures(folder, code) for code in sparam.CODES]
 
 
+# STRESS READ-OUT
+# Terminals (drain, gate, source, bulk) of each 1.8 V device whose drain or gate sits on
+# the tank; "0" is the bench's ground.
+STRESS_DEVICES = {
+    "m2": ("xdut.tank", "xdut.vcas", "xdut.xcore.mid", "0"),
+    "bank_s0": ("xdut.xcore.xbank.n0", "xdut.xcore.xbank.g0", "0", "0"),
+    "bank_s1": ("xdut.xcore.xbank.n1", "xdut.xcore.xbank.g1", "0", "0"),
+    "bank_s2": ("xdut.xcore.xbank.n2", "xdut.xcore.xbank.g2", "0", "0"),
+    "bank_s3": ("xdut.xcore.xbank.n3", "xdut.xcore.xbank.g3", "0", "0"),
+    "det_input": ("xdut.xdet.follower_drain", "xdut.tank", "xdut.xdet.det", "0"),
+}
+STRESS_SETTLE = 0.1e-6      # after done, before the window opens
+
+
+def read_named_columns(path):
+    """A wrdata file written with wr_singlescale and wr_vecnames, as {name: column}."""
+    path = Path(path)
+    if not path.is_file():
+        raise SimulationError(f"{path.name}: ngspice wrote no data file")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) < 2:
+        raise SimulationError(f"{path.name}: no data")
+    names = [name.lower().removeprefix("v(").removesuffix(")") for name in lines[0]]
+    try:
+        data = np.array([[float(field) for field in fields] for fields in lines[1:]])
+    except ValueError as exc:
+        raise SimulationError(f"{path.name}: {exc}") from exc
+    if data.ndim != 2 or data.shape[1] != len(names) or not np.all(np.isfinite(data)):
+        raise SimulationError(f"{path.name}: rows do not match the {len(names)} named columns")
+    return dict(zip(names, data.T))
+
+
+def terminal_stress(columns, after, devices=None):
+    """Worst |V| between each device's terminal pairs from `after` to the end of the run.
+
+    Returns {device: {"gs", "gd", "ds", "db"}} in volts.
+    """
+    devices = STRESS_DEVICES if devices is None else devices
+    time = columns.get("time")
+    if time is None:
+        raise SimulationError("the stress read-out has no time column")
+    window = time >= after
+    if np.count_nonzero(window) < 10:
+        raise SimulationError("the stress window after done holds too few points")
+
+    def node(name):
+        if name == "0":
+            return np.zeros(np.count_nonzero(window))
+        if name not in columns:
+            raise SimulationError(f"the stress read-out has no node {name}")
+        return columns[name][window]
+
+    result = {}
+    for device, (drain, gate, source, bulk) in devices.items():
+        d, g, s, b = node(drain), node(gate), node(source), node(bulk)
+        result[device] = {name: float(np.max(np.abs(pair)))
+                          for name, pair in (("gs", g - s), ("gd", g - d), ("ds", d - s), ("db", d - b))}
+    return result
+
+
+def read_stress(path, finish):
+    """Terminal stress in steady state after done, from the deck's calibration_stress.txt."""
+    return terminal_stress(read_named_columns(path), finish + STRESS_SETTLE)
+
+
 def plot(path, time, wave, figures, start_code, point):
     import matplotlib
     matplotlib.use("Agg")

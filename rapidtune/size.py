@@ -14,7 +14,7 @@ OMEGA = 2 * math.pi * FREQUENCY
 SOURCE_RESISTANCE = 50.0
 CORE_CURRENT = 1.5e-3
 MIRROR_RATIO = 10
-PORT_RESISTANCE = 55.0      # seen through Lg, above 50 ohm for extra series feedback
+PORT_RESISTANCE = 45.0      # seen through Lg; gives the top level's Ls of 3.33 nH at L = 0.5
 GAIN_TARGET_DB = 11.0       # calibrated S21 at the best code, tank ideally tuned
 MIM_SHARE_MAX = 0.30        # Ce as a fraction of Ct
 FINGER_WIDTH = 5.0
@@ -23,7 +23,7 @@ INPUT_COUPLING = 3.0e-12    # Cin, large against Ct
 BIAS_RESISTANCE = 20e3      # Rg, short enough for the gate to settle within 1 us of power-up
 M1_VDS = 0.6
 VCAS = 1.2
-CANDIDATE_LENGTHS = (0.15, 0.18, 0.25, 0.5)
+CANDIDATE_LENGTHS = (0.5,)  # in stronger inversion gm1 follows the bias's 1/Rb over temperature
 VCAS_TOLERANCE = 0.1        # bias_gen's vcas accuracy
 MIRROR_ERROR_MAX = 0.05     # core current change over that tolerance
 
@@ -34,16 +34,18 @@ M2_WIDTH = 300.0
 M2_VDS = 0.6
 
 # INDUCTORS
+BOARD_LG = 44.4e-9          # off chip, benches/board.spice
+LG_TOLERANCE = 0.05         # a candidate needing another Lg detunes the input
 LG_Q = 40.0
 LS_Q = 8.0
 LD = 12e-9
 LD_Q = 8.0
 
 # TANK BUDGET
-TANK_Q = 3.4                # omega*C/G at the best code
-RD_SHARE = 0.36             # of the tank loss conductance
+TANK_Q = 3.3                # omega*C/G at the best code
+RD_SHARE = 0.28             # of the tank loss conductance
 OTHER_SHARE = 0.05          # bank, M2 drain and pull-ups, from the tank probe at tt
-TAP_SHUNT = 2.0e-12         # C2
+TAP_SHUNT = 6.0e-12         # C2
 RD_WIDTH = 1.41             # equal to Rb in bias_gen
 RD_SEGMENTS = 4
 
@@ -306,12 +308,12 @@ def optimise():
         for length in CANDIDATE_LENGTHS:
             for width in np.arange(100.0, 1201.0, 50.0):
                 candidate = size_candidate(device, table, length, float(width), m2_table, tank)
-                if candidate is None:
+                if candidate is None or abs(candidate["lg"] / BOARD_LG - 1) > LG_TOLERANCE:
                     continue
                 if best is None or candidate["nf_db"] < best["nf_db"]:
                     best = candidate
     if best is None:
-        raise SimulationError("no M1 size meets the gain target with Ce within its MIM share")
+        raise SimulationError("no M1 size meets the gain target with Ce within its MIM share and the board's Lg")
     return best, tank
 
 
@@ -325,6 +327,7 @@ def core_lines(design, tank):
         "xce": f"w={mim_side(design['ce'])} l={mim_side(design['ce'])}",
         "xrd": f"w={RD_WIDTH} l={tank['rd_segment_length']}",
         "xc1": f"w={tank['tap_series_side']} l={tank['tap_series_side']}",
+        "xc2": f"w={tank['tap_shunt_side']} l={tank['tap_shunt_side']}",
     }
     return rows
 
