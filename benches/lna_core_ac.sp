@@ -58,6 +58,25 @@ iprobe_t 0 tank_t dc 0 ac 1
 vbank tank_b 0 dc {vdd} ac 1
 xbank_b tank_b code3 code2 code1 code0 vdd 0 cap_bank
 
+* STRESS COPY
+* A -20 dBm carrier (63.2 mV peak EMF from 50 ohm) with the bank at the best code, for the
+* terminal voltages of M2 and the bank switches in steady state.
+vrf_x drive_x 0 dc 0 sin(0 63.246m 866e6)
+rsrc_x drive_x p_x 50
+xlg_x p_x in_x lumped_inductor l={lg} q=40 f0=866e6
+cpi_x in_x 0 0.2p
+xcore_x in_x out_x tank_x src_x bias_x vcas code3_x code2_x code1_x code0_x vdd 0 lna_core
+xls_x src_x 0 lumped_inductor l={ls} q=8 f0=866e6
+xld_x vdd tank_x lumped_inductor l={ld} q=8 f0=866e6
+cdet_x tank_x 0 20f
+ib_x vdd bias_x 150u
+cpo_x out_x 0 0.2p
+rload_x out_x 0 50
+vx3 code3_x 0 0
+vx2 code2_x 0 0
+vx1 code1_x 0 0
+vx0 code0_x 0 0
+
 * GATE EDGE, BIT 3 FROM A KIT BUFFER
 vstep step_e 0 pwl(0 0 5n 0 5.3n {vdd} 60n {vdd} 60.3n 0)
 rstep step_e a_e 100
@@ -184,6 +203,14 @@ alter vc0 dc = $&level
 alter vc1 dc = $&level
 alter vc2 dc = $&level
 alter vc3 dc = $&level
+let level0 = supply * (best % 2)
+let level1 = supply * (floor(best / 2) % 2)
+let level2 = supply * (floor(best / 4) % 2)
+let level3 = supply * (floor(best / 8) % 2)
+alter vx0 dc = $&level0
+alter vx1 dc = $&level1
+alter vx2 dc = $&level2
+alter vx3 dc = $&level3
 let edge_low = 0.1 * supply
 let edge_high = 0.9 * supply
 tran 25p 110n
@@ -191,7 +218,52 @@ meas tran gate_rise trig v(xcore_e.xbank.g3) val=edge_low rise=1 targ v(xcore_e.
 meas tran gate_fall trig v(xcore_e.xbank.g3) val=edge_high fall=1 targ v(xcore_e.xbank.g3) val=edge_low fall=1
 meas tran tank_max max v(tank_e) from=5n to=55n
 meas tran tank_min min v(tank_e) from=60n to=110n
+
+* Stress over the last 50 ns: the worst pair of each device, and the lowest switch drain
+let m2_ds = v(tank_x) - v(xcore_x.mid)
+let m2_gd = v(tank_x) - v(vcas)
+let m2_gs = v(vcas) - v(xcore_x.mid)
+meas tran m2_ds_max max m2_ds from=60n to=110n
+meas tran m2_gd_max max m2_gd from=60n to=110n
+meas tran m2_gs_max max m2_gs from=60n to=110n
+meas tran m2_db_max max v(tank_x) from=60n to=110n
+let bank_worst = 0
+let drain_low = 10
+foreach bit 0 1 2 3
+  let drain = v(xcore_x.xbank.n{$bit})
+  let gate = v(xcore_x.xbank.g{$bit})
+  let pair_dg = abs(drain - gate)
+  let pair_ds = abs(drain)
+  let pair_gs = abs(gate)
+  meas tran dg_peak max pair_dg from=60n to=110n
+  meas tran ds_peak max pair_ds from=60n to=110n
+  meas tran gs_peak max pair_gs from=60n to=110n
+  meas tran drain_min min drain from=60n to=110n
+  if dg_peak > bank_worst
+    let bank_worst = dg_peak
+  end
+  if ds_peak > bank_worst
+    let bank_worst = ds_peak
+  end
+  if gs_peak > bank_worst
+    let bank_worst = gs_peak
+  end
+  if drain_min < drain_low
+    let drain_low = drain_min
+  end
+end
+let m2_worst = m2_ds_max
+if m2_gd_max > m2_worst
+  let m2_worst = m2_gd_max
+end
+if m2_gs_max > m2_worst
+  let m2_worst = m2_gs_max
+end
 setplot const
+let m2_pair_v = tran1.m2_worst
+let m2_drain_bulk_v = tran1.m2_db_max
+let bank_pair_v = tran1.bank_worst
+let bank_drain_min_v = tran1.drain_low
 let gate_rise_ns = tran1.gate_rise * 1e9
 let gate_fall_ns = tran1.gate_fall * 1e9
 let tank_kick_v = tran1.tank_max - supply
@@ -247,5 +319,9 @@ echo "gate_rise_ns = $&gate_rise_ns"
 echo "gate_fall_ns = $&gate_fall_ns"
 echo "tank_kick_v = $&tank_kick_v"
 echo "tank_dip_v = $&tank_dip_v"
+echo "m2_pair_v = $&m2_pair_v"
+echo "m2_drain_bulk_v = $&m2_drain_bulk_v"
+echo "bank_pair_v = $&bank_pair_v"
+echo "bank_drain_min_v = $&bank_drain_min_v"
 .endc
 .end

@@ -29,6 +29,12 @@ BLOCKS = {
              "columns": [("s21_best_db", "one", ".2f"), ("best_code", "one", ".0f"),
                          ("nf_db", "one", ".2f"), ("s11_db", "one", ".1f"),
                          ("s22_db", "one", ".1f"), ("k_min", "one", ".2f")]},
+    "tank": {"bench": "lna_core_ac", "title": "Tank and bank (lna_core_ac bench)", "points": "all",
+             "columns": [("best_code", "one", ".0f"), ("q_bank_min", "one", ".1f"),
+                         ("q_bank_off", "one", ".1f"), ("step_min_pct", "one", ".2f"),
+                         ("step_max_pct", "one", ".2f"), ("monotonic", "one", ".0f"),
+                         ("swing_m20dbm_v", "one", ".2f"), ("m2_pair_v", "one", ".2f"),
+                         ("bank_pair_v", "one", ".2f"), ("bank_drain_min_v", "one", ".2f")]},
     "bias": {"bench": "startup", "title": "Bias (startup bench)", "points": "all",
              "columns": [("design_ma", "one", ".3f"), ("settle_us", "max", ".3f"),
                          ("core_ma", "min", ".3f"), ("startup_ua", "max", ".3f")]},
@@ -47,10 +53,16 @@ BLOCKS = {
 }
 
 # LIMITS
-# (block, figure, lower, upper); the core rows hold on the extracted core, so the
-# schematic figures here carry the margin for extraction.
+# (block, figure, lower, upper). The core's S21 limit holds on the extracted core, so the
+# schematic figures here must carry the margin for extraction. An on switch holds its
+# drain within millivolts of vss, so the junction check allows 0.1 V of forward bias.
 LIMITS = [("core", "s21_best_db", 10.3, 12.0), ("core", "nf_db", None, 3.5),
           ("core", "s11_db", None, -9.0), ("core", "k_min", 1.0, None),
+          ("tank", "best_code", 2, 13), ("tank", "q_bank_min", 25.0, None),
+          ("tank", "q_bank_off", 25.0, None), ("tank", "step_min_pct", 1.3, None),
+          ("tank", "step_max_pct", None, 2.1), ("tank", "monotonic", 1, None),
+          ("tank", "m2_pair_v", None, 1.98), ("tank", "bank_pair_v", None, 1.98),
+          ("tank", "bank_drain_min_v", -0.1, None),
           ("bias", "settle_us", None, 1.0), ("bias", "startup_ua", None, 1.0)]
 SPREAD_LIMIT_DB = 2.0
 
@@ -223,6 +235,12 @@ def write_doc(path, results, failures, found, run):
             continue
         title = BLOCKS[block]["title"]
         lines += [title, "-" * len(title), ""]
+        if block == "tank":
+            lines += ["This bench drives the core from an ideal 150 uA and a 1.2 V vcas. Its stress",
+                      "copy holds the best code under a -20 dBm carrier and gives the worst terminal",
+                      "pair of M2 (m2_pair_v) and of the bank switches (bank_pair_v), and the lowest",
+                      "switch drain (bank_drain_min_v), over the last 50 ns of a 110 ns transient.",
+                      "The tank swing is the linear one at -20 dBm.", ""]
         if BLOCKS[block]["points"] == "far":
             lines += ["This bench takes close to 3 CPU minutes a point, so it ran at the four",
                       "points furthest apart (slow, cold, 1.7 V against fast, hot, 1.9 V, each",
