@@ -136,29 +136,34 @@ size added up:
   the 50 ohm's 20 mS, so the load conductance at the tank followed the absolute value
   of C1 rather than the C1:C2 ratio.
 - res high took 0.7 dB, because gm1 follows 1/Rb and Rd carried only 36% of the loss.
-- 85 C gave 0.6 dB more than -40 C, because M1 at gm/ID 16.8 (L = 0.25) gains more
-  gm1 from the bias current's rise with temperature than the beta multiplier's own
-  devices do.
+- 85 C gave 0.6 dB more than -40 C. The bias current rises by about 60% over that
+  range, and M1 at gm/ID 16.8 (L = 0.25) turns more of it into gm1 than the beta
+  multiplier's constant-gm relation allows for.
 
 We raised C2 to 6 pF and C1 to hold the load (Cfix gives up what the tap adds to the
-tank). The cap effect fell to 0.1 dB or less, but the six outermost points still
-spanned 10.28 to 11.70 dB, and raising C1 for 0.6 dB more gain put the top at
-12.28 dB (ff, res low, cap high, 85 C, 1.9 V). Two more versions were set aside on
-the same six points:
+tank). At the six outermost crossing points (sparam bench, schematic) the cap effect
+fell to 0.1 dB or less, but S21 still spanned 10.28 to 11.70 dB. Raising C1 for
+0.6 dB more gain put the top of the 32 points at 12.28 dB (ff, res low, cap high,
+85 C, 1.9 V). Two more versions were set aside on the six points:
 
 - Ls of 4.0 and 4.7 nH, with Ce trimmed to hold the input resonance, cut the spread
   to 1.31 and 1.29 dB, but cost 0.7 to 1.2 dB of gain and took S11 to -10 dB.
 - M1 at W = 250 and 200 with L = 0.25 cut it to 1.31 and 1.18 dB, but Ce had to grow
-  to about half of Ct to keep the input tuned to the board's Lg.
+  to 206 and 267 fF, far above 30% of Ct, to keep the input tuned to the board's Lg.
 
-A longer channel did better: L = 0.35 gave a spread of 1.06 dB and L = 0.5 at W =
-150 gave 0.56 dB, with the gain 0.5 and 1.5 dB lower. In stronger inversion M1's
-gm follows the beta multiplier's 1/Rb over temperature. The tables hold L = 0.5 and
-not 0.35, so the core now uses M1 at W = 200, L = 0.5 (gm/ID 11.4), Ce of 39 fF, Rd
-of 770 ohm (28% of the loss) and a load of 1.22 mS (C1 2.29 pF, C2 6 pF). size.py
-sizes that core with a port resistance of 45 ohm, which returns the top level's Ls
-of 3.33 nH, and it now rejects any width whose Lg is more than 5% from the board's
-44.4 nH. The crossing run spans 10.77 to 11.66 dB (doc/crossings.rst).
+A longer channel did better. L = 0.35 gave a spread of 1.06 dB and L = 0.5 at
+W = 150 gave 0.56 dB, with the gain 0.5 and 1.5 dB lower. In stronger inversion M1's
+gm follows the beta multiplier's 1/Rb over temperature. The gm/ID tables hold
+L = 0.5 and not 0.35, so the core now uses M1 at W = 200, L = 0.5 (gm/ID 11.4), Ce of
+39 fF, and a load of 1.22 mS (C1 2.29 pF, C2 6 pF) against an Rd of 770 ohm, which
+is 28% of the loss. size.py sizes that core with a port resistance of 45 ohm, which
+returns the top level's Ls of 3.33 nH, and it now rejects any width whose Lg is more
+than 5% from the board's 44.4 nH.
+
+The crossing run (doc/crossings.rst, commit 5f569d5) spans 10.77 to 11.66 dB. The
+temperature term is now under 0.1 dB and the cap term about 0.15 dB. The res term
+(0.57 dB) is the largest left, and a larger Rd share would cut it only at the cost
+of gain or of the loaded Q.
 
 Bank switches above 1.98 V
 --------------------------
@@ -166,17 +171,23 @@ Bank switches above 1.98 V
 The off bank switches' nodes were pulled up to vdd, and the node follows the tank's
 swing through its MIM, so the drain rose 2.2 to 2.3 V above the grounded gate with
 a -20 dBm carrier (design review, finding 14). The pull-ups now return to a node
-held at 0.55 vdd by a 45 and 55 kohm res_high_po divider with a 1 pF MIM. In a
-transient of the top level at a fixed code with a -20 dBm carrier (ss, tt and ff
-with each res and cap pairing, codes 0, 1, 4, 7, 11, 14 and 15, schematic), the
-off drains stayed between 0.45 and 1.39 V, so the junctions stay reverse biased and
-no gate-drain pair exceeds 1.3 V. M2's drain-source peaked at 1.70 V (ff, res high,
-cap low, -40 C, 1.9 V, code 1).
+held at 0.55 vdd by a 45 and 55 kohm res_high_po divider with a 1 pF MIM.
+
+In the crossing run, the stress copy of lna_core_ac (best code, -20 dBm) puts the
+worst pair of a bank switch at 1.91 V, which is an on switch's gate at a 1.9 V vdd.
+The lowest switch drain is -0.01 V, an on switch's drain. Fixed-code transients of
+the top level with a -20 dBm carrier (ss, tt and ff, codes 0, 1, 4, 7, 11, 14 and 15,
+schematic, a deck kept outside the repository) kept the off drains between 0.45 and
+1.39 V. M2's drain-source peaks at 1.81 V in the crossing run (ss, res high, cap low,
+-40 C, 1.9 V, with the bench's ideal 1.2 V vcas) and at 1.58 V in the calibration at
+ss and -20 dBm (doc/carrier.rst).
 
 Bank steps
 ----------
 
-The bank itself is unchanged, and so is its binary-weighting limit. Over the
-lna_core_ac runs at tt, ss and ff and at the four mixed pairings, the steps span
-1.21 to 2.22% against 1.3 to 2.1%. 866 MHz falls within codes 4 to 11 and the bank
-Q is at least 33 at codes 1 to 15 (27 at code 0).
+The bank itself is unchanged, and so is its binary-weighting limit (see Tuning steps
+and range). Over the 32 crossing points (lna_core_ac, schematic) the steps span
+1.21 to 2.22% against 1.3 to 2.1%: the smallest are at cap low and the largest at cap
+high, because the MIM share of the tank moves with the cap corner. 866 MHz falls
+within codes 4 to 11, and the bank Q is at least 32 at codes 1 to 15 and 25.5 at
+code 0.

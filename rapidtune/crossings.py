@@ -141,9 +141,9 @@ def misses(results):
                 continue
             value = row[name]
             if lower is not None and not value >= lower:
-                found.append(f"{block} {name} = {value:.3g} at {label(point)}, limit {lower:g} or more")
+                found.append(f"{block} {name} = {value:.4g} at {label(point)}, limit {lower:g} or more")
             if upper is not None and not value <= upper:
-                found.append(f"{block} {name} = {value:.3g} at {label(point)}, limit {upper:g} or less")
+                found.append(f"{block} {name} = {value:.4g} at {label(point)}, limit {upper:g} or less")
     gains = [row["s21_best_db"] for row in results.get("core", {}).values() if row is not None]
     if gains and max(gains) - min(gains) > SPREAD_LIMIT_DB:
         found.append(f"core S21 spread {max(gains) - min(gains):.2f} dB, limit {SPREAD_LIMIT_DB:g} dB")
