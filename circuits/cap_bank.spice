@@ -5,9 +5,10 @@
 * detector keeps the overshoot.
 
 * OFF-NODE BIAS
-* An off switch's node carries the tank swing. Held at vdd it peaked 2.2 to 2.3 V above
-* the grounded gate at -20 dBm, so the pull-ups return to about 0.55 vdd instead. That
-* keeps the node above vss over the swing, so the junction stays reverse biased.
+* An off switch's node follows the tank swing through its MIM, so a node held at vdd
+* would rise about 0.5 V above vdd at -20 dBm, beyond the switch's rating. The pull-ups
+* return to about 0.55 vdd instead, which also keeps the node above vss over the swing
+* and the junction reverse biased.
 xbias_top vdd off_bias vss sky130_fd_pr__res_high_po w=0.35 l=44.19 ; 45 kohm
 xbias_bottom off_bias vss vss sky130_fd_pr__res_high_po w=0.35 l=54.23 ; 55 kohm
 xbias_cap off_bias vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 ; 1 pF

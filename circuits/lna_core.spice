@@ -1,11 +1,11 @@
 .include cap_bank.spice
 
-* Sizes of M1, M3, Ce, Rd and C1 come from python -m rapidtune.size, which fails if
+* Sizes of M1, M3, Ce, Rd, C1 and C2 come from python -m rapidtune.size, which fails if
 * they differ from this file. MIM pin c1 is the bottom plate.
 .subckt lna_core rf_in rf_out tank src ibias vcas code3 code2 code1 code0 vdd vss
 
 * INPUT
-xcin gate rf_in sky130_fd_pr__cap_mim_m3_1 w=38.6 l=38.6 ; 3 pF, six times Ct so it barely detunes the input
+xcin gate rf_in sky130_fd_pr__cap_mim_m3_1 w=38.6 l=38.6 ; 3 pF, over five times Ct so it barely detunes the input
 xm1 mid gate src vss sky130_fd_pr__nfet_01v8_lvt w=200 l=0.5 nf=40 ad=29 as=30.45 pd=211.6 ps=222.2 ; lowest NF of eq. (3) at the gain target and the board's Lg, gm/ID 11.4; L = 0.5 keeps gm1 near the bias's 1/Rb over temperature
 xce gate src sky130_fd_pr__cap_mim_m3_1 w=4.28 l=4.28 ; 39 fF, sets Ct for 11 dB, 7% of Ct
 
