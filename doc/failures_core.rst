@@ -177,7 +177,7 @@ In the crossing run, the stress copy of lna_core_ac (best code, -20 dBm) puts th
 worst pair of a bank switch at 1.91 V, which is an on switch's gate at a 1.9 V vdd.
 The lowest switch drain is -0.01 V, an on switch's drain. Fixed-code transients of
 the top level with a -20 dBm carrier (ss, tt and ff, codes 0, 1, 4, 7, 11, 14 and 15,
-schematic, a deck kept outside the repository) kept the off drains between 0.45 and
+schematic, a deck kept outside the repository) kept the off drains between 0.30 and
 1.39 V. M2's drain-source peaks at 1.81 V in the crossing run (ss, res high, cap low,
 -40 C, 1.9 V, with the bench's ideal 1.2 V vcas) and at 1.58 V in the calibration at
 ss and -20 dBm (doc/carrier.rst).
