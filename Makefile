@@ -14,7 +14,7 @@ RTL := rtl/tune_fsm.sv rtl/tune_fsm_cosim.sv
 # interpreter comes first on PATH for every recipe.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv rtl layout tables size bench blocks cal crossings carrier test check clean
+.PHONY: all venv rtl layout extract tables size bench blocks cal crossings carrier test check clean
 
 all: rtl
 
@@ -36,6 +36,12 @@ build/rtl/tune_fsm.vvp: $(RTL)
 layout: venv
 	$(PYTHON) layout/lna_core.py
 	GDS=build/layout/lna_core.gds PNG=doc/plots/lna_core_layout.png klayout -zz -r layout/plot.py
+
+# Magic's netlist holds one device a finger; the merged copy holds the same devices
+# as multi-finger transistors with all of Magic's wiring capacitance.
+extract: layout
+	$(SIGNOFF) extract layout/extract.toml lna_core
+	$(PYTHON) layout/merge_fingers.py build/extracted/lna_core.spice build/layout/lna_core.merged.spice
 
 tables: venv
 	$(PYTHON) -m rapidtune.tables
@@ -67,7 +73,7 @@ carrier: venv rtl
 test: venv rtl
 	$(PYTHON) -m pytest -q tests
 
-check: test size layout
+check: test size extract
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  echo "== signoff run $$config"; \

@@ -6,7 +6,10 @@
 * CORE AND TANK
 xcore rf_in rf_out tank src ibias vcas code3 code2 code1 code0 vdd vss lna_core
 xls src vss lumped_inductor l=3.33n q=8
-xld vdd tank lumped_inductor l=12n q=8
+* Ld is 0.3 nH under the 12 nH of the sizing, because the drawn core adds about
+* 250 fF of plate fringe and wiring to the tank; 866 MHz then sits at codes 2, 5 and
+* 8 at ss, tt and ff on the extracted core.
+xld vdd tank lumped_inductor l=11.7n q=8
 
 * BIAS
 xbias ibias vcas ibias_det vdd vss bias_gen

@@ -452,7 +452,7 @@ def build(subckts):
     xb = pc2.box("extent")[2] + 5.0
     units = {}
     for name, unit in bank.items():
-        if unit["model"].endswith("cap_mim_m3_1"):
+        if unit["model"].endswith("cap_mim_m3_1") and unit["nets"][0] == "tank":
             units.setdefault(unit["nets"][1], []).append(name)
     bits = sorted(units, key=lambda net: len(units[net]))
     a = max(bank[name]["params"]["w"] for names in units.values() for name in names)
@@ -596,6 +596,31 @@ def build(subckts):
         top.via(MET1, MET2, px - 0.3, y0, px + 0.3, y1)
         taps[gate].append(px)
 
+    # BIAS DECOUPLING
+    # A bank MIM off the tank stands right of the resistor field, its top plate
+    # brought down to its net's channel and its bottom plate to the vss rail.
+    decoupling = []
+    cap_x = field_right + MIM_RIM + MIM_KEEP + 2.5
+    for name in sorted(bank):
+        unit = bank[name]
+        if not unit["model"].endswith("cap_mim_m3_1") or unit["nets"][0] == "tank":
+            continue
+        w, l = params(unit, "w", "l")
+        cell = device(Mim("lna_core_" + name, w, l))
+        pm = Placed(cell, cap_x, base)
+        top.place(cell, pm.x, pm.y)
+        plate = pm.box("top")
+        stack_x = pm.x - MIM_RIM - MIM_KEEP - 0.6
+        top.rect(MET4, stack_x - 0.4, plate[1], plate[0] + 1.0, plate[1] + 0.8)
+        top.via(MET2, MET4, stack_x - 0.4, plate[1], stack_x + 0.4, plate[1] + 0.8)
+        y0, y1 = channel(unit["nets"][0])
+        top.rect(MET2, stack_x - 0.4, y0, stack_x + 0.4, plate[1] + 0.8)
+        top.via(MET1, MET2, stack_x - 0.4, y0, stack_x + 0.4, y1)
+        taps[unit["nets"][0]].append(stack_x)
+        decoupling.append(pm)
+        cap_x = pm.box("extent")[2] + MIM_KEEP + 3.0
+    field_right = max([field_right] + [pm.box("extent")[2] + 1.0 for pm in decoupling])
+
     vdd_x = xb - 3.5
     taps["vdd"].append(vdd_x)
     for net, xs in taps.items():
@@ -621,7 +646,7 @@ def build(subckts):
     top.label(MET1, "vss", rail[0] + 1.0, centre(rail)[1], (rail[0], rail[1], rail[0] + 2.0, rail[3]))
     drop_x = x3 + m3.pins["low"][2] / 2
     top.rect(MET1, drop_x - 0.4, rail[1], drop_x + 0.4, tap_bottom[3])
-    for placed in (pcb, pcfix, pc2):
+    for placed in (pcb, pcfix, pc2, *decoupling):
         capm_x, capm_y = placed.x, placed.y
         dx = capm_x + 2.0
         top.rect(VIA2, dx - 0.1, capm_y - 0.45, dx + 0.1, capm_y - 0.25)

@@ -1,5 +1,6 @@
 import argparse
 import os
+import resource
 import sys
 from pathlib import Path
 
@@ -218,8 +219,12 @@ def main(argv=None):
         gains = [row["s21_db"] for row in rows]
         best = float(max(gains))
         for start in starts:
+            before = resource.getrusage(resource.RUSAGE_CHILDREN)
             time, wave = run_transient(start, folder / f"start{start}", header_path, netlist_path,
                                        args.carrier_dbm)
+            after = resource.getrusage(resource.RUSAGE_CHILDREN)
+            cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+            print(f"# start {start}: the transient took {cpu:.0f} CPU s")
             figures = transient_figures(time, wave, vdd)
             if args.steps:
                 for when, code in figures["steps"]:
