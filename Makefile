@@ -59,15 +59,15 @@ blocks: venv
 	$(PYTHON) -m rapidtune.blocks peak_detector_tb strongarm_tb --corners tt,ss,ff --seeds 1-5 \
 	  --jobs $(JOBS) --rst doc/blocks.rst
 
-cal: venv rtl
+cal: venv rtl extract
 	$(PYTHON) -m rapidtune.calibration --start $(START) --corner $(CORNER) --temp $(TEMP) \
 	  --vdd $(VDD) --steps --plot
 
-crossings: venv rtl
+crossings: venv rtl extract
 	$(PYTHON) -m rapidtune.crossings
 
 # RUNS picks a subset, as corner:dBm:start[:seed] separated by commas.
-carrier: venv rtl
+carrier: venv rtl extract
 	$(PYTHON) -m rapidtune.carrier $(if $(RUNS),--runs $(RUNS) --command "make carrier RUNS=$(RUNS)")
 
 test: venv rtl

@@ -1,5 +1,6 @@
 import argparse
 import os
+import re
 import resource
 import sys
 from pathlib import Path
@@ -7,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from . import rf, sparam
-from .corners import compose, header, schematic_netlist
+from .corners import cells_netlist, compose, header
 from .spice import ROOT, SimulationError, read_wrdata, run_ngspice
 
 START_CODES = (0, 15)
@@ -67,14 +68,32 @@ def transient_figures(time, wave, vdd):
     }
 
 
+def bank_is_hierarchical(netlist_path):
+    """False where lna_core comes flat from extraction, in which the bank's nets are
+    named xbank_n0 rather than xbank.n0."""
+    texts = [Path(netlist_path).read_text()]
+    for line in texts[0].splitlines():
+        parts = line.split()
+        if len(parts) == 2 and parts[0].lower() == ".include" and Path(parts[1]).is_file():
+            texts.append(Path(parts[1]).read_text())
+    if not any(re.search(r"^\.subckt\s+lna_core\b", text, re.MULTILINE | re.IGNORECASE) for text in texts):
+        raise SimulationError(f"{netlist_path} defines no lna_core")
+    return any(re.search(r"^\.subckt\s+cap_bank\b", text, re.MULTILINE | re.IGNORECASE)
+               or re.search(r"^\.include\s+\S*cap_bank\.spice", text, re.MULTILINE | re.IGNORECASE)
+               for text in texts)
+
+
 def run_transient(start_code, folder, header_path, netlist_path, carrier_dbm=-25.0):
     if not FSM_IMAGE.is_file():
         raise SimulationError(f"missing {FSM_IMAGE}; run make rtl first")
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / f"calibration_start{start_code}.sp"
+    replace = {'"build/rtl/tune_fsm.vvp"': f'"{FSM_IMAGE}"'}
+    if not bank_is_hierarchical(netlist_path):
+        replace["xcore.xbank."] = "xcore.xbank_"
     deck.write_text(compose(ROOT / "benches/calibration.sp", header_path, netlist_path,
                             params={"start_code": start_code, "carrier_dbm": carrier_dbm},
-                            replace={'"build/rtl/tune_fsm.vvp"': f'"{FSM_IMAGE}"'}))
+                            replace=replace))
     run_ngspice(deck, folder)
     out = folder / "calibration_tran.txt"
     target = folder / f"calibration_start{start_code}.txt"
@@ -191,6 +210,8 @@ def main(argv=None):
     parser.add_argument("--carrier-dbm", type=float, default=-25.0,
                         help="carrier power available at rf_in (default -25 dBm)")
     parser.add_argument("--dir", help="run folder (default: $SIGNOFF_DIR, else build/cal)")
+    parser.add_argument("--schematic", action="store_true",
+                        help="simulate lna_core's schematic instead of its extracted layout")
     parser.add_argument("--plot", action="store_true", help="write a PNG of each search")
     parser.add_argument("--steps", action="store_true", help="print the code at every step")
     args = parser.parse_args(argv)
@@ -211,10 +232,12 @@ def main(argv=None):
             header_path = folder / "header.spice"
             header_path.write_text(header(args.corner, args.temp, args.vdd))
             netlist_path = folder / "cells.spice"
-            netlist_path.write_text(schematic_netlist())
+            netlist_path.write_text(cells_netlist(extracted=not args.schematic))
             vdd = args.vdd
             corner, temp = args.corner, args.temp
         point = f"{corner}, {temp:g} C, {vdd:g} V, {args.carrier_dbm:g} dBm"
+        if not os.environ.get("SIGNOFF_HEADER"):
+            point += ", schematic core" if args.schematic else ", extracted core"
         rows = run_small_signal(folder / "small_signal", header_path, netlist_path)
         gains = [row["s21_db"] for row in rows]
         best = float(max(gains))

@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 
 from . import calibration, rf
-from .corners import header, schematic_netlist
+from .corners import cells_netlist, header
 from .crossings import rst_table, run_name
 from .spice import ROOT, SimulationError
 
@@ -80,7 +80,7 @@ def prepare_group(group, base):
     header_path = folder / "header.spice"
     header_path.write_text(header(corner, temp, vdd, mismatch_seed=seed))
     netlist_path = folder / "cells.spice"
-    netlist_path.write_text(schematic_netlist())
+    netlist_path.write_text(cells_netlist())
     rows = calibration.run_small_signal(folder / "small_signal", header_path, netlist_path)
     return {"folder": folder, "header": header_path, "netlist": netlist_path,
             "gains": [row["s21_db"] for row in rows]}

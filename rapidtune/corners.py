@@ -41,14 +41,23 @@ def header(corner, temp, vdd, mismatch_seed=None, res=None, cap=None):
     return "\n".join(lines) + "\n"
 
 
-def schematic_netlist():
+EXTRACTED_CORE = ROOT / "build/layout/lna_core.merged.spice"
+
+
+def cells_netlist(extracted=True):
+    """Includes of every cell, with the drawn lna_core as extracted unless asked otherwise."""
     parts = []
     for cell in CELLS:
-        path = ROOT / "circuits" / f"{cell}.spice"
+        path = EXTRACTED_CORE if extracted and cell == "lna_core" else ROOT / "circuits" / f"{cell}.spice"
         if not path.is_file():
-            raise SimulationError(f"missing cell {path}")
+            hint = "; run make extract first" if path == EXTRACTED_CORE else ""
+            raise SimulationError(f"missing cell {path}{hint}")
         parts.append(f".include {path}")
     return "\n".join(parts) + "\n"
+
+
+def schematic_netlist():
+    return cells_netlist(extracted=False)
 
 
 def compose(deck, header_path, netlist_path, params=None, replace=None):

@@ -7,7 +7,7 @@ from pathlib import Path
 
 from . import sparam
 from .blocks import run_bench, strip_cell_includes
-from .corners import compose, header, schematic_netlist
+from .corners import cells_netlist, compose, header
 from .rf import MeasurementError
 from .spice import ROOT, SimulationError, run_ngspice
 
@@ -53,8 +53,8 @@ BLOCKS = {
 }
 
 # LIMITS
-# (block, figure, lower, upper). The core's S21 limit holds on the extracted core, so the
-# schematic figures here must carry the margin for extraction. An on switch holds its
+# (block, figure, lower, upper). The core's S21 limit is the one for the extracted core,
+# which the core block simulates. An on switch holds its
 # drain within millivolts of vss, so the junction check allows 0.1 V of forward bias.
 LIMITS = [("core", "s21_best_db", 10.3, 12.0), ("core", "nf_db", None, 3.5),
           ("core", "s11_db", None, -9.0), ("core", "k_min", 1.0, None),
@@ -111,7 +111,7 @@ def run_sparam(folder, point):
     header_path = folder / "header.spice"
     header_path.write_text(header(fet, temp, vdd, res=res, cap=cap))
     netlist_path = folder / "cells.spice"
-    netlist_path.write_text(schematic_netlist())
+    netlist_path.write_text(cells_netlist())
     stripped = folder / "sparam.source.sp"
     stripped.write_text(strip_cell_includes((ROOT / "benches/sparam.sp").read_text()))
     deck = folder / "sparam.sp"
@@ -205,7 +205,9 @@ def write_doc(path, results, failures, found, run):
              "signoff's corners pair the resistor and capacitor corners (both high or both",
              "low). This run sets each transistor extreme against all four res and cap",
              "pairings, at -40 and 85 C and at 1.7 and 1.9 V, and runs the shortest bench",
-             "of each block there. Every figure is from the schematic.", "",
+             "of each block there. The core's figures (sparam bench) are from the extracted",
+             "lna_core with the other blocks' schematics; every other figure is from the",
+             "schematics.", "",
              f"The run was ``{command}`` on commit {commit}, {date}. The run folders are",
              "under build/crossings/.", ""]
     summary = core_summary(results)
