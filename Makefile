@@ -64,11 +64,11 @@ cal: venv rtl extract
 	  --vdd $(VDD) --steps --plot
 
 crossings: venv rtl extract
-	$(PYTHON) -m rapidtune.crossings
+	$(PYTHON) -m rapidtune.crossings --jobs $(JOBS)
 
 # RUNS picks a subset, as corner:dBm:start[:seed] separated by commas.
 carrier: venv rtl extract
-	$(PYTHON) -m rapidtune.carrier $(if $(RUNS),--runs $(RUNS) --command "make carrier RUNS=$(RUNS)")
+	$(PYTHON) -m rapidtune.carrier --jobs $(JOBS) $(if $(RUNS),--runs $(RUNS) --command "make carrier RUNS=$(RUNS)")
 
 test: venv rtl
 	$(PYTHON) -m pytest -q tests

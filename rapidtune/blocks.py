@@ -1,5 +1,6 @@
 import argparse
 import re
+import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor, as_completed
 from pathlib import Path
@@ -65,16 +66,21 @@ def figure_range(values):
     return f"{low:.4g}" if low == high else f"{low:.4g} to {high:.4g}"
 
 
-def run_note(command):
-    """Names the run: command, date and commit, for a generated document."""
-    import datetime
-    import subprocess
-    commit = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT,
+def run_name(command):
+    """Command, date and commit of a run, for a generated document."""
+    date = subprocess.run(["date"], capture_output=True, text=True).stdout.strip()
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
                             capture_output=True, text=True).stdout.strip() or "unknown"
-    date = datetime.datetime.now().strftime("%d %B %Y")
-    return (f"Written by ``{command}`` on {date} at commit {commit}, on the schematics "
-            "of the blocks. Each cell gives the figure's range over the cases that the bench "
-            "prints it for.")
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+                           capture_output=True, text=True).stdout.strip()
+    return command, date, commit + (" with uncommitted changes" if dirty else "")
+
+
+def run_note(command):
+    command, date, commit = run_name(command)
+    return (f"Written by ``{command}`` on commit {commit}, {date}, on the schematics of the "
+            "blocks. Each cell gives the figure's range over the cases that the bench prints "
+            "it for.")
 
 
 def rst_table(bench, runs):

@@ -7,7 +7,8 @@ import numpy as np
 
 from . import calibration, rf
 from .corners import cells_netlist, header
-from .crossings import rst_table, run_name
+from .blocks import run_name
+from .crossings import rst_table
 from .spice import ROOT, SimulationError
 
 CORNER_POINTS = {"tt": (27.0, 1.8), "ss": (-40.0, 1.7), "ff": (85.0, 1.9)}
@@ -182,13 +183,13 @@ def write_doc(path, runs, results, failures, run):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Calibration over carrier levels, corners and mismatch seeds.")
     parser.add_argument("--runs", help="subset as corner:dBm:start[:seed],... (default: the full sweep)")
-    parser.add_argument("--jobs", type=int, default=2, help="simulations at once (at most 2)")
+    parser.add_argument("--jobs", type=int, default=2, help="simulations at once, one thread each")
     parser.add_argument("--dir", default=str(ROOT / "build/carrier"), help="run folders")
     parser.add_argument("--doc", default=str(ROOT / "doc/carrier.rst"), help="document to write")
     parser.add_argument("--command", default="make carrier", help="command named in the document")
     args = parser.parse_args(argv)
-    if not 1 <= args.jobs <= 2:
-        parser.error("--jobs must be 1 or 2")
+    if args.jobs < 1:
+        parser.error("--jobs must be 1 or more")
     try:
         runs = parse_runs(args.runs) if args.runs else full_sweep()
     except ValueError as exc:

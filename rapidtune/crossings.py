@@ -1,12 +1,11 @@
 import argparse
 import itertools
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor, as_completed
 from pathlib import Path
 
 from . import sparam
-from .blocks import run_bench, strip_cell_includes
+from .blocks import run_bench, run_name, strip_cell_includes
 from .corners import cells_netlist, compose, header
 from .rf import MeasurementError
 from .spice import ROOT, SimulationError, run_ngspice
@@ -190,15 +189,6 @@ def block_table(block, rows):
     return rst_table(headings, body)
 
 
-def run_name(command):
-    date = subprocess.run(["date"], capture_output=True, text=True).stdout.strip()
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
-                            capture_output=True, text=True).stdout.strip() or "unknown"
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
-                           capture_output=True, text=True).stdout.strip()
-    return command, date, commit + (" with uncommitted changes" if dirty else "")
-
-
 def write_doc(path, results, failures, found, run):
     command, date, commit = run
     lines = ["Passive crossings", "=================", "",
@@ -257,7 +247,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Block benches and sparam at the passive crossings.")
     parser.add_argument("--blocks", default=",".join(BLOCKS),
                         help=f"comma-separated subset of {', '.join(BLOCKS)}")
-    parser.add_argument("--jobs", type=int, default=2, help="simulations at once (at most 2)")
+    parser.add_argument("--jobs", type=int, default=2, help="simulations at once, one thread each")
     parser.add_argument("--dir", default=str(ROOT / "build/crossings"), help="run folders")
     parser.add_argument("--doc", default=str(ROOT / "doc/crossings.rst"), help="document to write")
     parser.add_argument("--command", default="make crossings", help="command named in the document")
@@ -266,8 +256,8 @@ def main(argv=None):
     unknown = [name for name in blocks if name not in BLOCKS]
     if unknown or not blocks:
         parser.error(f"unknown block {', '.join(unknown)}; known: {', '.join(BLOCKS)}")
-    if not 1 <= args.jobs <= 2:
-        parser.error("--jobs must be 1 or 2")
+    if args.jobs < 1:
+        parser.error("--jobs must be 1 or more")
     base = Path(args.dir)
     jobs = [(block, point) for block in blocks for point in points_of(block)]
     results = {block: {} for block in blocks}
