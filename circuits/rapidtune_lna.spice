@@ -12,8 +12,8 @@ xld vdd tank lumped_inductor l=12n q=8
 xbias ibias vcas ibias_det vdd vss bias_gen
 
 * DETECTOR AND COMPARATOR
-xdet tank det_reset sample_a sample_b hold_a hold_b ibias_det vdd vss peak_detector
-xcmp hold_a hold_b compare a_above_b vdd vss strongarm
+xdet tank det_reset sample_a sample_b hold_a hold_b ibias_det ibias_cmp vdd vss peak_detector
+xcmp hold_a hold_b compare a_above_b ibias_cmp vdd vss strongarm
 
 * LOGIC BUFFERS
 xbuf_code3 d_code3 vss vss vdd vdd code3 sky130_fd_sc_hd__buf_2
@@ -38,6 +38,7 @@ cw_vcas vcas vss 10f
 cw_ibias_det ibias_det vss 20f
 cw_hold_a hold_a vss 10f
 cw_hold_b hold_b vss 10f
+cw_ibias_cmp ibias_cmp vss 20f
 cw_code3 code3 vss 10f
 cw_code2 code2 vss 10f
 cw_code1 code1 vss 10f

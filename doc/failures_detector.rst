@@ -1,9 +1,11 @@
 Detector and comparator design failures
 =======================================
 
-These are the versions of the peak detector and the StrongARM comparator that did
-not work, in the order they were met. Every run was made with the development
-header at the corner named.
+These are the versions of the peak detector and the comparator that did not
+work, in the order we met them. Every run was made on the schematic with the
+development header at the corner named. Runs named "waveform" are the
+peak_detector_tb stimulus with the hold, track and detector nodes written out
+instead of the bench's measures.
 
 Comparator kickback left charge on the hold caps
 ------------------------------------------------
@@ -12,9 +14,8 @@ The first StrongARM precharged only its outputs and the drains of the input pair
 After one decision at 0.9 V common mode, 6.8 mV stayed on an isolated hold cap,
 because the tail node was left near ground and recharged only through the input
 pair in subthreshold. The gate charge taken during evaluation therefore did not
-come back before the next decision. A PMOS now precharges the tail to vdd as well,
-so every node around the input pair returns to the same voltage after each
-decision. The residual fell to about 0.1 mV (strongarm, strongarm_tb, tt).
+come back before the next decision. A PMOS then precharged the tail to vdd as
+well, and the residual fell to about 0.1 mV (strongarm, strongarm_tb, tt).
 
 Part of the residual seen first came from the bench. With 10 Mohm source resistors
 the kick of about 60 mV drove enough current into the cap during evaluation to
@@ -27,8 +28,7 @@ The first latch was a NAND pair driven straight from the StrongARM outputs. The
 load on each output then depended on the state of the latch, and the comparator
 showed a systematic offset of -5.8 mV with no mismatch, so that +-1 mV was decided
 wrongly in two of four cases (strongarm, strongarm_tb, tt). Two equal inverters now
-buffer the outputs into a NOR latch, and the offset without mismatch is under
-0.02 mV.
+buffer the outputs into the SR latch.
 
 Latch mismatch dominated the offset
 -----------------------------------
@@ -37,39 +37,97 @@ With a short, wide tail (w=8, l=0.15) the input pair ran in strong inversion, an
 its gain during integration was only about 3. Mismatch of the small latch devices
 (w=2, l=0.15) then gave offsets of -1.1 to -1.7 mV in four of five seeds, although
 the input pair alone (w=100, l=1) accounts for about 0.5 mV at one sigma
-(strongarm, strongarm_tb, tt, seeds 1 to 5). The tail was narrowed to w=2, l=0.5,
-so that the input pair works near weak inversion, and the latch NMOS were made
-w=4, l=1. The offsets became -0.5 to +1.0 mV. A still weaker tail (w=1, l=1)
-lowered them further but took 10 ns to decide at tt, which was judged too slow.
+(strongarm, strongarm_tb, tt, seeds 1 to 5). The tail was narrowed to w=2, l=0.5
+and the latch NMOS were made w=4, l=1, which gave -0.5 to +1.0 mV.
 
 Detector too slow to reach its peak-detecting regime
 ----------------------------------------------------
 
 The first detector used a follower of w=3, transmission gates of w=1, l=0.3 and a
 10 kohm filter into the hold cap. The held value at 120 mV of carrier was
-0.94 V and gave only 2.7 mV/dB (peak_detector, peak_detector_tb, tt). The detector
-node was still slewing at the hold, and the gates, near mid rail, had too little
-overdrive to let the hold cap follow the filter. The follower and its drain switch
-were made w=8, the gates w=4 (NMOS) and w=8 (PMOS) at minimum length, and the
+0.94 V and gave only 2.7 mV/dB (peak_detector, peak_detector_tb, tt). The follower
+and its drain switch were made w=8, the gates w=4 (NMOS) and w=8 (PMOS), and the
 filter 5 kohm. The slope rose to 8.6 mV/dB at tt.
 
-Detector slope at ss, -40 C (open)
-----------------------------------
+Follower on the tank, transmission gate at mid rail
+---------------------------------------------------
 
-The present detector resets its node and the free hold cap to ground, and the
-follower must then climb about 0.9 V within the 75 ns before the hold. At ss,
-1.7 V, -40 C the held value at 120 mV of carrier is 0.88 V and the slope is only
-2.5 mV/dB, against 8.6 mV/dB at tt and 8.1 mV/dB at ff (peak_detector,
-peak_detector_tb). The follower is still slewing at the hold, so the held value
-depends more on time than on the carrier. The fix to try next is a reset level a
-little below the zero-carrier output, taken from a replica follower with its gate
-at vdd, so that only the carrier-dependent part of the climb remains.
+That detector reset its node to ground and its follower's gate sat on the tank.
+At ss, 1.7 V, -40 C the held value at 120 mV of carrier was 0.88 V and the slope
+2.5 mV/dB, because the follower was still slewing at the hold. The calibration
+review then showed the transmission gate cutting off near 0.89 V at ss, the
+StrongARM's 100/1 pair pulling both caps down by 170 to 480 mV at each decision,
+and 2.36 to 2.51 V gate to source on the follower after done. The detector and
+comparator were redesigned, and the versions below are the steps of that work.
 
-Follower gate overstress during reset (open)
+AC-coupled follower with its output near 1 V
 --------------------------------------------
 
-While det_reset holds the detector node at ground, the follower's gate sits on the
-tank at vdd plus the carrier, so its gate-source voltage reaches 2.2 V at tt,
--25 dBm and about 2.5 V at ff, 1.9 V, -20 dBm, above the 1.8 V rating of the
-device. No run has checked its lifetime. The replica reset level planned for the
-slope at ss would also keep the gate-source voltage near its normal value.
+The first redesign coupled the tank into the follower through a MIM cap and
+biased its gate from two stacked diodes. The detector's output then sat at 0.76
+to 1.0 V, where an NMOS hold switch alone cut off at ss: with 0.6 V of tank swing
+the hold stopped 25 mV below the filter output (waveform, ss, 1.7 V, -40 C). The
+follower's gate-source voltage reached 2.2 to 2.4 V while the bench's bank edge
+was applied. The bias was changed to a replica of the follower over a resistor
+(xshift), which sets the output level directly.
+
+Acquisition too slow for 75 ns
+------------------------------
+
+With 1 pF on the detector node, a 10 uA sink and a 5 kohm filter into the hold
+cap and the comparator's gate, the hold ended 52 mV below the detector node at the
+hold instant and the slope was 9.3 mV/dB at 0.3 V of swing (peak_detector_tb,
+tt). A peak detector settles to its equilibrium with a time constant of about
+C nVt / I, so the sink was raised to 40 uA, the detector cap cut to 0.5 pF and the
+filter split into two poles of about 3 ns each. The hold then settled within
+0.2 mV at tt.
+
+Bank edge modelled as a DC pulse
+--------------------------------
+
+The bench applied a bank edge as a 0.5 V, 10 ns DC pulse on the stand-in tank.
+Through the coupling cap it moved the follower's gate by about 50 mV, and the
+value held after the edge was 16 mV off (peak_detector_tb, tt). Ld ties the
+tank's DC to vdd, so the tank cannot carry such a pulse, and the bench now models
+the edge as a 0.5 V burst of ringing that decays in 5 ns.
+
+Shared-tail preamplifier on the hold caps
+-----------------------------------------
+
+The first comparator put a PMOS pair with a shared tail straight on the hold
+caps. When the free cap was reset to ground the tail followed it down, the kept
+cap's device turned off, and the kept cap moved by 36 mV (waveform, tt, 0.6 V of
+swing). Such a shift is harmless only if the other cap is at the same level
+when a cap is sampled and when it is compared. In the FSM's measure step B
+holds the reset level while A samples the start code, so A read tens of mV high
+at every later compare. An NMOS pair, whose tail follows the higher input, cut
+the shift to 5 to 10 mV, which was still more than the 2 to 4 mV between
+neighbouring codes far from resonance. The calibration at tt stopped at its start
+code from both ends, with losses of 1.6 and 2.5 dB (calibration, tt, starts 0
+and 15).
+
+Switching the pair off while a cap is sampled removes the dependence, but parking
+the tail at vdd and releasing it before compare pulled both 2 pF caps down by 44
+to 58 mV (waveform, tt and ss). Each cap now drives its own NMOS follower with a
+fixed current, and the preamplifier works on the followers' outputs, so the level
+held on one cap no longer moves the other (0.02 mV between compares, waveform,
+ss).
+
+PMOS followers
+--------------
+
+PMOS followers with their wells on their sources were tried first, to keep the
+detector's low output range. A 50/4 pfet_01v8_lvt pair showed about 1.1 mV of
+offset at one sigma against about 0.35 mV for an 80/2 nfet_01v8 pair (DC probe of
+the bare pairs, tt, seeds 1 to 10), and pfet_01v8 followers ran out of headroom
+with their sources at 1.75 V. The detector's output was raised to about 0.8 to
+1.3 V, which NMOS followers and lvt transmission gates cover at every corner.
+
+Memory in the coupling network
+------------------------------
+
+With 1 pF of coupling cap and 56 kohm of bias resistor (56 ns), the first step
+after a long reset held 1.4 to 2.1 mV more than the steps after it (peak_detector_tb,
+tt and ss), because the shift that each acquisition leaves on the follower's gate
+had not died away after one step. In the measure step that offset lands on the
+start code's value. The network is now 0.5 pF and 30 kohm.
