@@ -45,7 +45,7 @@ adac [g_cmp g_dr g_sb g_sa g_c3 g_c2 g_c1 g_c0 g_done] [dcompare ddet_reset dsam
 
 * STRESS READ-OUT
 * Terminals of the devices on the tank, read by rapidtune.calibration.read_stress.
-.save v(xdut.tank) v(xdut.vcas) v(xdut.xcore.mid) v(xdut.xdet.follower_drain)
+.save v(xdut.tank) v(xdut.vcas) v(xdut.xcore.mid) v(xdut.xdet.follower_drain) v(xdut.xdet.gate)
 .save v(xdut.xcore.xbank.n0) v(xdut.xcore.xbank.n1) v(xdut.xcore.xbank.n2) v(xdut.xcore.xbank.n3)
 .save v(xdut.xcore.xbank.g0) v(xdut.xcore.xbank.g1) v(xdut.xcore.xbank.g2) v(xdut.xcore.xbank.g3)
 .control
@@ -62,7 +62,7 @@ wrdata calibration_tran.txt v(vdd) v(rst_n) v(done) i(vsup) v(xdut.hold_a) v(xdu
 * Stress read-out, with a header of vector names
 set wr_singlescale
 set wr_vecnames
-wrdata calibration_stress.txt v(done) v(xdut.tank) v(xdut.vcas) v(xdut.xcore.mid) v(xdut.xdet.follower_drain) v(xdut.xdet.det) v(xdut.xcore.xbank.n0) v(xdut.xcore.xbank.n1) v(xdut.xcore.xbank.n2) v(xdut.xcore.xbank.n3) v(xdut.xcore.xbank.g0) v(xdut.xcore.xbank.g1) v(xdut.xcore.xbank.g2) v(xdut.xcore.xbank.g3)
+wrdata calibration_stress.txt v(done) v(xdut.tank) v(xdut.vcas) v(xdut.xcore.mid) v(xdut.xdet.follower_drain) v(xdut.xdet.gate) v(xdut.xdet.det) v(xdut.xcore.xbank.n0) v(xdut.xcore.xbank.n1) v(xdut.xcore.xbank.n2) v(xdut.xcore.xbank.n3) v(xdut.xcore.xbank.g0) v(xdut.xcore.xbank.g1) v(xdut.xcore.xbank.g2) v(xdut.xcore.xbank.g3)
 unset wr_singlescale
 unset wr_vecnames
 .endc

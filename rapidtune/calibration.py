@@ -118,7 +118,7 @@ STRESS_DEVICES = {
     "bank_s1": ("xdut.xcore.xbank.n1", "xdut.xcore.xbank.g1", "0", "0"),
     "bank_s2": ("xdut.xcore.xbank.n2", "xdut.xcore.xbank.g2", "0", "0"),
     "bank_s3": ("xdut.xcore.xbank.n3", "xdut.xcore.xbank.g3", "0", "0"),
-    "det_input": ("xdut.xdet.follower_drain", "xdut.tank", "xdut.xdet.det", "0"),
+    "det_input": ("xdut.xdet.follower_drain", "xdut.xdet.gate", "xdut.xdet.det", "0"),
 }
 STRESS_SETTLE = 0.1e-6      # after done, before the window opens
 
