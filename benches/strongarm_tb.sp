@@ -134,6 +134,7 @@ end
 * divided by the gain at 1 kHz. This is an estimate, as ngspice has no periodic
 * noise analysis, and the latch behind that gain is left out.
 delete all
+save all
 op
 noise v(xnoise.pre_a, xnoise.pre_b) vnoise_a dec 20 1k 10g
 setplot noise2

@@ -131,3 +131,59 @@ after a long reset held 1.4 to 2.1 mV more than the steps after it (peak_detecto
 tt and ss), because the shift that each acquisition leaves on the follower's gate
 had not died away after one step. In the measure step that offset lands on the
 start code's value. The network is now 0.5 pF and 30 kohm.
+
+Reset level left to the sink
+----------------------------
+
+The first reset floor was a small diode fed with 5 uA, and the detector's 40 uA
+sink stayed on during reset. The sink then pulled det, the filter and the free
+cap through the reset devices well below the floor, to about 0.4 V after the
+50 ns of a step's reset but to ground after the long reset ahead of the measure
+step (waveform, ss, 1.7 V, -40 C). The detector is not fully settled at the hold
+at ss, so the start code was read 4 to 6 mV above its neighbours, and the search
+stopped at its start code at ss in nine of ten runs (calibration, ss, five
+samples, starts 0 and 15, losses 0.68 and 4.7 dB). The sink is now cut during
+reset and the floor diode is a 20/0.5 device, so every reset ends at the same
+level (within 3 mV of the floor after 50 ns, waveform, ss).
+
+Final design
+------------
+
+The tank drives the follower's gate through a 0.26 pF MIM, and the gate is
+biased through 30 kohm from a replica of the follower that sits on xshift. The
+detector's output therefore starts near 0.7 V with no carrier and rises with the
+carrier's peak, and no device has its gate on the tank. The follower (lvt,
+8/0.15) charges 0.5 pF against a 40 uA sink, a two-pole filter (3 kohm into
+1 pF, then 1.5 kohm) removes the ripple, and lvt transmission gates sample onto
+1 pF hold caps. During reset the follower's drain and the sink are cut and det,
+the filter and the track node are pulled to a diode floor. The detector also
+sinks the comparator's 5 uA bias.
+
+Each hold cap drives its own 80/1 NMOS follower at 10 uA. A 100/4 PMOS pair with
+145 kohm loads amplifies the difference of the followers' outputs by about 20 and
+feeds a PMOS StrongARM latch (4/1 inputs) and the SR latch of before.
+
+.. list-table:: Ports
+   :header-rows: 1
+
+   * - Cell
+     - Port
+     - Use
+   * - peak_detector
+     - tank, det_reset, sample_a, sample_b
+     - tank node and the FSM's controls
+   * - peak_detector
+     - hold_a, hold_b
+     - hold caps, to the comparator
+   * - peak_detector
+     - ibias_det
+     - 20 uA from bias_gen
+   * - peak_detector
+     - ibias_cmp
+     - 5 uA sunk for the comparator's bias
+   * - strongarm
+     - hold_a, hold_b, compare, a_above_b
+     - inputs, clock and decision
+   * - strongarm
+     - ibias_cmp
+     - bias, from the detector
