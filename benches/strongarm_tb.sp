@@ -137,7 +137,6 @@ delete all
 save all
 op
 noise v(xnoise.pre_a, xnoise.pre_b) vnoise_a dec 20 1k 10g
-setplot noise2
 let value = onoise_total
 set output_noise = "$&value"
 ac lin 1 1k 1k

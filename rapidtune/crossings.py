@@ -15,7 +15,7 @@ PAIRINGS = (("high", "high"), ("high", "low"), ("low", "high"), ("low", "low"))
 TEMPS = (-40.0, 85.0)
 SUPPLIES = (1.7, 1.9)
 
-# The detector bench takes close to 3 CPU minutes a point, so it runs at the four
+# The detector and comparator benches take close to 3 CPU minutes a point, so they run at the four
 # points furthest apart: slow, cold and low supply against fast, hot and high supply,
 # each with the two mixed pairings that signoff's corners cannot express.
 FAR_POINTS = (("ss", "high", "low", -40.0, 1.7), ("ss", "low", "high", -40.0, 1.7),
@@ -41,14 +41,16 @@ BLOCKS = {
                  "points": "far",
                  "columns": [("det_level_v_nominal", "one", ".3f"),
                              ("det_slope_mv_db_nominal", "one", ".2f"),
+                             ("det_settle_mv_nominal", "one", ".3f"),
+                             ("det_a_to_b_mv_nominal", "one", ".3f"),
                              ("det_repeat_mv_nominal", "one", ".3f"),
-                             ("det_slope_mv_db_large", "one", ".2f"),
-                             ("det_repeat_mv_large", "one", ".3f")]},
-    "comparator": {"bench": "strongarm_tb", "title": "Comparator (strongarm_tb)", "points": "all",
-                   "columns": [("cmp_wrong", "one", ".0f"), ("cmp_decide_ns_low_cm", "one", ".2f"),
-                               ("cmp_kick_peak_mv", "max", ".0f"),
-                               ("cmp_kick_diff_uv", "maxabs", ".0f"),
-                               ("cmp_offset_mv", "one", ".3f"), ("cmp_noise_uv", "one", ".0f")]},
+                             ("det_level_v_large", "one", ".3f"),
+                             ("det_follower_vgs_max_large", "one", ".2f")]},
+    "comparator": {"bench": "strongarm_tb", "title": "Comparator (strongarm_tb)", "points": "far",
+                   "columns": [("cmp_wrong", "one", ".0f"), ("cmp_decide_ns", "max", ".2f"),
+                               ("cmp_kick_common_mv", "max", ".2f"),
+                               ("cmp_kick_diff_mv", "maxabs", ".3f"),
+                               ("cmp_offset_mv", "maxabs", ".3f"), ("cmp_noise_uv", "one", ".0f")]},
 }
 
 # LIMITS
