@@ -3,8 +3,10 @@ Design review
 
 The plan was reviewed before design work by reviewers who had no part in it. They worked
 concrete cases through it by hand and reported only faults that they could show. The table
-keeps each failing case, its fix, and the test or run that now covers it. A second reading of
-the plan added cases 11 and 12, and the first simulations of the search added case 13.
+keeps each failing case, its fix, and the test or run that now covers it. Cases S1 to S3
+came from a second reading of the plan and from the first simulations of the search. Cases
+11 to 16 came from the review of the first landing, and cases D1 to D9 from a fresh review of
+the redesigned detector and comparator.
 
 .. list-table::
    :header-rows: 1
@@ -83,7 +85,7 @@ the plan added cases 11 and 12, and the first simulations of the search added ca
      - below serious
      - The caps swap roles only when a new value beats the best.
      - tests/test_fsm_climb.py.
-   * - 11
+   * - S1
      - One false win in the first direction ended the search. From start 12 with the best at
        code 9 and a loaded Q of 3, code 13 can win on a 0.25 dB error, 14 and 15 then fail,
        and code 13 is kept, 0.55 dB down.
@@ -93,7 +95,7 @@ the plan added cases 11 and 12, and the first simulations of the search added ca
      - tests/test_fsm_climb.py runs every start code against best codes 2 to 13 at loaded Q of
        3 and 3.5 with +2 and -2 mV comparator offset. The model's run from every start waits
        for the model.
-   * - 12
+   * - S2
      - Two S21 rows read one figure, and a bench that printed one value per run would hide
        the spread between start codes.
      - serious
@@ -101,7 +103,7 @@ the plan added cases 11 and 12, and the first simulations of the search added ca
        maximum rows each see every value.
      - The calibration bench prints two s21_db lines a run, and the s21 and s21_top rows of
        the sign-off run report every value from both start codes.
-   * - 13
+   * - S3
      - A decision error of one sign toward each new sample (droop of the held best, kickback
        that builds up on it) lets a chain of false wins walk the code down the slope. At
        2 mV and 8 mV/dB the loss reaches 0.87 dB.
@@ -109,3 +111,136 @@ the plan added cases 11 and 12, and the first simulations of the search added ca
      - None in the logic yet. The one-signed part of the decision error must stay under 1 mV
        at 8 mV/dB, where every case holds 0.5 dB.
      - tests/test_fsm_climb.py: the 1 mV cases pass, the 2 mV cases are a listed miss.
+
+Review of the first landing
+---------------------------
+
+The first landing was reviewed on the schematic: a clean-clone sign-off run, a sweep of the
+sparam bench over the corners, the calibration at crossings with five mismatch seeds at ss,
+the hold waveforms, the netlists, a newcomer's run of every make target and an independent
+implementation of equations (1) and (3). No limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 9 29 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 11
+     - Calibration under mismatch at ss, -40 C, 1.7 V ended at codes 0 and 15 against a best
+       code of 3 (loss 0.71 and 4.7 dB). The transmission gate cut off near 0.89 V, so the
+       held value was the gate's cut-off level, and hold A and B differed by up to 12 mV.
+     - fatal
+     - New detector: the follower's gate is AC-coupled from the tank and biased from a
+       replica, low-threshold transmission gates hold a level inside their strong range,
+       and the reset pulls to a diode floor with the sink cut. Both hold caps take the
+       start value in the FSM's measure step.
+     - cal_mismatch at tt, ss and ff (five seeds each, worst loss 0.12 dB, signoff sim on
+       the extracted core); ``make blocks`` (doc/blocks.rst).
+   * - 12
+     - The StrongARM's 100/1 pair pulled both holds down by 170 to 480 mV at each decision.
+     - serious
+     - Each hold cap drives its own 80/1 NMOS follower, and a PMOS preamplifier sits ahead
+       of the latch, so no gate charge is drawn from the caps.
+     - strongarm_tb and peak_detector_tb at every corner with five seeds (``make blocks``);
+       cal_mismatch.
+   * - 13
+     - S21 9.97 dB at ss transistors, res high, cap low, -40 C, 1.7 V.
+     - fatal
+     - C2 of 6 pF so the tap follows C1:C2, M1 at W = 200, L = 0.5 so gm1 follows the bias
+       over temperature, a larger load share. Ld trimmed to 11.7 nH for the drawn tank.
+     - ``make crossings`` (doc/crossings.rst): worst 10.46 dB on the extracted core over
+       the 32 crossings; s21 and core_s21 rows.
+   * - 14
+     - After done the follower's gate rode on the tank with its source at ground (2.36 to
+       2.51 V), and the off bank switches saw 2.2 to 2.3 V drain to gate.
+     - serious
+     - No gate on the tank (AC-coupled follower, reset to a floor); the off bank nodes
+       are biased at 0.55 vdd from a decoupled divider.
+     - ``make carrier`` (doc/carrier.rst) prints the worst terminal pair of each device
+       on the tank.
+   * - 15
+     - A fresh clone could not run ``make cal`` or ``make test``.
+     - serious
+     - The Makefile builds its own environment in build/venv on first use; figures print
+       before any plot.
+     - a clean-clone run of ``make cal START=0`` with an empty HOME, and .ci/run.
+   * - 16
+     - ``make size`` set equation (1) against the impedance at rf_in and read the
+       correlation term of equation (3) as always positive.
+     - minor
+     - Both equations are set against ngspice on their own reduced circuit at the same
+       operating point; the correlation term is 2 Re{c* Hd Hg*}.
+     - tests/test_equations.py (both long-channel limits); ``make size``.
+
+Review of the redesigned detector
+---------------------------------
+
+A fresh reviewer ran the detector and comparator of an intermediate version (a shared-tail
+NMOS preamplifier straight on the hold caps) against the revised budgets, with its own
+benches and one whole-circuit calibration.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 9 29 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The search stopped at its start code at tt and ss (loss up to 2.5 dB). The preamp's
+       shared tail lifted the held cap by 13 to 15 mV when the other cap rose, and the
+       first reading after the long reset was 7 to 10 mV high.
+     - fatal
+     - A follower for each cap ahead of the preamplifier; the sink is cut during reset so
+       the reset level does not depend on its length; both caps track in the measure
+       step.
+     - cal_loss, cal_mismatch at every corner.
+   * - D2
+     - The kept cap followed 18 to 22% of every change on the free one.
+     - serious
+     - Per-cap followers; the caps see no shared node.
+     - peak_detector_tb a_to_b figure, cal_mismatch.
+   * - D3
+     - Follower gate-source 2.07 to 2.24 V with a 0.6 V swing, before and after done.
+     - serious
+     - Reset to a diode floor instead of ground; gate bias from the replica.
+     - peak_detector_tb follower figures; ``make carrier``.
+   * - D4
+     - Decision error summed linearly 2.8 to 3.2 mV (offset 3 sigma up to 3 mV at ss).
+     - serious
+     - Larger follower and preamplifier devices (80/1 NMOS, 100/4 PMOS) and a preamp gain
+       near 8.
+     - strongarm_tb offsets over five seeds at every corner (``make blocks``).
+   * - D5
+     - Calibration transient 189 CPU s at tt for a 5.43 us run.
+     - serious
+     - Multi-finger bias and extracted devices, buf_1 control buffers (doc/failures_calibration.rst).
+     - the CPU time printed by the calibration bench; still over 120 s, listed.
+   * - D6
+     - Phase repeatability 0.21 to 0.36 mV.
+     - minor
+     - Two-pole ripple filter.
+     - peak_detector_tb repeat figure.
+   * - D7
+     - The comparator bench's common mode and ideal bias did not cover the real range.
+     - minor
+     - strongarm_tb runs at 0.8, 1.05 and 1.3 V with the bias of the detector's mirror.
+     - ``make blocks``.
+   * - D8
+     - Differential kick during the decision 0.53 to 0.59 mV.
+     - minor
+     - The followers take the kick; the residual after the decision is what the held
+       values keep.
+     - strongarm_tb kick figures.
+   * - D9
+     - Detector and comparator current 134 to 141 uA at ff.
+     - minor
+     - None yet; the power row holds at tt, where it is judged.
+     - power row.
+

@@ -169,9 +169,18 @@ def terminal_stress(columns, after, devices=None):
     return result
 
 
-def read_stress(path, finish):
+def stress_devices(netlist_path):
+    """STRESS_DEVICES with the bank's nodes named as the given netlist names them."""
+    if bank_is_hierarchical(netlist_path):
+        return STRESS_DEVICES
+    return {device: tuple(name.replace("xcore.xbank.", "xcore.xbank_") for name in nodes)
+            for device, nodes in STRESS_DEVICES.items()}
+
+
+def read_stress(path, finish, netlist_path):
     """Terminal stress in steady state after done, from the deck's calibration_stress.txt."""
-    return terminal_stress(read_named_columns(path), finish + STRESS_SETTLE)
+    return terminal_stress(read_named_columns(path), finish + STRESS_SETTLE,
+                           stress_devices(netlist_path))
 
 
 def plot(path, time, wave, figures, start_code, point):

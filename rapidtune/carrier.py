@@ -92,7 +92,8 @@ def run_one(run, group):
     time, wave = calibration.run_transient(run.start, folder, group["header"], group["netlist"],
                                            run.carrier_dbm)
     figures = calibration.transient_figures(time, wave, run.vdd)
-    stress = calibration.read_stress(folder / "calibration_stress.txt", figures["finish"])
+    stress = calibration.read_stress(folder / "calibration_stress.txt", figures["finish"],
+                                     group["netlist"])
     gains = group["gains"]
     return {"code": figures["code"], "best_code": int(np.argmax(gains)),
             "s21_db": gains[figures["code"]], "loss_db": max(gains) - gains[figures["code"]],

@@ -53,29 +53,43 @@ small-signal sweep), a little over the 3-minute budget of a transient.
 ## Use
 
 The main job is a calibration of the whole circuit through start-up, with the FSM running in
-ngspice's d_cosim:
+ngspice's d_cosim and lna_core as extracted from its layout:
 
     make cal START=0            # or START=15, CORNER=ss TEMP=-40 VDD=1.7
 
-It prints the code at every step, the search time and S21 at the final and the best code, and
-writes a PNG of the detector node, the hold capacitors and the code against time under
-build/cal/.
+It prints the code at every step, the CPU time of the transient, the search time and S21 at
+the final and the best code, and then writes a PNG of the detector node, the hold capacitors
+and the code against time under build/cal/, named by its corner, temperature and supply. A
+fresh clone needs nothing more: the Makefile builds its Python environment under build/venv,
+the FSM for d_cosim and the drawn core on first use.
 
 The tests and the sign-off:
 
     make check
 
-`make check` runs the pytest suite and then `signoff run` on every configuration in signoff/.
-The other targets are `make tables` (gm/ID and fT tables of nfet_01v8 and nfet_01v8_lvt),
-`make size` (the enhanced-PCSNIM sizing, predicted against ngspice), and
-`make bench CORNER=ss TEMP=-40 VDD=1.7` (S-parameters, noise and Rollett K at one point,
-with a Touchstone file of the best code under build/bench/).
+`make check` runs the pytest suite, `make size` and `make extract`, and then `signoff run` on
+every configuration in signoff/. The other targets are:
+
+| Target | What it does |
+|---|---|
+| `make tables` | gm/ID and fT tables of nfet_01v8 and nfet_01v8_lvt |
+| `make size` | the enhanced-PCSNIM sizing, and equations (1) and (3) against ngspice on their own reduced circuit |
+| `make bench CORNER=ss TEMP=-40 VDD=1.7` | S-parameters, noise and Rollett K at one point, naming the code of each figure, with a Touchstone file of the best code under build/bench/ |
+| `make layout` | draws lna_core (build/layout/lna_core.gds, doc/plots/lna_core_layout.png) |
+| `make extract` | Magic's extraction of the drawn core, written back as multi-finger devices for simulation |
+| `make blocks` | the detector and comparator benches at tt, ss and ff with five mismatch seeds (doc/blocks.rst) |
+| `make crossings` | each block's shortest bench at ss and ff with all four res and cap pairings, -40 and 85 C, 1.7 and 1.9 V (doc/crossings.rst) |
+| `make carrier` | the calibration at -30, -25 and -20 dBm at every corner, and five seeds at ss at -30 dBm (doc/carrier.rst) |
+
+`JOBS=N` sets how many simulations the last three run at once, one thread each.
 
 ## Tools
 
-The project needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog, the sky130A PDK under
-PDK_ROOT, Python 3.11 with numpy, scikit-rf, matplotlib and pytest, and `signoff`, the
-sign-off command of this machine. Only a last line of SIGNOFF PASS from `signoff` is signed
+The project needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog, KLayout (for the layout
+plot), the sky130A PDK under PDK_ROOT, Python 3.11 (the Makefile installs numpy, scikit-rf,
+matplotlib, pytest and gdstk from requirements.txt into build/venv), and `signoff`, the
+sign-off command of this machine, which also runs Magic and netgen for DRC, LVS and
+extraction. Only a last line of SIGNOFF PASS from `signoff` is signed
 off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 ## Open items
@@ -89,9 +103,10 @@ and the design failures met so far are in doc/.
 | Folder | Contents |
 |---|---|
 | circuits/ | one SPICE subcircuit a block, the lumped inductors and the top level rapidtune_lna |
+| layout/ | the gdstk script that draws lna_core, its plot, and the finger merge of the extraction |
 | rtl/ | the tuning FSM and its d_cosim wrapper |
 | benches/ | plain ngspice decks, one for each sign-off bench and block |
 | rapidtune/ | sizing, tables, measurement and the calibration bench's command |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | pytest tests, test inputs in tests/cases/, planted faults in tests/faults/ |
-| doc/ | design review, design failures and plots (doc/plots/gmid_tables.png is written by `make tables`) |
+| doc/ | design review, design failures, layout, the crossing, carrier and block runs, and plots (doc/plots/gmid_tables.png is written by `make tables`, doc/plots/lna_core_layout.png by `make layout`) |
