@@ -61,9 +61,17 @@ foreach cm_now $cm_low $cm_mid $cm_high
     set cases = "$&value"
     let value = $wrong + (($sign gt 0) ne (latched gt $threshold))
     set wrong = "$&value"
+    * Under mismatch a 1 mV case can resolve either way, so the decision time is
+    * taken where the two latch outputs part, whichever falls. A latch that never
+    * parts before 80 ns prints the 60 ns from compare to the end of the run.
     if $sign gt 0
-      meas tran t_decide trig v(compare) val=$threshold rise=1 targ v(xcmp.set_n) val=$threshold fall=1
-      let value = 1e9*t_decide
+      let split = abs(v(xcmp.set_n) - v(xcmp.clear_n))
+      let parted = (time gt 20e-9) * (split gt $threshold)
+      let t_parted = vecmin(time + 1 - parted)
+      let value = 60
+      if t_parted lt 1
+        let value = 1e9*(t_parted - 20e-9)
+      end
       echo "cmp_decide_ns = $&value"
     end
   end

@@ -10,7 +10,7 @@ voltages of the devices on the tank in steady state after done:
 
 - M2, the cascode, whose drain is the tank
 - the four bank switches (bank_s0 to bank_s3)
-- the detector's input device (det_input, the follower whose gate is the tank)
+- the detector's input device (det_input, the follower, whose gate is AC-coupled from the tank)
 
 The run folders keep the waveforms. A subset is run with, for example,
 ``make carrier RUNS=tt:-25:0,ss:-20:15,ff:-20:0``.
@@ -18,31 +18,55 @@ The run folders keep the waveforms. A subset is run with, for example,
 What was run
 ------------
 
-The peak detector and comparator are being redesigned, so the full sweep waits for
-the new detector. The run below is the subset that shook out the target: tt at
--25 dBm from start 0, ss at -20 dBm from start 15 and ff at -20 dBm from start 0,
-the last for the largest swing on the tank. The detector's figures here belong to
-the current detector, and its node names in rapidtune.calibration.STRESS_DEVICES
-must follow the new one.
+The whole sweep below ran on the redesigned detector and comparator, with lna_core
+as extracted from its layout and the other blocks as schematics. The figures of the
+detector's input device are those of its follower, whose gate is AC-coupled from the
+tank. A bulk pair (db) is a reverse-biased junction and is printed apart from the
+gate and channel pairs that the 1.98 V limit is about.
 
 .. The text below is written by rapidtune.carrier.
 
 Results
 -------
 
-The run was ``make carrier RUNS=tt:-25:0,ss:-20:15,ff:-20:0`` on commit 8135dbd, Wed Dec 23 01:00:40 UTC 2026.
-Calibrations run on the schematic: 3. tt is 27 C and 1.8 V, ss is -40 C
+The run was ``make carrier`` on commit 25b31db with uncommitted changes, Wed Dec 23 03:38:10 UTC 2026.
+Calibrations run on the schematic: 28. tt is 27 C and 1.8 V, ss is -40 C
 and 1.7 V with res and cap high, and ff is 85 C and 1.9 V with res and cap low. S21 and
 the loss are read at the calibrated code from the small-signal sweep of the same
 corner and seed. The run folders are under build/carrier/.
 
-======  ====  =============  =====  ===========  ========  =========  ===========  ==========  ===================
+======  ====  =============  =====  ===========  ========  =========  ===========  ==========  =========================
 corner  seed  carrier (dBm)  start  code (best)  S21 (dB)  loss (dB)  search (us)  power (mW)  misses
-======  ====  =============  =====  ===========  ========  =========  ===========  ==========  ===================
-tt            -25            0      6 (7)        11.28     0.02       1.93         3.61        det_input gs 2.04 V
-ss            -20            15     3 (4)        10.92     0.00       3.13         2.96        det_input gs 2.11 V
-ff            -20            0      10 (11)      11.47     0.00       2.73         5.95        det_input gs 2.36 V
-======  ====  =============  =====  ===========  ========  =========  ===========  ==========  ===================
+======  ====  =============  =====  ===========  ========  =========  ===========  ==========  =========================
+tt            -30            0      4 (5)        10.87     0.02       1.53         3.55        none
+tt            -30            15     5 (5)        10.89     0.00       2.73         3.56        none
+tt            -25            0      4 (5)        10.87     0.02       1.53         3.68        none
+tt            -25            15     5 (5)        10.89     0.00       2.73         3.68        none
+tt            -20            0      3 (5)        10.77     0.12       1.33         4.10        none
+tt            -20            15     5 (5)        10.89     0.00       2.73         4.08        none
+ss            -30            0      1 (2)        10.38     0.05       0.93         2.23        none
+ss            -30            15     1 (2)        10.38     0.05       3.33         2.22        none
+ss            -25            0      1 (2)        10.38     0.05       0.93         2.41        none
+ss            -25            15     2 (2)        10.43     0.00       3.33         2.40        none
+ss            -20            0      1 (2)        10.38     0.05       0.93         2.95        none
+ss            -20            15     2 (2)        10.43     0.00       3.33         2.93        none
+ff            -30            0      7 (8)        11.13     0.02       2.13         5.71        none
+ff            -30            15     11 (8)       10.93     0.22       1.53         5.70        none
+ff            -25            0      7 (8)        11.13     0.02       2.13         5.80        none
+ff            -25            15     9 (8)        11.13     0.02       1.93         5.79        none
+ff            -20            0      7 (8)        11.13     0.02       2.13         6.10        none
+ff            -20            15     7 (8)        11.13     0.02       2.33         6.09        none
+ss      1     -30            0      0 (2)        10.34     0.23       0.73         2.29        none
+ss      1     -30            15     15 (2)       5.44      5.13       0.73         2.30        loss 5.13 dB; S21 5.44 dB
+ss      2     -30            0      1 (2)        10.29     0.05       0.93         2.18        none
+ss      2     -30            15     3 (2)        10.28     0.06       3.13         2.18        none
+ss      3     -30            0      0 (2)        10.19     0.23       0.73         2.20        none
+ss      3     -30            15     15 (2)       5.28      5.14       0.73         2.21        loss 5.14 dB; S21 5.28 dB
+ss      4     -30            0      1 (2)        10.48     0.05       0.93         2.29        none
+ss      4     -30            15     2 (2)        10.53     0.00       3.33         2.29        none
+ss      5     -30            0      0 (2)        10.13     0.23       0.73         2.17        none
+ss      5     -30            15     15 (2)       5.20      5.16       0.73         2.18        loss 5.16 dB; S21 5.20 dB
+======  ====  =============  =====  ===========  ========  =========  ===========  ==========  =========================
 
 Device voltage in steady state after done
 -----------------------------------------
@@ -51,32 +75,182 @@ Each row gives the largest magnitude of each terminal pair of one device, in vol
 from 0.1 us after done to the end of the run. The limit is 1.98 V on
 gate-source, gate-drain and drain-source. Drain-bulk is given for the junction.
 
-=================  =========  ===========  ==========  ============  ==========
-run                device     gate-source  gate-drain  drain-source  drain-bulk
-=================  =========  ===========  ==========  ============  ==========
-tt_-25dBm_start0   m2         0.70         0.81        1.41          2.05
-tt_-25dBm_start0   bank_s0    0.05         0.96        1.01          1.01
-tt_-25dBm_start0   bank_s1    1.80         1.80        0.01          0.01
-tt_-25dBm_start0   bank_s2    1.80         1.80        0.01          0.01
-tt_-25dBm_start0   bank_s3    0.07         0.83        0.90          0.90
-tt_-25dBm_start0   det_input  2.04         2.04        0.00          0.01
-ss_-20dBm_start15  m2         0.79         0.95        1.58          2.12
-ss_-20dBm_start15  bank_s0    1.70         1.71        0.01          0.01
-ss_-20dBm_start15  bank_s1    1.70         1.70        0.01          0.01
-ss_-20dBm_start15  bank_s2    0.11         1.06        1.16          1.16
-ss_-20dBm_start15  bank_s3    0.11         1.06        1.17          1.17
-ss_-20dBm_start15  det_input  2.11         2.11        0.00          0.01
-ff_-20dBm_start0   m2         0.68         1.00        1.51          2.36
-ff_-20dBm_start0   bank_s0    0.10         1.16        1.26          1.26
-ff_-20dBm_start0   bank_s1    1.90         1.91        0.01          0.01
-ff_-20dBm_start0   bank_s2    0.12         1.14        1.26          1.26
-ff_-20dBm_start0   bank_s3    1.90         1.91        0.01          0.01
-ff_-20dBm_start0   det_input  2.36         2.36        0.00          0.01
-=================  =========  ===========  ==========  ============  ==========
+=======================  =========  ===========  ==========  ============  ==========
+run                      device     gate-source  gate-drain  drain-source  drain-bulk
+=======================  =========  ===========  ==========  ============  ==========
+tt_-30dBm_start0         m2         0.68         0.70        1.32          1.93
+tt_-30dBm_start0         bank_s0    0.02         0.96        0.98          0.98
+tt_-30dBm_start0         bank_s1    0.03         0.96        0.98          0.98
+tt_-30dBm_start0         bank_s2    1.80         1.80        0.00          0.00
+tt_-30dBm_start0         bank_s3    0.03         0.94        0.97          0.97
+tt_-30dBm_start0         det_input  1.11         1.11        0.00          0.58
+tt_-30dBm_start15        m2         0.68         0.70        1.32          1.93
+tt_-30dBm_start15        bank_s0    1.80         1.80        0.00          0.00
+tt_-30dBm_start15        bank_s1    0.02         0.88        0.90          0.90
+tt_-30dBm_start15        bank_s2    1.80         1.80        0.00          0.00
+tt_-30dBm_start15        bank_s3    0.03         0.87        0.90          0.90
+tt_-30dBm_start15        det_input  1.11         1.11        0.00          0.58
+tt_-25dBm_start0         m2         0.70         0.80        1.40          2.03
+tt_-25dBm_start0         bank_s0    0.03         1.03        1.07          1.07
+tt_-25dBm_start0         bank_s1    0.04         1.03        1.07          1.07
+tt_-25dBm_start0         bank_s2    1.80         1.80        0.01          0.01
+tt_-25dBm_start0         bank_s3    0.05         1.00        1.06          1.06
+tt_-25dBm_start0         det_input  1.21         1.21        0.00          0.58
+tt_-25dBm_start15        m2         0.70         0.80        1.40          2.03
+tt_-25dBm_start15        bank_s0    1.80         1.80        0.01          0.01
+tt_-25dBm_start15        bank_s1    0.04         0.94        0.98          0.98
+tt_-25dBm_start15        bank_s2    1.80         1.80        0.01          0.01
+tt_-25dBm_start15        bank_s3    0.05         0.93        0.99          0.99
+tt_-25dBm_start15        det_input  1.21         1.21        0.00          0.58
+tt_-20dBm_start0         m2         0.72         0.97        1.54          2.22
+tt_-20dBm_start0         bank_s0    1.80         1.81        0.01          0.01
+tt_-20dBm_start0         bank_s1    1.81         1.81        0.01          0.01
+tt_-20dBm_start0         bank_s2    0.09         1.03        1.11          1.11
+tt_-20dBm_start0         bank_s3    0.09         1.06        1.15          1.15
+tt_-20dBm_start0         det_input  1.38         1.38        0.03          0.60
+tt_-20dBm_start15        m2         0.73         0.97        1.53          2.21
+tt_-20dBm_start15        bank_s0    1.81         1.81        0.01          0.01
+tt_-20dBm_start15        bank_s1    0.07         1.06        1.13          1.13
+tt_-20dBm_start15        bank_s2    1.81         1.81        0.01          0.01
+tt_-20dBm_start15        bank_s3    0.09         1.05        1.14          1.14
+tt_-20dBm_start15        det_input  1.38         1.38        0.03          0.60
+ss_-30dBm_start0         m2         0.74         0.67        1.35          1.82
+ss_-30dBm_start0         bank_s0    1.70         1.70        0.00          0.00
+ss_-30dBm_start0         bank_s1    0.02         0.90        0.92          0.92
+ss_-30dBm_start0         bank_s2    0.03         0.90        0.92          0.92
+ss_-30dBm_start0         bank_s3    0.03         0.89        0.92          0.92
+ss_-30dBm_start0         det_input  0.83         0.83        0.05          0.65
+ss_-30dBm_start15        m2         0.74         0.67        1.35          1.82
+ss_-30dBm_start15        bank_s0    1.70         1.70        0.00          0.00
+ss_-30dBm_start15        bank_s1    0.02         0.93        0.95          0.95
+ss_-30dBm_start15        bank_s2    0.03         0.94        0.96          0.96
+ss_-30dBm_start15        bank_s3    0.03         0.93        0.95          0.95
+ss_-30dBm_start15        det_input  0.83         0.83        0.05          0.65
+ss_-25dBm_start0         m2         0.75         0.76        1.42          1.92
+ss_-25dBm_start0         bank_s0    1.70         1.70        0.01          0.01
+ss_-25dBm_start0         bank_s1    0.04         0.97        1.01          1.01
+ss_-25dBm_start0         bank_s2    0.05         0.96        1.01          1.01
+ss_-25dBm_start0         bank_s3    0.05         0.96        1.01          1.01
+ss_-25dBm_start0         det_input  0.93         0.93        0.10          0.65
+ss_-25dBm_start15        m2         0.75         0.76        1.42          1.92
+ss_-25dBm_start15        bank_s0    0.03         0.99        1.01          1.01
+ss_-25dBm_start15        bank_s1    1.70         1.70        0.01          0.01
+ss_-25dBm_start15        bank_s2    0.05         1.00        1.04          1.04
+ss_-25dBm_start15        bank_s3    0.05         0.99        1.04          1.04
+ss_-25dBm_start15        det_input  0.93         0.93        0.10          0.65
+ss_-20dBm_start0         m2         0.78         0.93        1.56          2.10
+ss_-20dBm_start0         bank_s0    1.71         1.71        0.01          0.01
+ss_-20dBm_start0         bank_s1    0.07         1.08        1.15          1.15
+ss_-20dBm_start0         bank_s2    0.08         1.08        1.16          1.16
+ss_-20dBm_start0         bank_s3    0.09         1.07        1.16          1.16
+ss_-20dBm_start0         det_input  1.10         1.10        0.17          0.65
+ss_-20dBm_start15        m2         0.78         0.92        1.55          2.09
+ss_-20dBm_start15        bank_s0    0.04         1.10        1.14          1.14
+ss_-20dBm_start15        bank_s1    1.71         1.71        0.01          0.01
+ss_-20dBm_start15        bank_s2    0.08         1.11        1.19          1.19
+ss_-20dBm_start15        bank_s3    0.09         1.10        1.19          1.19
+ss_-20dBm_start15        det_input  1.10         1.10        0.17          0.65
+ff_-30dBm_start0         m2         0.63         0.68        1.26          2.03
+ff_-30dBm_start0         bank_s0    1.90         1.90        0.00          0.00
+ff_-30dBm_start0         bank_s1    1.90         1.90        0.00          0.00
+ff_-30dBm_start0         bank_s2    1.90         1.90        0.00          0.00
+ff_-30dBm_start0         bank_s3    0.03         0.73        0.76          0.76
+ff_-30dBm_start0         det_input  1.31         1.31        0.00          0.55
+ff_-30dBm_start15        m2         0.63         0.68        1.26          2.02
+ff_-30dBm_start15        bank_s0    1.90         1.90        0.00          0.00
+ff_-30dBm_start15        bank_s1    1.90         1.90        0.00          0.00
+ff_-30dBm_start15        bank_s2    0.03         0.86        0.88          0.88
+ff_-30dBm_start15        bank_s3    1.90         1.90        0.00          0.00
+ff_-30dBm_start15        det_input  1.31         1.31        0.00          0.55
+ff_-25dBm_start0         m2         0.65         0.79        1.35          2.14
+ff_-25dBm_start0         bank_s0    1.90         1.90        0.01          0.01
+ff_-25dBm_start0         bank_s1    1.90         1.90        0.01          0.01
+ff_-25dBm_start0         bank_s2    1.90         1.90        0.01          0.01
+ff_-25dBm_start0         bank_s3    0.06         0.80        0.85          0.85
+ff_-25dBm_start0         det_input  1.42         1.42        0.00          0.55
+ff_-25dBm_start15        m2         0.65         0.79        1.35          2.14
+ff_-25dBm_start15        bank_s0    1.90         1.91        0.01          0.01
+ff_-25dBm_start15        bank_s1    0.04         0.98        1.03          1.03
+ff_-25dBm_start15        bank_s2    0.05         0.96        1.01          1.01
+ff_-25dBm_start15        bank_s3    1.90         1.90        0.01          0.01
+ff_-25dBm_start15        det_input  1.42         1.42        0.00          0.55
+ff_-20dBm_start0         m2         0.68         0.98        1.49          2.34
+ff_-20dBm_start0         bank_s0    1.90         1.91        0.01          0.01
+ff_-20dBm_start0         bank_s1    1.90         1.91        0.01          0.01
+ff_-20dBm_start0         bank_s2    1.91         1.91        0.01          0.01
+ff_-20dBm_start0         bank_s3    0.10         0.93        1.02          1.02
+ff_-20dBm_start0         det_input  1.60         1.60        0.00          0.56
+ff_-20dBm_start15        m2         0.68         0.98        1.49          2.34
+ff_-20dBm_start15        bank_s0    1.90         1.91        0.01          0.01
+ff_-20dBm_start15        bank_s1    1.90         1.91        0.01          0.01
+ff_-20dBm_start15        bank_s2    1.91         1.91        0.01          0.01
+ff_-20dBm_start15        bank_s3    0.10         1.05        1.14          1.14
+ff_-20dBm_start15        det_input  1.60         1.60        0.00          0.56
+ss_seed1_-30dBm_start0   m2         0.74         0.66        1.35          1.82
+ss_seed1_-30dBm_start0   bank_s0    0.02         1.00        1.02          1.02
+ss_seed1_-30dBm_start0   bank_s1    0.03         0.99        1.02          1.02
+ss_seed1_-30dBm_start0   bank_s2    0.03         0.99        1.01          1.01
+ss_seed1_-30dBm_start0   bank_s3    0.03         0.97        1.00          1.00
+ss_seed1_-30dBm_start0   det_input  0.84         0.84        0.05          0.64
+ss_seed1_-30dBm_start15  m2         0.73         0.61        1.31          1.76
+ss_seed1_-30dBm_start15  bank_s0    1.70         1.70        0.00          0.00
+ss_seed1_-30dBm_start15  bank_s1    1.70         1.70        0.00          0.00
+ss_seed1_-30dBm_start15  bank_s2    1.70         1.70        0.00          0.00
+ss_seed1_-30dBm_start15  bank_s3    1.70         1.70        0.00          0.00
+ss_seed1_-30dBm_start15  det_input  0.78         0.78        0.03          0.64
+ss_seed2_-30dBm_start0   m2         0.74         0.67        1.35          1.82
+ss_seed2_-30dBm_start0   bank_s0    1.70         1.70        0.00          0.00
+ss_seed2_-30dBm_start0   bank_s1    0.02         0.89        0.92          0.92
+ss_seed2_-30dBm_start0   bank_s2    0.03         0.89        0.92          0.92
+ss_seed2_-30dBm_start0   bank_s3    0.03         0.89        0.91          0.91
+ss_seed2_-30dBm_start0   det_input  0.84         0.84        0.05          0.65
+ss_seed2_-30dBm_start15  m2         0.74         0.66        1.35          1.82
+ss_seed2_-30dBm_start15  bank_s0    1.70         1.70        0.00          0.00
+ss_seed2_-30dBm_start15  bank_s1    1.70         1.70        0.00          0.00
+ss_seed2_-30dBm_start15  bank_s2    0.03         0.84        0.87          0.87
+ss_seed2_-30dBm_start15  bank_s3    0.03         0.85        0.87          0.87
+ss_seed2_-30dBm_start15  det_input  0.84         0.84        0.05          0.65
+ss_seed3_-30dBm_start0   m2         0.73         0.69        1.37          1.82
+ss_seed3_-30dBm_start0   bank_s0    0.02         1.01        1.03          1.03
+ss_seed3_-30dBm_start0   bank_s1    0.03         1.00        1.02          1.02
+ss_seed3_-30dBm_start0   bank_s2    0.03         0.99        1.02          1.02
+ss_seed3_-30dBm_start0   bank_s3    0.03         0.98        1.01          1.01
+ss_seed3_-30dBm_start0   det_input  0.84         0.84        0.05          0.65
+ss_seed3_-30dBm_start15  m2         0.73         0.63        1.33          1.76
+ss_seed3_-30dBm_start15  bank_s0    1.70         1.70        0.00          0.00
+ss_seed3_-30dBm_start15  bank_s1    1.70         1.70        0.00          0.00
+ss_seed3_-30dBm_start15  bank_s2    1.70         1.70        0.00          0.00
+ss_seed3_-30dBm_start15  bank_s3    1.70         1.70        0.00          0.00
+ss_seed3_-30dBm_start15  det_input  0.78         0.78        0.02          0.65
+ss_seed4_-30dBm_start0   m2         0.74         0.67        1.36          1.82
+ss_seed4_-30dBm_start0   bank_s0    1.70         1.70        0.00          0.00
+ss_seed4_-30dBm_start0   bank_s1    0.02         0.90        0.92          0.92
+ss_seed4_-30dBm_start0   bank_s2    0.03         0.90        0.93          0.93
+ss_seed4_-30dBm_start0   bank_s3    0.03         0.89        0.92          0.92
+ss_seed4_-30dBm_start0   det_input  0.91         0.91        0.03          0.65
+ss_seed4_-30dBm_start15  m2         0.74         0.67        1.36          1.82
+ss_seed4_-30dBm_start15  bank_s0    0.01         0.92        0.94          0.94
+ss_seed4_-30dBm_start15  bank_s1    1.70         1.70        0.00          0.00
+ss_seed4_-30dBm_start15  bank_s2    0.03         0.93        0.96          0.96
+ss_seed4_-30dBm_start15  bank_s3    0.03         0.92        0.95          0.95
+ss_seed4_-30dBm_start15  det_input  0.91         0.91        0.03          0.65
+ss_seed5_-30dBm_start0   m2         0.73         0.69        1.37          1.82
+ss_seed5_-30dBm_start0   bank_s0    0.02         1.01        1.02          1.02
+ss_seed5_-30dBm_start0   bank_s1    0.03         1.00        1.02          1.02
+ss_seed5_-30dBm_start0   bank_s2    0.03         0.99        1.01          1.01
+ss_seed5_-30dBm_start0   bank_s3    0.03         0.97        1.00          1.00
+ss_seed5_-30dBm_start0   det_input  0.88         0.88        0.03          0.65
+ss_seed5_-30dBm_start15  m2         0.73         0.63        1.33          1.76
+ss_seed5_-30dBm_start15  bank_s0    1.70         1.70        0.00          0.00
+ss_seed5_-30dBm_start15  bank_s1    1.70         1.70        0.00          0.00
+ss_seed5_-30dBm_start15  bank_s2    1.70         1.70        0.00          0.00
+ss_seed5_-30dBm_start15  bank_s3    1.70         1.70        0.00          0.00
+ss_seed5_-30dBm_start15  det_input  0.83         0.83        0.01          0.64
+=======================  =========  ===========  ==========  ============  ==========
 
 Misses
 ------
 
-- tt_-25dBm_start0: det_input gs 2.04 V
-- ss_-20dBm_start15: det_input gs 2.11 V
-- ff_-20dBm_start0: det_input gs 2.36 V
+- ss_seed1_-30dBm_start15: loss 5.13 dB, S21 5.44 dB
+- ss_seed3_-30dBm_start15: loss 5.14 dB, S21 5.28 dB
+- ss_seed5_-30dBm_start15: loss 5.16 dB, S21 5.20 dB

@@ -4,9 +4,11 @@ Passive crossings
 signoff's corners pair the resistor and capacitor corners (both high or both
 low). This run sets each transistor extreme against all four res and cap
 pairings, at -40 and 85 C and at 1.7 and 1.9 V, and runs the shortest bench
-of each block there. Every figure is from the schematic.
+of each block there. The core's figures (sparam bench) are from the extracted
+lna_core with the other blocks' schematics; every other figure is from the
+schematics.
 
-The run was ``make crossings`` on commit 5f569d5, Wed Dec 23 00:48:00 UTC 2026. The run folders are
+The run was ``make crossings`` on commit 25b31db with uncommitted changes, Wed Dec 23 03:30:30 UTC 2026. The run folders are
 under build/crossings/.
 
 Core summary
@@ -18,57 +20,58 @@ calibration lands within its loss.
 ================  ==============  =====  ===========================
 Figure            Limit           Value  Point
 ================  ==============  =====  ===========================
-lowest S21 (dB)   10.3 extracted  10.77  ss_reshigh_caplow_-40C_1.7V
-highest S21 (dB)  12              11.66  ff_reslow_caphigh_85C_1.9V
-S21 spread (dB)   2               0.90
-worst NF (dB)     3.5             1.98
-worst S11 (dB)    -9              -17.1
-lowest Rollett K  1               13.81
+lowest S21 (dB)   10.3 extracted  10.39  ss_reshigh_caplow_-40C_1.7V
+highest S21 (dB)  12              11.25  ff_reslow_caphigh_85C_1.9V
+S21 spread (dB)   2               0.85
+worst NF (dB)     3.5             2.16
+worst S11 (dB)    -9              -11.1
+lowest Rollett K  1               10.15
 ================  ==============  =====  ===========================
 
 Misses
 ------
 
-- tank step_min_pct = 1.3 at ss_reshigh_caphigh_-40C_1.7V, limit 1.3 or more
+- tank step_min_pct = 1.296 at ss_reshigh_caphigh_-40C_1.7V, limit 1.3 or more
 - tank step_min_pct = 1.3 at ss_reshigh_caphigh_-40C_1.9V, limit 1.3 or more
-- tank step_min_pct = 1.3 at ss_reshigh_caphigh_85C_1.7V, limit 1.3 or more
-- tank step_min_pct = 1.3 at ss_reshigh_caphigh_85C_1.9V, limit 1.3 or more
-- tank step_min_pct = 1.21 at ss_reshigh_caplow_-40C_1.7V, limit 1.3 or more
-- tank step_min_pct = 1.22 at ss_reshigh_caplow_-40C_1.9V, limit 1.3 or more
-- tank step_min_pct = 1.21 at ss_reshigh_caplow_85C_1.7V, limit 1.3 or more
-- tank step_min_pct = 1.21 at ss_reshigh_caplow_85C_1.9V, limit 1.3 or more
-- tank step_min_pct = 1.3 at ss_reslow_caphigh_-40C_1.7V, limit 1.3 or more
+- tank step_min_pct = 1.295 at ss_reshigh_caphigh_85C_1.7V, limit 1.3 or more
+- tank step_min_pct = 1.299 at ss_reshigh_caphigh_85C_1.9V, limit 1.3 or more
+- tank step_min_pct = 1.217 at ss_reshigh_caplow_-40C_1.9V, limit 1.3 or more
+- tank step_min_pct = 1.213 at ss_reshigh_caplow_-40C_1.7V, limit 1.3 or more
+- tank step_min_pct = 1.215 at ss_reshigh_caplow_85C_1.9V, limit 1.3 or more
+- tank step_min_pct = 1.211 at ss_reshigh_caplow_85C_1.7V, limit 1.3 or more
 - tank step_min_pct = 1.3 at ss_reslow_caphigh_-40C_1.9V, limit 1.3 or more
-- tank step_min_pct = 1.3 at ss_reslow_caphigh_85C_1.7V, limit 1.3 or more
-- tank step_min_pct = 1.3 at ss_reslow_caphigh_85C_1.9V, limit 1.3 or more
-- tank step_min_pct = 1.21 at ss_reslow_caplow_-40C_1.7V, limit 1.3 or more
-- tank step_min_pct = 1.22 at ss_reslow_caplow_-40C_1.9V, limit 1.3 or more
-- tank step_min_pct = 1.21 at ss_reslow_caplow_85C_1.7V, limit 1.3 or more
-- tank step_min_pct = 1.21 at ss_reslow_caplow_85C_1.9V, limit 1.3 or more
-- tank step_min_pct = 1.24 at ff_reshigh_caplow_-40C_1.7V, limit 1.3 or more
+- tank step_min_pct = 1.296 at ss_reslow_caphigh_-40C_1.7V, limit 1.3 or more
+- tank step_min_pct = 1.295 at ss_reslow_caphigh_85C_1.7V, limit 1.3 or more
+- tank step_min_pct = 1.299 at ss_reslow_caphigh_85C_1.9V, limit 1.3 or more
+- tank step_min_pct = 1.213 at ss_reslow_caplow_-40C_1.7V, limit 1.3 or more
+- tank step_min_pct = 1.217 at ss_reslow_caplow_-40C_1.9V, limit 1.3 or more
+- tank step_min_pct = 1.211 at ss_reslow_caplow_85C_1.7V, limit 1.3 or more
+- tank step_min_pct = 1.215 at ss_reslow_caplow_85C_1.9V, limit 1.3 or more
+- tank step_min_pct = 1.237 at ff_reshigh_caplow_-40C_1.7V, limit 1.3 or more
 - tank step_min_pct = 1.24 at ff_reshigh_caplow_-40C_1.9V, limit 1.3 or more
-- tank step_min_pct = 1.23 at ff_reshigh_caplow_85C_1.7V, limit 1.3 or more
-- tank step_min_pct = 1.24 at ff_reshigh_caplow_85C_1.9V, limit 1.3 or more
-- tank step_min_pct = 1.24 at ff_reslow_caplow_-40C_1.7V, limit 1.3 or more
+- tank step_min_pct = 1.235 at ff_reshigh_caplow_85C_1.7V, limit 1.3 or more
+- tank step_min_pct = 1.238 at ff_reshigh_caplow_85C_1.9V, limit 1.3 or more
+- tank step_min_pct = 1.237 at ff_reslow_caplow_-40C_1.7V, limit 1.3 or more
 - tank step_min_pct = 1.24 at ff_reslow_caplow_-40C_1.9V, limit 1.3 or more
-- tank step_min_pct = 1.24 at ff_reslow_caplow_85C_1.7V, limit 1.3 or more
-- tank step_min_pct = 1.24 at ff_reslow_caplow_85C_1.9V, limit 1.3 or more
+- tank step_min_pct = 1.235 at ff_reslow_caplow_85C_1.7V, limit 1.3 or more
+- tank step_min_pct = 1.239 at ff_reslow_caplow_85C_1.9V, limit 1.3 or more
 - tank step_max_pct = 2.16 at ss_reshigh_caphigh_-40C_1.7V, limit 2.1 or less
-- tank step_max_pct = 2.17 at ss_reshigh_caphigh_-40C_1.9V, limit 2.1 or less
-- tank step_max_pct = 2.16 at ss_reshigh_caphigh_85C_1.7V, limit 2.1 or less
-- tank step_max_pct = 2.17 at ss_reshigh_caphigh_85C_1.9V, limit 2.1 or less
-- tank step_max_pct = 2.16 at ss_reslow_caphigh_-40C_1.7V, limit 2.1 or less
+- tank step_max_pct = 2.171 at ss_reshigh_caphigh_-40C_1.9V, limit 2.1 or less
+- tank step_max_pct = 2.158 at ss_reshigh_caphigh_85C_1.7V, limit 2.1 or less
+- tank step_max_pct = 2.169 at ss_reshigh_caphigh_85C_1.9V, limit 2.1 or less
 - tank step_max_pct = 2.17 at ss_reslow_caphigh_-40C_1.9V, limit 2.1 or less
-- tank step_max_pct = 2.16 at ss_reslow_caphigh_85C_1.7V, limit 2.1 or less
-- tank step_max_pct = 2.17 at ss_reslow_caphigh_85C_1.9V, limit 2.1 or less
-- tank step_max_pct = 2.22 at ff_reshigh_caphigh_-40C_1.7V, limit 2.1 or less
-- tank step_max_pct = 2.22 at ff_reshigh_caphigh_-40C_1.9V, limit 2.1 or less
-- tank step_max_pct = 2.21 at ff_reshigh_caphigh_85C_1.7V, limit 2.1 or less
-- tank step_max_pct = 2.22 at ff_reshigh_caphigh_85C_1.9V, limit 2.1 or less
-- tank step_max_pct = 2.22 at ff_reslow_caphigh_-40C_1.7V, limit 2.1 or less
-- tank step_max_pct = 2.22 at ff_reslow_caphigh_-40C_1.9V, limit 2.1 or less
-- tank step_max_pct = 2.21 at ff_reslow_caphigh_85C_1.7V, limit 2.1 or less
-- tank step_max_pct = 2.22 at ff_reslow_caphigh_85C_1.9V, limit 2.1 or less
+- tank step_max_pct = 2.16 at ss_reslow_caphigh_-40C_1.7V, limit 2.1 or less
+- tank step_max_pct = 2.158 at ss_reslow_caphigh_85C_1.7V, limit 2.1 or less
+- tank step_max_pct = 2.169 at ss_reslow_caphigh_85C_1.9V, limit 2.1 or less
+- tank step_max_pct = 2.216 at ff_reshigh_caphigh_-40C_1.7V, limit 2.1 or less
+- tank step_max_pct = 2.224 at ff_reshigh_caphigh_-40C_1.9V, limit 2.1 or less
+- tank step_max_pct = 2.214 at ff_reshigh_caphigh_85C_1.7V, limit 2.1 or less
+- tank step_max_pct = 2.223 at ff_reshigh_caphigh_85C_1.9V, limit 2.1 or less
+- tank step_max_pct = 2.215 at ff_reslow_caphigh_-40C_1.7V, limit 2.1 or less
+- tank step_max_pct = 2.223 at ff_reslow_caphigh_-40C_1.9V, limit 2.1 or less
+- tank step_max_pct = 2.213 at ff_reslow_caphigh_85C_1.7V, limit 2.1 or less
+- tank step_max_pct = 2.222 at ff_reslow_caphigh_85C_1.9V, limit 2.1 or less
+- comparator at ss_reshigh_caplow_-40C_1.7V failed: strongarm_tb.sp: Error: measure  t_decide  trig(TARG) : out of interval
 
 Core (sparam bench)
 -------------------
@@ -76,38 +79,38 @@ Core (sparam bench)
 ===  ====  ====  ========  =======  ===========  =========  =====  ======  ======  =====
 fet  res   cap   temp (C)  vdd (V)  s21_best_db  best_code  nf_db  s11_db  s22_db  k_min
 ===  ====  ====  ========  =======  ===========  =========  =====  ======  ======  =====
-ss   high  high  -40       1.7      10.92        4          1.33   -18.3   -5.7    21.32
-ss   high  high  -40       1.9      10.99        4          1.32   -18.5   -5.7    21.35
-ss   high  high  85        1.7      11.00        3          1.98   -19.1   -5.8    20.31
-ss   high  high  85        1.9      11.05        4          1.97   -19.3   -5.8    20.40
-ss   high  low   -40       1.7      10.77        10         1.30   -19.0   -5.3    19.33
-ss   high  low   -40       1.9      10.84        11         1.30   -19.2   -5.2    19.36
-ss   high  low   85        1.7      10.80        10         1.96   -17.9   -5.3    18.43
-ss   high  low   85        1.9      10.86        10         1.95   -18.0   -5.3    18.50
-ss   low   high  -40       1.7      11.49        3          1.23   -25.8   -5.3    22.28
-ss   low   high  -40       1.9      11.54        4          1.23   -25.9   -5.3    22.32
-ss   low   high  85        1.7      11.45        3          1.84   -28.7   -5.4    21.38
-ss   low   high  85        1.9      11.52        3          1.83   -29.5   -5.4    21.39
-ss   low   low   -40       1.7      11.32        10         1.21   -26.1   -4.9    20.19
-ss   low   low   -40       1.9      11.37        11         1.20   -26.0   -4.9    20.23
-ss   low   low   85        1.7      11.24        10         1.81   -23.3   -4.9    19.43
-ss   low   low   85        1.9      11.32        10         1.79   -23.2   -4.9    19.40
-ff   high  high  -40       1.7      11.00        4          1.31   -17.1   -5.5    16.14
-ff   high  high  -40       1.9      11.06        4          1.30   -17.4   -6.3    16.13
-ff   high  high  85        1.7      11.12        4          1.94   -18.3   -5.6    15.05
-ff   high  high  85        1.9      11.17        4          1.94   -18.5   -5.6    15.11
-ff   high  low   -40       1.7      10.87        11         1.28   -19.0   -5.2    14.79
-ff   high  low   -40       1.9      10.94        11         1.28   -19.2   -5.1    14.79
-ff   high  low   85        1.7      10.93        11         1.92   -18.4   -5.2    13.81
-ff   high  low   85        1.9      10.99        11         1.91   -18.5   -5.2    13.86
-ff   low   high  -40       1.7      11.59        4          1.22   -22.7   -5.2    16.76
-ff   low   high  -40       1.9      11.64        4          1.21   -22.9   -5.0    16.78
-ff   low   high  85        1.7      11.60        4          1.80   -25.4   -5.3    15.69
-ff   low   high  85        1.9      11.66        4          1.79   -25.7   -5.2    15.75
-ff   low   low   -40       1.7      11.44        11         1.19   -30.1   -4.8    15.36
-ff   low   low   -40       1.9      11.50        11         1.18   -30.2   -4.8    15.37
-ff   low   low   85        1.7      11.41        10         1.77   -25.6   -4.9    14.42
-ff   low   low   85        1.9      11.47        11         1.76   -25.6   -4.9    14.46
+ss   high  high  -40       1.7      10.43        2          1.46   -11.8   -6.2    15.26
+ss   high  high  -40       1.9      10.51        2          1.45   -11.9   -6.1    15.24
+ss   high  high  85        1.7      10.55        2          2.16   -12.5   -6.3    14.72
+ss   high  high  85        1.9      10.61        2          2.15   -12.6   -6.3    14.48
+ss   high  low   -40       1.7      10.39        8          1.39   -14.4   -5.2    14.50
+ss   high  low   -40       1.9      10.47        8          1.39   -14.6   -5.3    14.48
+ss   high  low   85        1.7      10.46        8          2.08   -15.1   -5.2    13.96
+ss   high  low   85        1.9      10.53        8          2.07   -15.2   -5.3    13.75
+ss   low   high  -40       1.7      11.09        2          1.34   -14.5   -5.0    18.13
+ss   low   high  -40       1.9      11.15        2          1.33   -14.6   -5.1    17.84
+ss   low   high  85        1.7      11.06        2          1.99   -14.9   -5.7    17.40
+ss   low   high  85        1.9      11.14        2          1.98   -15.1   -5.7    17.21
+ss   low   low   -40       1.7      11.02        8          1.28   -19.2   -4.6    16.95
+ss   low   low   -40       1.9      11.08        8          1.28   -19.4   -4.6    16.69
+ss   low   low   85        1.7      10.95        8          1.91   -19.6   -4.7    16.26
+ss   low   low   85        1.9      11.04        8          1.90   -20.0   -4.7    16.07
+ff   high  high  -40       1.7      10.44        2          1.44   -11.1   -5.6    11.51
+ff   high  high  -40       1.9      10.50        2          1.44   -11.2   -5.7    11.26
+ff   high  high  85        1.7      10.62        2          2.13   -11.9   -6.1    10.75
+ff   high  high  85        1.9      10.67        2          2.12   -12.0   -6.1    10.66
+ff   high  low   -40       1.7      10.43        8          1.38   -13.6   -5.3    10.98
+ff   high  low   -40       1.9      10.50        8          1.37   -13.7   -5.3    10.74
+ff   high  low   85        1.7      10.55        8          2.05   -14.4   -5.3    10.24
+ff   high  low   85        1.9      10.60        8          2.04   -14.5   -5.3    10.15
+ff   low   high  -40       1.7      11.13        2          1.33   -13.5   -5.1    13.35
+ff   low   high  -40       1.9      11.18        2          1.32   -13.6   -5.2    13.24
+ff   low   high  85        1.7      11.19        2          1.96   -14.1   -5.2    12.62
+ff   low   high  85        1.9      11.25        2          1.95   -14.3   -5.2    12.56
+ff   low   low   -40       1.7      11.08        8          1.27   -17.6   -4.5    12.56
+ff   low   low   -40       1.9      11.14        8          1.26   -17.8   -4.9    12.45
+ff   low   low   85        1.7      11.09        8          1.88   -18.5   -4.6    11.87
+ff   low   low   85        1.9      11.15        8          1.87   -18.7   -4.6    11.80
 ===  ====  ====  ========  =======  ===========  =========  =====  ======  ======  =====
 
 Tank and bank (lna_core_ac bench)
@@ -162,38 +165,38 @@ Bias (startup bench)
 ===  ====  ====  ========  =======  =========  =========  =======  ==========
 fet  res   cap   temp (C)  vdd (V)  design_ma  settle_us  core_ma  startup_ua
 ===  ====  ====  ========  =======  =========  =========  =======  ==========
-ss   high  high  -40       1.7      1.019      0.583      1.019    0.004
-ss   high  high  -40       1.9      1.034      0.512      1.034    0.112
-ss   high  high  85        1.7      1.523      0.386      1.523    0.076
-ss   high  high  85        1.9      1.542      0.291      1.542    0.331
-ss   high  low   -40       1.7      1.019      0.566      1.019    0.004
-ss   high  low   -40       1.9      1.034      0.495      1.034    0.112
-ss   high  low   85        1.7      1.523      0.299      1.523    0.076
-ss   high  low   85        1.9      1.542      0.198      1.542    0.331
-ss   low   high  -40       1.7      1.586      0.403      1.586    0.002
-ss   low   high  -40       1.9      1.608      0.340      1.608    0.073
-ss   low   high  85        1.7      2.457      0.524      2.457    0.038
-ss   low   high  85        1.9      2.504      0.443      2.504    0.226
-ss   low   low   -40       1.7      1.586      0.396      1.586    0.002
-ss   low   low   -40       1.9      1.608      0.322      1.608    0.073
-ss   low   low   85        1.7      2.457      0.499      2.457    0.038
-ss   low   low   85        1.9      2.504      0.419      2.504    0.226
-ff   high  high  -40       1.7      1.003      0.650      1.003    0.015
-ff   high  high  -40       1.9      1.017      0.581      1.017    0.229
-ff   high  high  85        1.7      1.498      0.381      1.498    0.149
-ff   high  high  85        1.9      1.514      0.289      1.514    0.525
-ff   high  low   -40       1.7      1.003      0.625      1.003    0.015
-ff   high  low   -40       1.9      1.017      0.555      1.017    0.229
-ff   high  low   85        1.7      1.498      0.297      1.498    0.149
-ff   high  low   85        1.9      1.514      0.197      1.514    0.525
-ff   low   high  -40       1.7      1.549      0.446      1.549    0.007
-ff   low   high  -40       1.9      1.570      0.382      1.570    0.166
-ff   low   high  85        1.7      2.399      0.528      2.399    0.086
-ff   low   high  85        1.9      2.437      0.451      2.437    0.383
-ff   low   low   -40       1.7      1.549      0.428      1.549    0.007
-ff   low   low   -40       1.9      1.570      0.359      1.570    0.166
-ff   low   low   85        1.7      2.399      0.501      2.399    0.086
-ff   low   low   85        1.9      2.437      0.424      2.437    0.383
+ss   high  high  -40       1.7      1.025      0.577      1.025    0.004
+ss   high  high  -40       1.9      1.040      0.503      1.040    0.112
+ss   high  high  85        1.7      1.529      0.399      1.529    0.075
+ss   high  high  85        1.9      1.548      0.306      1.548    0.330
+ss   high  low   -40       1.7      1.025      0.558      1.025    0.004
+ss   high  low   -40       1.9      1.040      0.489      1.040    0.112
+ss   high  low   85        1.7      1.529      0.320      1.529    0.075
+ss   high  low   85        1.9      1.548      0.218      1.548    0.330
+ss   low   high  -40       1.7      1.594      0.388      1.594    0.002
+ss   low   high  -40       1.9      1.616      0.326      1.616    0.072
+ss   low   high  85        1.7      2.465      0.529      2.465    0.038
+ss   low   high  85        1.9      2.513      0.450      2.513    0.226
+ss   low   low   -40       1.7      1.594      0.383      1.594    0.002
+ss   low   low   -40       1.9      1.616      0.314      1.616    0.072
+ss   low   low   85        1.7      2.465      0.502      2.465    0.038
+ss   low   low   85        1.9      2.513      0.425      2.513    0.226
+ff   high  high  -40       1.7      0.998      0.647      0.998    0.015
+ff   high  high  -40       1.9      1.012      0.578      1.012    0.229
+ff   high  high  85        1.7      1.493      0.395      1.493    0.150
+ff   high  high  85        1.9      1.510      0.301      1.510    0.526
+ff   high  low   -40       1.7      0.998      0.623      0.998    0.015
+ff   high  low   -40       1.9      1.012      0.552      1.012    0.229
+ff   high  low   85        1.7      1.493      0.314      1.493    0.150
+ff   high  low   85        1.9      1.510      0.213      1.510    0.526
+ff   low   high  -40       1.7      1.543      0.440      1.543    0.007
+ff   low   high  -40       1.9      1.563      0.377      1.563    0.166
+ff   low   high  85        1.7      2.393      0.535      2.393    0.086
+ff   low   high  85        1.9      2.430      0.457      2.430    0.384
+ff   low   low   -40       1.7      1.543      0.422      1.543    0.007
+ff   low   low   -40       1.9      1.563      0.357      1.563    0.166
+ff   low   low   85        1.7      2.393      0.508      2.393    0.086
+ff   low   low   85        1.9      2.430      0.432      2.430    0.384
 ===  ====  ====  ========  =======  =========  =========  =======  ==========
 
 Peak detector (peak_detector_tb)
@@ -203,51 +206,27 @@ This bench takes close to 3 CPU minutes a point, so it ran at the four
 points furthest apart (slow, cold, 1.7 V against fast, hot, 1.9 V, each
 with both mixed pairings) and not at all 32.
 
-===  ====  ====  ========  =======  ===================  =======================  =====================  =====================  ===================
-fet  res   cap   temp (C)  vdd (V)  det_level_v_nominal  det_slope_mv_db_nominal  det_repeat_mv_nominal  det_slope_mv_db_large  det_repeat_mv_large
-===  ====  ====  ========  =======  ===================  =======================  =====================  =====================  ===================
-ss   high  low   -40       1.7      0.895                3.09                     0.051                  52.64                  0.627
-ss   low   high  -40       1.7      0.887                2.67                     0.047                  57.32                  0.699
-ff   high  low   85        1.9      1.337                8.04                     0.196                  34.43                  0.307
-ff   low   high  85        1.9      1.333                8.01                     0.184                  34.45                  0.307
-===  ====  ====  ========  =======  ===================  =======================  =====================  =====================  ===================
+===  ====  ====  ========  =======  ===================  =======================  =====================  =====================  =====================  =================  ==========================
+fet  res   cap   temp (C)  vdd (V)  det_level_v_nominal  det_slope_mv_db_nominal  det_settle_mv_nominal  det_a_to_b_mv_nominal  det_repeat_mv_nominal  det_level_v_large  det_follower_vgs_max_large
+===  ====  ====  ========  =======  ===================  =======================  =====================  =====================  =====================  =================  ==========================
+ss   high  low   -40       1.7      0.939                25.51                    0.086                  0.108                  0.152                  1.169              1.53
+ss   low   high  -40       1.7      0.814                25.44                    0.090                  0.502                  0.512                  1.044              1.39
+ff   high  low   85        1.9      1.237                23.71                    0.134                  0.534                  0.571                  1.452              1.77
+ff   low   high  85        1.9      1.041                23.84                    0.101                  1.688                  1.727                  1.260              1.56
+===  ====  ====  ========  =======  ===================  =======================  =====================  =====================  =====================  =================  ==========================
 
 Comparator (strongarm_tb)
 -------------------------
 
-===  ====  ====  ========  =======  =========  ====================  ================  ================  =============  ============
-fet  res   cap   temp (C)  vdd (V)  cmp_wrong  cmp_decide_ns_low_cm  cmp_kick_peak_mv  cmp_kick_diff_uv  cmp_offset_mv  cmp_noise_uv
-===  ====  ====  ========  =======  =========  ====================  ================  ================  =============  ============
-ss   high  high  -40       1.7      0          4.79                  349               -48               0.012          74
-ss   high  high  -40       1.9      0          4.27                  422               -49               0.012          75
-ss   high  high  85        1.7      0          5.64                  378               -68               0.012          105
-ss   high  high  85        1.9      0          5.12                  449               -17               0.012          106
-ss   high  low   -40       1.7      0          5.08                  399               -68               -0.012         74
-ss   high  low   -40       1.9      0          4.60                  482               -38               0.012          75
-ss   high  low   85        1.7      0          5.86                  433               -87               0.012          105
-ss   high  low   85        1.9      0          5.39                  513               -10               0.012          101
-ss   low   high  -40       1.7      0          4.79                  349               -48               0.012          74
-ss   low   high  -40       1.9      0          4.27                  422               -49               0.012          75
-ss   low   high  85        1.7      0          5.64                  378               -68               0.012          105
-ss   low   high  85        1.9      0          5.12                  449               -17               0.012          106
-ss   low   low   -40       1.7      0          5.08                  399               -68               -0.012         74
-ss   low   low   -40       1.9      0          4.60                  482               -38               0.012          75
-ss   low   low   85        1.7      0          5.86                  433               -87               0.012          105
-ss   low   low   85        1.9      0          5.39                  513               -10               0.012          101
-ff   high  high  -40       1.7      0          3.42                  363               -77               0.012          82
-ff   high  high  -40       1.9      0          3.11                  434               -12               0.012          83
-ff   high  high  85        1.7      0          4.21                  390               -41               0.012          110
-ff   high  high  85        1.9      0          3.85                  461               -29               0.012          112
-ff   high  low   -40       1.7      0          3.60                  414               57                -0.012         77
-ff   high  low   -40       1.9      0          3.33                  496               -31               0.012          79
-ff   high  low   85        1.7      0          4.34                  445               -25               0.012          110
-ff   high  low   85        1.9      0          4.03                  527               -51               0.012          112
-ff   low   high  -40       1.7      0          3.42                  363               -77               0.012          82
-ff   low   high  -40       1.9      0          3.11                  434               -12               0.012          83
-ff   low   high  85        1.7      0          4.21                  390               -41               0.012          110
-ff   low   high  85        1.9      0          3.85                  461               -29               0.012          112
-ff   low   low   -40       1.7      0          3.60                  414               57                -0.012         77
-ff   low   low   -40       1.9      0          3.33                  496               -31               0.012          79
-ff   low   low   85        1.7      0          4.34                  445               -25               0.012          110
-ff   low   low   85        1.9      0          4.03                  527               -51               0.012          112
-===  ====  ====  ========  =======  =========  ====================  ================  ================  =============  ============
+This bench takes close to 3 CPU minutes a point, so it ran at the four
+points furthest apart (slow, cold, 1.7 V against fast, hot, 1.9 V, each
+with both mixed pairings) and not at all 32.
+
+===  ====  ====  ========  =======  =========  =============  ==================  ================  =============  ============
+fet  res   cap   temp (C)  vdd (V)  cmp_wrong  cmp_decide_ns  cmp_kick_common_mv  cmp_kick_diff_mv  cmp_offset_mv  cmp_noise_uv
+===  ====  ====  ========  =======  =========  =============  ==================  ================  =============  ============
+ss   high  low   -40       1.7      failed     failed         failed              failed            failed         failed
+ss   low   high  -40       1.7      0          14.43          0.54                0.025             -0.012         157
+ff   high  low   85        1.9      0          4.02           0.67                0.023             -0.012         180
+ff   low   high  85        1.9      0          1.93           0.66                0.026             -0.012         208
+===  ====  ====  ========  =======  =========  =============  ==================  ================  =============  ============

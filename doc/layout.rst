@@ -33,6 +33,9 @@ The cell is 329.8 um by 93.6 um. From left to right:
   reaches C2's top plate through a metal 3 tab and via3.
 - The bank: a 6 by 6 array of unit MIMs with its bit buses, switches and gate
   lines underneath, and the bank resistors standing to the right of the array.
+- The off-node bias of the bank: its divider stands in the resistor field, and
+  its 1 pF decoupling MIM to the right of the field, with the top plate brought
+  down to the off_bias channel and the bottom plate to the vss rail.
 
 tank runs on a 3 um metal 4 band from M2's drain bar over Rd's tank heads and
 the tops of Cfix and C1 to a spine into the bank's top plate sheet. vss is a
@@ -147,6 +150,18 @@ Every port is labelled in the top cell on the metal given below.
    * - vss
      - metal 1
      - left end of the bottom rail
+
+Netlist for simulation
+----------------------
+
+Magic extracts one device for every gate stripe, 164 of them in the seven
+transistors, and a calibration transient on that netlist took about 290 CPU s
+against about 100 s on the schematic. ``make extract`` therefore runs Magic
+through ``signoff extract`` with layout/extract.toml, and layout/merge_fingers.py
+writes the result back with the fingers of each transistor (same gate, bulk,
+model, length and pair of diffusion nets) as one multi-finger device, keeping
+every wiring capacitor. signoff signs off that netlist (the ``extracted`` key of
+lna_core), and its pex check compares it with the schematic.
 
 Results
 -------

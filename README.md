@@ -5,7 +5,11 @@ degenerated cascode with a capacitor Ce across Cgs1, sized by enhanced power-con
 simultaneous noise and impedance matching (PCSNIM). Its output tank is centred at start-up by
 a 4-bit MIM bank: a peak detector, two hold capacitors and a StrongARM comparator let a small
 FSM hill-climb the bank code on the reader's own carrier leakage, so the tank lands on
-866 MHz whatever the MIM and junction capacitances did.
+866 MHz whatever the MIM and junction capacitances did. The detector's follower is
+AC-coupled from the tank and biased from a replica, so no device keeps its gate on the
+tank, and each hold capacitor drives its own follower ahead of the comparator's PMOS
+preamplifier, so the comparator draws no charge from the held values. lna_core is drawn by a
+gdstk script and every sign-off bench simulates its extracted layout.
 
 ```
  50 ohm -- Lg (off chip) --+ rf_in                              vdd
