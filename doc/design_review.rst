@@ -146,13 +146,15 @@ implementation of equations (1) and (3). No limit was eased.
      - Each hold cap drives its own 80/1 NMOS follower, and a PMOS preamplifier sits ahead
        of the latch, so no gate charge is drawn from the caps.
      - strongarm_tb and peak_detector_tb at every corner with five seeds (``make blocks``);
-       cal_mismatch.
+       cal_mismatch. The comparator still misses at ss at the low end of its common-mode
+       range (offset up to 10 mV at 0.8 V), which the -30 dBm carrier run shows; listed in
+       signoff/pending.
    * - 13
      - S21 9.97 dB at ss transistors, res high, cap low, -40 C, 1.7 V.
      - fatal
      - C2 of 6 pF so the tap follows C1:C2, M1 at W = 200, L = 0.5 so gm1 follows the bias
        over temperature, a larger load share. Ld trimmed to 11.7 nH for the drawn tank.
-     - ``make crossings`` (doc/crossings.rst): worst 10.46 dB on the extracted core over
+     - ``make crossings`` (doc/crossings.rst): worst 10.39 dB on the extracted core over
        the 32 crossings; s21 and core_s21 rows.
    * - 14
      - After done the follower's gate rode on the tank with its source at ground (2.36 to
