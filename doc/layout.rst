@@ -18,7 +18,7 @@ script and the PNG are committed.
 Floor plan
 ----------
 
-The cell is 329.8 um by 93.6 um. From left to right:
+The cell is 384.0 um by 95.2 um. From left to right:
 
 - A column with Cb (vcas) under Cf (ibias). Their bottom plates are one metal 3
   shape on vss.
@@ -166,9 +166,11 @@ lna_core), and its pex check compares it with the schematic.
 Results
 -------
 
-``signoff run signoff/lna_core.toml`` on the script of commit 0b76f52 gave SIGNOFF
-PASS: DRC clean in KLayout and Magic, 42 devices and 12 ports matched in LVS,
-and the planted fault caught by LVS.
+``signoff run signoff/lna_core.toml`` in the clean-clone CI run of commit fae4030 gave
+SIGNOFF PASS: DRC clean in KLayout and Magic, LVS matched, pex of the merged netlist
+accepted, and the planted fault caught by LVS. The core's sizes are those re-centred for
+the passive crossings (M1 at W = 200, L = 0.5, C1 2.29 pF, C2 6 pF) with the bank's
+off-node bias, and the top level's Ld is 11.7 nH.
 
 .. list-table::
    :header-rows: 1
@@ -176,9 +178,9 @@ and the planted fault caught by LVS.
    * - Figure
      - Value
    * - lna_core.area_um2
-     - 30,874 um2
+     - 36,565 um2
    * - lna_core.wiring_fF
-     - 1,139 fF
+     - 1,384 fF
 
 .. list-table:: core_s21, benches/core.sp on the extracted core, dB (limit at least 10)
    :header-rows: 1
@@ -188,17 +190,20 @@ and the planted fault caught by LVS.
      - 27 C
      - 85 C
    * - tt, 1.8 V
-     - 10.57
-     - 11.02
-     - 11.23
+     - 10.82
+     - 10.89
+     - 10.88
    * - ss, 1.7 V
-     - 10.28
-     - 10.77
-     - 10.98
+     - 10.43
+     - 10.54
+     - 10.55
    * - ff, 1.9 V
-     - 10.71
      - 11.14
-     - 11.34
+     - 11.18
+     - 11.15
+
+The breakdown below was read from the first drawing (commit 0b76f52, wiring 1,139 fF,
+C2 of 2 pF); the larger C1 and C2 of the re-centred core add their own plate fringe.
 
 Most of the 1,139 fF is the fringe of the MIM plates, about 5% of each MIM,
 which lies in parallel with the MIM itself (130 fF gate to rf_in across Cin,
