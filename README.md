@@ -26,33 +26,44 @@ gdstk script and every sign-off bench simulates its extracted layout.
 
 ## Results
 
-The figures below come from the sign-off run of `make check` (.ci/run) on commit da815be in
-a clean clone (22 December 2026). Every one is simulated on the schematic: no block is drawn yet.
-Each row holds at the locked corners tt (1.8 V, 27 C), ss (1.7 V, -40 C, res and cap high) and
-ff (1.9 V, 85 C, res and cap low), and the rows marked with a temperature sweep also at -40,
-27 and 85 C at each corner.
+The figures below come from the sign-off run of .ci/run (`make check`) on commit fae4030 in a
+clean clone with an empty HOME (23 December 2026). lna_core is simulated as extracted from
+its layout (Magic's capacitance, fingers merged into multi-finger devices), and bias_gen,
+peak_detector and strongarm as schematics, with the wire loads of the routing between
+blocks. Each row holds at the locked corners tt (1.8 V, 27 C), ss (1.7 V, -40 C, res and cap
+high) and ff (1.9 V, 85 C, res and cap low); rows marked with a temperature sweep also at
+-40, 27 and 85 C at each corner.
 
 | Figure | Limit | Worst | Range over the points | Status |
 |---|---|---|---|---|
-| S21 at the calibrated code, starts 0 and 15 | at least 10 dB | 10.55 dB (ss) | 10.55 to 11.24 dB | met |
-| NF, source at 290 K, temperature sweep | at most 3.5 dB | 1.68 dB (ss, 85 C) | 1.00 to 1.68 dB | met |
-| S11, temperature sweep | at most -9 dB | -16.3 dB (ff, 85 C) | -21.9 to -16.3 dB | met |
-| Rollett K, 0.1 to 5 GHz, every code | above 1 | 9.1 (ff, 85 C) | 9.1 to 15.8 | met |
-| Calibration loss, starts 0 and 15 | at most 0.5 dB | 0.002 dB (tt) | 0 to 0.002 dB | met |
-| Calibration loss, five mismatch samples at tt | at most 0.5 dB | 0.004 dB | 0.001 to 0.004 dB | met |
-| Search time from reset release | at most 4 us | 3.13 us (ss, start 15) | 1.33 to 3.13 us | met |
-| Power after calibration, tt | at most 6 mW | 3.71 mW | 3.69 to 3.71 mW | met |
-| Bias start-up, ramps of 1 us and 20 us | at most 1 us | 0.56 us (ss, -40 C) | 0 to 0.56 us | met |
-| IIP3 at the best code, tt (stretch) | at least -12 dBm | +0.9 dBm | | met |
-| Highest calibrated S21 (stretch) | at most 12 dB | 11.24 dB (ff) | | met |
-| S22 (stretch) | at most -10 dB | -2.4 dB (ff, 27 C) | -3.8 to -2.4 dB | missed |
+| S21 at the calibrated code, starts 0 and 15 | at least 10 dB | 10.38 dB (ss) | 10.38 to 11.13 dB | met |
+| NF, source at 290 K, temperature sweep | at most 3.5 dB | 2.16 dB (ss, 85 C) | 1.26 to 2.16 dB | met |
+| S11, temperature sweep | at most -9 dB | -11.8 dB (ss, -40 C) | -18.7 to -11.8 dB | met |
+| Rollett K, 0.1 to 5 GHz, every code | above 1 | 11.8 (ff, 85 C) | 11.8 to 15.3 | met |
+| Calibration loss, starts 0 and 15 | at most 0.5 dB | 0.052 dB (ss) | 0 to 0.052 dB | met |
+| Calibration loss, five mismatch seeds at tt, ss and ff | at most 0.5 dB | 0.116 dB (tt) | 0 to 0.116 dB | met |
+| Search time from reset release | at most 4 us | 3.33 us (ss, start 15) | 0.93 to 3.33 us | met |
+| Power after calibration, tt | at most 6 mW | 3.68 mW | 3.68 mW | met |
+| Bias start-up, ramps of 1 us and 20 us | at most 1 us | 0.57 us (ss, -40 C) | 0 to 0.57 us | met |
+| Drawn core's S21 (core bench, lna_core configuration), temperature sweep | at least 10 dB | 10.43 dB (ss, -40 C) | 10.43 to 11.18 dB | met |
+| IIP3 at the best code, tt (stretch) | at least -12 dBm | -4.2 dBm | | met |
+| Highest calibrated S21 (stretch) | at most 12 dB | 11.13 dB (ff) | | met |
+| S22 (stretch) | at most -10 dB | -4.5 dB (ff, 27 C) | -6.3 to -4.5 dB | missed |
 
-The rows of the real-number model, of the FSM's own bench and flow, and the S21 spread goal
-are not measured yet, and the run's last line is SIGNOFF OPEN. The power figure is the supply
-current of the transistors; the FSM runs in d_cosim and draws nothing in the simulation. The
-whole CI run took 6 min 20 s of wall time on 8 cores (commit 56e70c3, same circuits). One
-calibration transient at tt takes about 3.3 CPU minutes (`make cal START=0`, 200 s with the
-small-signal sweep), a little over the 3-minute budget of a transient.
+signoff/lna_core.toml ends SIGNOFF PASS: DRC clean in KLayout and Magic, LVS matched,
+area 36,565 um2, wiring capacitance 1,384 fF, and the planted bank fault is caught by LVS.
+signoff/rapidtune.toml ends SIGNOFF OPEN: the rows of the real-number model, of the FSM's
+own bench and flow, and the S21 spread goal are not built yet and stand in signoff/pending.
+The power figure is the supply current of the transistors; the FSM runs in d_cosim and draws
+nothing in the simulation. The whole CI run took 28 min of wall time and 129 CPU minutes on 8
+cores, with another sweep sharing the machine. One calibration transient takes 100 to
+195 CPU s (doc/failures_calibration.rst), above the 120 s budget.
+
+Outside CI, on the same circuits: `make crossings` (doc/crossings.rst) gives a lowest S21 of
+10.39 dB on the extracted core over the 32 crossings of transistor, res and cap corners,
+temperature and supply, with a spread of 0.85 dB. `make carrier` (doc/carrier.rst) runs the
+calibration from -30 to -20 dBm and misses at ss, -30 dBm from start 15 in three of five
+mismatch seeds. The layout is in doc/plots/lna_core_layout.png and doc/layout.rst.
 
 ## Use
 
