@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import rf, sparam
+from . import rf, sparam, tables
 from .corners import cells_netlist, compose, header
 from .spice import ROOT, SimulationError, read_wrdata, run_ngspice
 
@@ -68,6 +68,10 @@ def transient_figures(time, wave, vdd):
     }
 
 
+# Magic's flat netlist names the bank's net xbank/n0 as xbank_n0.
+BANK_PROBE, FLAT_BANK_PROBE = "xcore.xbank.", "xcore.xbank_"
+
+
 def bank_is_hierarchical(netlist_path):
     """False where lna_core comes flat from extraction, in which the bank's nets are
     named xbank_n0 rather than xbank.n0."""
@@ -90,7 +94,7 @@ def run_transient(start_code, folder, header_path, netlist_path, carrier_dbm=-25
     deck = folder / f"calibration_start{start_code}.sp"
     replace = {'"build/rtl/tune_fsm.vvp"': f'"{FSM_IMAGE}"'}
     if not bank_is_hierarchical(netlist_path):
-        replace["xcore.xbank."] = "xcore.xbank_"
+        replace[BANK_PROBE] = FLAT_BANK_PROBE
     deck.write_text(compose(ROOT / "benches/calibration.sp", header_path, netlist_path,
                             params={"start_code": start_code, "carrier_dbm": carrier_dbm},
                             replace=replace))
@@ -124,21 +128,15 @@ STRESS_SETTLE = 0.1e-6      # after done, before the window opens
 
 
 def read_named_columns(path):
-    """A wrdata file written with wr_singlescale and wr_vecnames, as {name: column}."""
+    """A wrdata file written with wr_singlescale and wr_vecnames, as {node: column}."""
     path = Path(path)
     if not path.is_file():
         raise SimulationError(f"{path.name}: ngspice wrote no data file")
-    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
-    if len(lines) < 2:
-        raise SimulationError(f"{path.name}: no data")
-    names = [name.lower().removeprefix("v(").removesuffix(")") for name in lines[0]]
     try:
-        data = np.array([[float(field) for field in fields] for fields in lines[1:]])
-    except ValueError as exc:
-        raise SimulationError(f"{path.name}: {exc}") from exc
-    if data.ndim != 2 or data.shape[1] != len(names) or not np.all(np.isfinite(data)):
-        raise SimulationError(f"{path.name}: rows do not match the {len(names)} named columns")
-    return dict(zip(names, data.T))
+        columns = tables.parse_wrdata(path.read_text())
+    except SimulationError as exc:
+        raise SimulationError(f"{path.name}: rows do not match the named columns ({exc})") from exc
+    return {name.removeprefix("v(").removesuffix(")"): column for name, column in columns.items()}
 
 
 def terminal_stress(columns, after, devices=None):
@@ -173,7 +171,7 @@ def stress_devices(netlist_path):
     """STRESS_DEVICES with the bank's nodes named as the given netlist names them."""
     if bank_is_hierarchical(netlist_path):
         return STRESS_DEVICES
-    return {device: tuple(name.replace("xcore.xbank.", "xcore.xbank_") for name in nodes)
+    return {device: tuple(name.replace(BANK_PROBE, FLAT_BANK_PROBE) for name in nodes)
             for device, nodes in STRESS_DEVICES.items()}
 
 
