@@ -14,7 +14,7 @@ RTL := rtl/tune_fsm.sv rtl/tune_fsm_cosim.sv
 # interpreter comes first on PATH for every recipe.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv rtl layout extract tables size bench blocks cal crossings carrier test check clean
+.PHONY: all venv rtl layout extract tables size bench blocks cal crossings carrier model fsm test check clean
 
 all: rtl
 
@@ -69,6 +69,14 @@ crossings: venv rtl extract
 # RUNS picks a subset, as corner:dBm:start[:seed] separated by commas.
 carrier: venv rtl extract
 	$(PYTHON) -m rapidtune.carrier --jobs $(JOBS) $(if $(RUNS),--runs $(RUNS) --command "make carrier RUNS=$(RUNS)")
+
+# PARAMS is a model parameter file; STARTS picks start codes, as 0,15.
+PARAMS ?= tests/cases/model_params_tt.txt
+model: venv
+	$(PYTHON) -m rapidtune.model_run --params $(PARAMS) $(if $(STARTS),--starts $(STARTS))
+
+fsm: venv
+	$(PYTHON) -m rapidtune.fsm_bench --dir build/fsm
 
 test: venv rtl
 	$(PYTHON) -m pytest -q tests
