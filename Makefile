@@ -14,7 +14,7 @@ RTL := rtl/tune_fsm.sv rtl/tune_fsm_cosim.sv
 # interpreter comes first on PATH for every recipe.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv rtl layout extract tables size bench blocks cal crossings carrier test check clean
+.PHONY: all venv rtl layout extract tables size bench blocks cal crossings carrier flow test check clean
 
 all: rtl
 
@@ -69,6 +69,10 @@ crossings: venv rtl extract
 # RUNS picks a subset, as corner:dBm:start[:seed] separated by commas.
 carrier: venv rtl extract
 	$(PYTHON) -m rapidtune.carrier --jobs $(JOBS) $(if $(RUNS),--runs $(RUNS) --command "make carrier RUNS=$(RUNS)")
+
+# OpenROAD flow of tune_fsm into build/flow, timed at the slow and fast corners.
+flow: venv
+	$(PYTHON) -m rapidtune.flow --dir build/flow
 
 test: venv rtl
 	$(PYTHON) -m pytest -q tests
