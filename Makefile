@@ -14,7 +14,7 @@ RTL := rtl/tune_fsm.sv rtl/tune_fsm_cosim.sv
 # interpreter comes first on PATH for every recipe.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv rtl layout extract tables size bench blocks cal crossings carrier model fsm test check clean
+.PHONY: all venv rtl layout extract tables size bench blocks cal crossings carrier model fsm flow test check clean
 
 all: rtl
 
@@ -77,6 +77,10 @@ model: venv
 
 fsm: venv
 	$(PYTHON) -m rapidtune.fsm_bench --dir build/fsm
+
+# OpenROAD flow of tune_fsm into build/flow, timed at the slow and fast corners.
+flow: venv
+	$(PYTHON) -m rapidtune.flow --dir build/flow
 
 test: venv rtl
 	$(PYTHON) -m pytest -q tests
