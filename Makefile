@@ -14,7 +14,8 @@ RTL := rtl/tune_fsm.sv rtl/tune_fsm_cosim.sv
 # interpreter comes first on PATH for every recipe.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv rtl layout extract tables size bench blocks cal crossings carrier model fsm flow test check clean
+.PHONY: all venv rtl layout extract tables size bench blocks cal model check-model model-run fsm flow \
+  crossings carrier test check clean
 
 all: rtl
 
@@ -63,6 +64,14 @@ cal: venv rtl extract
 	$(PYTHON) -m rapidtune.calibration --start $(START) --corner $(CORNER) --temp $(TEMP) \
 	  --vdd $(VDD) --steps --plot
 
+model: venv extract
+	$(PYTHON) -m rapidtune.model --corner $(CORNER) --temp $(TEMP) --vdd $(VDD)
+
+# Both starts on transistors, then the model from the same point's block runs.
+check-model: venv rtl extract
+	$(PYTHON) -m rapidtune.calibration --corner $(CORNER) --temp $(TEMP) --vdd $(VDD) \
+	  --side-by-side
+
 crossings: venv rtl extract
 	$(PYTHON) -m rapidtune.crossings --jobs $(JOBS)
 
@@ -72,7 +81,7 @@ carrier: venv rtl extract
 
 # PARAMS is a model parameter file; STARTS picks start codes, as 0,15.
 PARAMS ?= tests/cases/model_params_tt.txt
-model: venv
+model-run: venv
 	$(PYTHON) -m rapidtune.model_run --params $(PARAMS) $(if $(STARTS),--starts $(STARTS))
 
 fsm: venv

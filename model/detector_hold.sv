@@ -16,9 +16,8 @@ module detector_hold (
 
   // PARAMETERS
   real det_c0_v;
-  real det_c1_v_per_db;
-  real det_c2_v_per_db2;
-  real det_settle_v;
+  real det_gain;
+  real det_knee_v;
   real det_a_to_b_v;
   real det_droop_v_per_s;
   real det_repeat_v;
@@ -44,14 +43,14 @@ module detector_hold (
   end
 
   // EQUATIONS
+  // Level held on A at the hold instant, its settling included: linear peak
+  // detection above the knee, square law below it.
   function automatic real level(real peak);
-    real decibels;
-    decibels = 20.0 * $log10(peak);
-    return det_c0_v + det_c1_v_per_db * decibels + det_c2_v_per_db2 * decibels * decibels;
+    return det_c0_v + det_gain * $sqrt(peak * peak + det_knee_v * det_knee_v);
   endfunction
 
   function automatic real tracked();
-    return det_reset ? det_reset_v : level(amplitude) + det_settle_v;
+    return det_reset ? det_reset_v : level(amplitude);
   endfunction
 
   function automatic real repeat_error();
@@ -100,9 +99,8 @@ module detector_hold (
 
   task load(input string path);
     lookup(path, "det_c0_v", det_c0_v);
-    lookup(path, "det_c1_v_per_db", det_c1_v_per_db);
-    lookup(path, "det_c2_v_per_db2", det_c2_v_per_db2);
-    lookup(path, "det_settle_v", det_settle_v);
+    lookup(path, "det_gain", det_gain);
+    lookup(path, "det_knee_v", det_knee_v);
     lookup(path, "det_a_to_b_v", det_a_to_b_v);
     lookup(path, "det_droop_v_per_s", det_droop_v_per_s);
     lookup(path, "det_repeat_v", det_repeat_v);

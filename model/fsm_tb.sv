@@ -7,7 +7,8 @@ module fsm_tb;
   localparam real CARRIER_HZ    = 866.0e6;
   localparam real LD_H          = 11.7e-9;
   localparam real UNIT_F        = 80.0e-15;   // bank LSB
-  localparam real SLOPE_V_PER_DB = 0.008;     // least detector slope, worst corner at -25 dBm
+  localparam real SLOPE_V_PER_DB = 0.008;     // least detector slope at the best code, worst corner
+  localparam real CARRIER_EMF_V = 0.03557;    // -25 dBm from 50 ohm
   localparam real LOSS_LIMIT_DB = 0.5;
   localparam int  CYCLE_LIMIT   = 67;         // 3.35 us from reset release
   localparam int  WAIT_LIMIT    = 200;
@@ -29,7 +30,7 @@ module fsm_tb;
 
   lna_gain gain (.code, .frequency(carrier_hz), .s21_db, .tank_db);
 
-  always @(tank_db) amplitude = 0.03557 * 10.0 ** (tank_db / 20.0);
+  always @(tank_db) amplitude = CARRIER_EMF_V * 10.0 ** (tank_db / 20.0);
 
   detector_hold detector (.amplitude, .det_reset, .sample_a, .sample_b, .kick_a, .kick_b,
                           .hold_a, .hold_b);
@@ -55,24 +56,33 @@ module fsm_tb;
     gain.tank_q_per_code = 0.0;
     gain.s21_peak_db0 = 11.2;
     gain.s21_peak_db_per_code = 0.0;
-    gain.tank_over_s21_db = 13.0;
+    gain.input_f_hz = CARRIER_HZ;
+    gain.input_q = 0.0;
+    gain.tank_over_s21_db = 6.0;
     gain.evaluate();
   endtask
 
+  // A linear detector whose slope is SLOPE_V_PER_DB at the best code's amplitude, and
+  // falls with the amplitude away from it (d level / dB = gain A ln 10 / 20).
   task automatic set_errors(input real offset_v);
-    detector.det_c0_v = 1.45;
-    detector.det_c1_v_per_db = SLOPE_V_PER_DB;
-    detector.det_c2_v_per_db2 = 0.0;
-    detector.det_settle_v = 0.0;
+    real best_amplitude;
+    best_amplitude = CARRIER_EMF_V * 10.0 ** ((gain.s21_peak_db0 + gain.tank_over_s21_db) / 20.0);
+    detector.det_c0_v = 0.6;
+    detector.det_gain = SLOPE_V_PER_DB / (best_amplitude * $ln(10.0) / 20.0);
+    detector.det_knee_v = 0.0;
     detector.det_a_to_b_v = 0.0;
     detector.det_droop_v_per_s = 0.0;
     detector.det_repeat_v = 0.0;
     detector.det_reset_v = 0.9;
     detector.det_acquire_min_s = 50.0e-9;
-    decision.cmp_offset_v = offset_v;
+    decision.cmp_cm_low_v = 0.6;
+    decision.cmp_cm_high_v = 1.2;
+    decision.cmp_offset_low_v = offset_v;
+    decision.cmp_offset_high_v = offset_v;
     decision.cmp_noise_v = 0.0;
     decision.cmp_kick_common_v = 0.0;
-    decision.cmp_kick_diff_v = 0.0;
+    decision.cmp_kick_diff_a_v = 0.0;
+    decision.cmp_kick_diff_b_v = 0.0;
   endtask
 
   // HOLD AHEAD OF COMPARE

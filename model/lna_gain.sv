@@ -23,6 +23,8 @@ module lna_gain (
   real tank_q_per_code;
   real s21_peak_db0;
   real s21_peak_db_per_code;
+  real input_f_hz;
+  real input_q;
   real tank_over_s21_db;
 
   // EQUATIONS
@@ -43,12 +45,15 @@ module lna_gain (
     return s21_peak_db0 + s21_peak_db_per_code * k;
   endfunction
 
+  // The input match (Lg, Ct and Ls in series) shapes S21 as a second, fixed resonance.
   function automatic real s21_at(logic [3:0] k, real f);
     real f0;
     real detuning;
+    real match;
     f0 = resonance_hz(k);
     detuning = loaded_q(k) * (f / f0 - f0 / f);
-    return peak_db(k) - 10.0 * $log10(1.0 + detuning * detuning);
+    match = input_q * (f / input_f_hz - input_f_hz / f);
+    return peak_db(k) - 10.0 * $log10(1.0 + detuning * detuning) - 10.0 * $log10(1.0 + match * match);
   endfunction
 
   task evaluate();
@@ -69,6 +74,8 @@ module lna_gain (
     lookup(path, "tank_q_per_code", tank_q_per_code);
     lookup(path, "s21_peak_db0", s21_peak_db0);
     lookup(path, "s21_peak_db_per_code", s21_peak_db_per_code);
+    lookup(path, "input_f_hz", input_f_hz);
+    lookup(path, "input_q", input_q);
     lookup(path, "tank_over_s21_db", tank_over_s21_db);
     evaluate();
   endtask

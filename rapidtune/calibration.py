@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import rf, sparam, tables
+from . import model, rf, sparam, tables
 from .corners import cells_netlist, compose, header
 from .spice import ROOT, SimulationError, read_wrdata, run_ngspice
 
@@ -207,6 +207,21 @@ def plot(path, time, wave, figures, start_code, point):
     plt.close(fig)
 
 
+def side_by_side(point, gains, fit, results, model_rows):
+    lines = [f"# {point}: model (m) beside transistors (t)",
+             "# start  code t  code m  S21 t dB  S21 m dB  loss t dB  loss m dB  search t us  search m us"]
+    best = max(gains)
+    for row in model_rows:
+        figures, s21 = results[row["start"]]
+        lines.append(f"# {row['start']:5d}  {figures['code']:6d}  {row['code']:6d}  {s21:8.2f}  "
+                     f"{row['s21_db']:8.2f}  {best - s21:9.3f}  {row['loss_db']:9.3f}  "
+                     f"{figures['search_us']:11.2f}  {row['search_us']:11.2f}")
+    lines.append("# code  S21 t dB at 866 MHz (sparam)  S21 m dB (fit)")
+    for code, (simulated, fitted) in enumerate(zip(gains, fit["model_s21_db"])):
+        lines.append(f"# {code:4d}  {simulated:28.2f}  {fitted:14.2f}")
+    return "\n".join(lines)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Whole-circuit calibration from start-up, then S21 at every code.")
     parser.add_argument("--start", type=int, action="append",
@@ -221,6 +236,8 @@ def main(argv=None):
                         help="simulate lna_core's schematic instead of its extracted layout")
     parser.add_argument("--plot", action="store_true", help="write a PNG of each search")
     parser.add_argument("--steps", action="store_true", help="print the code at every step")
+    parser.add_argument("--side-by-side", action="store_true",
+                        help="print the model beside the transistors, start by start and code by code")
     args = parser.parse_args(argv)
     starts = args.start or list(START_CODES)
     if any(not 0 <= start <= 15 for start in starts):
@@ -248,6 +265,7 @@ def main(argv=None):
         rows = run_small_signal(folder / "small_signal", header_path, netlist_path)
         gains = [row["s21_db"] for row in rows]
         best = float(max(gains))
+        results = {}
         for start in starts:
             before = resource.getrusage(resource.RUSAGE_CHILDREN)
             time, wave = run_transient(start, folder / f"start{start}", header_path, netlist_path,
@@ -260,6 +278,7 @@ def main(argv=None):
                 for when, code in figures["steps"]:
                     print(f"# start {start}: {when * 1e6:7.3f} us  code {code}")
             s21 = gains[figures["code"]]
+            results[start] = (figures, s21)
             print(f"# {point}, start {start}: final code {figures['code']}, "
                   f"best code {int(np.argmax(gains))}")
             print(f"s21_db = {s21:.4f}")
@@ -270,6 +289,25 @@ def main(argv=None):
                 name = f"calibration_{corner}_{temp:g}C_{vdd:g}V_start{start}.png"
                 plot(ROOT / "build/cal" / name, time, wave, figures, start, point)
                 print(f"# plot: build/cal/{name}")
+
+        # MODEL AGAINST TRANSISTORS
+        # In a mismatch sample the block decks draw other devices than the whole
+        # circuit does, so the two would be different dies: the model runs only at
+        # the corner itself.
+        if os.environ.get("SIGNOFF_SEED"):
+            print("# model: not run in a mismatch sample, whose block decks would draw other "
+                  "devices than the whole circuit")
+            return 0
+        params, fit, model_rows = model.model_point(folder / "model", header_path, netlist_path,
+                                                    args.carrier_dbm, starts=starts)
+        print(f"# model: {model.fit_summary(params, fit)}")
+        for row in model_rows:
+            figures, s21 = results[row["start"]]
+            print(f"# start {row['start']}: model code {row['code']}, {row['s21_db']:.2f} dB; "
+                  f"transistors code {figures['code']}, {s21:.2f} dB")
+            print(f"model_error_db = {abs(row['s21_db'] - s21):.4f}")
+        if args.side_by_side:
+            print(side_by_side(point, gains, fit, results, model_rows))
     except (SimulationError, rf.MeasurementError, KeyError, ValueError) as exc:
         print(f"calibration: {exc}", file=sys.stderr)
         return 1

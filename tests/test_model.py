@@ -22,8 +22,9 @@ def read_params(path):
 def ideal():
     """The typical case with every detector and comparator error at zero."""
     values = read_params(TYPICAL)
-    for name in ("det_settle_v", "det_a_to_b_v", "det_droop_v_per_s", "det_repeat_v",
-                 "cmp_offset_v", "cmp_noise_v", "cmp_kick_common_v", "cmp_kick_diff_v"):
+    for name in ("det_a_to_b_v", "det_droop_v_per_s", "det_repeat_v", "cmp_offset_low_v",
+                 "cmp_offset_high_v", "cmp_noise_v", "cmp_kick_common_v", "cmp_kick_diff_a_v",
+                 "cmp_kick_diff_b_v"):
         values[name] = 0.0
     return values
 
@@ -32,7 +33,7 @@ def flat_bank(values, carrier_over_f0):
     """Every code on one resonance, with the carrier at carrier_over_f0 times it."""
     values.update(tank_c_bit0_f=0.0, tank_c_bit1_f=0.0, tank_c_bit2_f=0.0, tank_c_bit3_f=0.0,
                   tank_c_fixed_f=2.9e-12, tank_q0=3.0, tank_q_per_code=0.0,
-                  s21_peak_db_per_code=0.0)
+                  s21_peak_db_per_code=0.0, input_q=0.0)
     f0 = 1.0 / (2.0 * math.pi * math.sqrt(values["tank_l_h"] * values["tank_c_fixed_f"]))
     values["carrier_hz"] = f0 * carrier_over_f0
     return values
@@ -69,7 +70,7 @@ def test_gain_falls_3_db_where_q_times_detuning_is_one(tmp_path):
 def test_large_positive_offset_keeps_the_start_code(tmp_path):
     # a_above_b always high: the sample on B never beats the best on A, and no swap follows.
     values = ideal()
-    values["cmp_offset_v"] = 1.0
+    values["cmp_offset_low_v"] = values["cmp_offset_high_v"] = 1.0
     rows = run(tmp_path, values, starts=[0, 4, 15])
     assert [row["code"] for row in rows] == [0, 4, 15]
     assert rows[0]["loss_db"] > 1.0
@@ -79,11 +80,21 @@ def test_hold_b_above_hold_a_acts_as_a_negative_offset(tmp_path):
     shifted = ideal()
     shifted["det_a_to_b_v"] = 1.0
     offset = ideal()
-    offset["cmp_offset_v"] = -1.0
+    offset["cmp_offset_low_v"] = offset["cmp_offset_high_v"] = -1.0
     by_shift = run(tmp_path / "shift", shifted, starts=[0, 9])
     by_offset = run(tmp_path / "offset", offset, starts=[0, 9])
     assert [row["code"] for row in by_shift] == [row["code"] for row in by_offset]
     assert [row["code"] for row in by_shift] != [0, 9]
+
+
+def test_offset_follows_the_common_mode(tmp_path):
+    # The same two offsets, with the held levels (near 1 V) above the characterised
+    # range in one run and below it in the other: +1 V keeps the start, -1 V does not.
+    above = ideal()
+    above.update(cmp_cm_low_v=0.0, cmp_cm_high_v=0.1, cmp_offset_low_v=-1.0, cmp_offset_high_v=1.0)
+    below = dict(above, cmp_cm_low_v=2.0, cmp_cm_high_v=2.1)
+    assert [row["code"] for row in run(tmp_path / "above", above, starts=[4])] == [4]
+    assert [row["code"] for row in run(tmp_path / "below", below, starts=[4])] != [4]
 
 
 def test_runs_repeat_with_one_seed(tmp_path):
