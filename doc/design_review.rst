@@ -246,3 +246,83 @@ benches and one whole-circuit calibration.
      - None yet; the power row holds at tt, where it is judged.
      - power row.
 
+
+Review of the model and the flow
+--------------------------------
+
+Before the model and the FSM's flow were built, a fresh reviewer got their plan and the
+requirements, and refitted the plan's fits to a trial run of its decks at tt, 27 C, 1.8 V
+on the extracted core. Items M1 to M9 are the faults that the review showed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 9 29 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - One resonance a code over the band read 10.75 dB at code 0 where the sweep gives
+       9.99 dB, and moved the best code from 5 to 3.
+     - serious
+     - The input match is a second, fixed resonance in the gain equation; one fit over
+       every code, with 866 MHz weighted; the bench fails beyond 0.25 dB at 866 MHz.
+     - model bench (gain fit printed at every point); tests/test_model_fit.py.
+   * - M2
+     - A quadratic in dB for the held level left 17 mV of error and a negative slope
+       under 0.09 V of tank swing.
+     - serious
+     - Linear detection above a knee, square law below it; the bench fails on a curve
+       that does not rise or misses a hold by 2 mV.
+     - model bench; tests/test_model_fit.py.
+   * - M3
+     - One offset at one common mode: at ss seed 3 the offset runs from -10.0 to +6.7 mV
+       over 0.8 to 1.3 V, and a bisection that ends at its bound reports the bound.
+     - serious
+     - Offset at the lowest and highest held levels of the search, interpolated on the
+       common mode; the bound widened to 30 mV, and an offset at the bound fails.
+     - model bench; tests/test_model.py (offset against common mode).
+   * - M4
+     - In a mismatch sample the block decks draw other devices than the whole circuit,
+       so model_error_db would compare two dies.
+     - moderate
+     - The calibration bench runs the model at the corner alone and says so in the
+       samples.
+     - calibration bench output.
+   * - M5
+     - The model in all 18 calibration runs and a fault on the model bench would take CI
+       to about 196 CPU minutes.
+     - moderate
+     - M4's fix; the detector deck at 50 ps steps and the comparator's at 20 ps (same
+       figures within 0.4 mV common and 0.05 mV A to B, and the same offsets), about
+       60 CPU s a model point.
+     - CI time in the README.
+   * - M6
+     - Repeatability from one A and one B hold an amplitude sees two of the five carrier
+       phases of the FSM's steps.
+     - moderate
+     - None in the model: it draws the fit's whole residual spread at every hold. The
+       detector's own repeatability stands listed (budget:detector_a_to_b).
+     - peak_detector_tb repeat figure (``make blocks``).
+   * - M7
+     - The fsm bench leaves out the one-signed 2 mV error toward each new sample, the case
+       known to fail.
+     - moderate
+     - Kept as the listed miss of tests/test_fsm_climb.py and signoff/pending; the fsm
+       bench's ±2 mV are fixed offsets, as its row names.
+     - tests/test_fsm_climb.py (strict xfail).
+   * - M8
+     - The block benches' kick figures are peak swings (up to 0.89 mV); stepping the held
+       best by them every compare walks it by 1.7 mV in a direction.
+     - moderate
+     - The model takes the residual left after the decision, for each decision.
+     - benches/model_comparator.sp.
+   * - M9
+     - X on start_code passes to code while rst_n is low; a clock edge on the 2 us
+       release is a race in Icarus.
+     - minor
+     - The reset test makes start_code known before its first sample; the model's clock
+       rises at 25 ns, 75 ns and so on.
+     - fsm bench (unknown_outputs), model harness.

@@ -56,39 +56,53 @@ and S21 in dB at frequency :math:`f` is
 
 .. math::
 
-   S_{21}(k, f) = G(k) - 10 \log_{10}\left(1 + Q(k)^2 \left(\frac{f}{f_0} - \frac{f_0}{f}\right)^2\right).
+   S_{21}(k, f) = G(k) - 10 \log_{10}\left(1 + Q(k)^2 \left(\frac{f}{f_0} - \frac{f_0}{f}\right)^2\right)
+   - 10 \log_{10}\left(1 + Q_\mathrm{in}^2 \left(\frac{f}{f_\mathrm{in}} - \frac{f_\mathrm{in}}{f}\right)^2\right).
+
+The second term is the input match (Lg, Ct and Ls in series), a resonance that does
+not move with the code. A single tank resonance a code cannot follow S21 over the
+band, because the match and the tank multiply: at tt it left up to 0.8 dB of error
+at 866 MHz at the ends of the bank, where the two-resonance form leaves 0.08 dB.
 
 The tank's peak over the source's peak EMF is S21 plus ``tank_over_s21_db``, so the
 tank amplitude at the carrier is
-:math:`A = E \cdot 10^{(S_{21}(k, f_c) + T)/20}`.
+:math:`A = E \cdot 10^{(S_{21}(k, f_c) + T)/20}`. In the AC sweep this ratio is the
+same at every code to within 1e-9 dB, because the C1/C2 tap is fixed.
 
 A cap that tracked since det_reset fell holds, when its sample line falls,
 
 .. math::
 
-   v = c_0 + c_1 L_A + c_2 L_A^2 + v_\mathrm{settle} + [\mathrm{B}]\, v_{A\to B} + e,
-   \qquad L_A = 20 \log_{10}(A / 1\,\mathrm{V})
+   v = c_0 + g_\mathrm{det} \sqrt{A^2 + A_\mathrm{knee}^2} + [\mathrm{B}]\, v_{A\to B} + e
 
-where :math:`e` is drawn uniformly from :math:`\pm v_\mathrm{repeat}/2` at every hold.
-After its hold the value falls at ``det_droop_v_per_s`` and carries the kickback of
-every later decision. While det_reset is asserted a tracking cap sits at
+which is linear peak detection above the knee and square law below it. The curve is
+fitted to the values held on A, so the hold switch's settling and injection are part
+of it. :math:`e` is drawn uniformly from :math:`\pm v_\mathrm{repeat}/2` at every
+hold. After its hold the value falls at ``det_droop_v_per_s`` and carries the
+kickback of every later decision. While det_reset is asserted a tracking cap sits at
 ``det_reset_v``. A hold less than ``det_acquire_min_s`` after det_reset fell (or with
 det_reset still asserted) is counted and printed as an error, and the run then ends
-with a non-zero exit. The FSM gives 75 ns.
+with a non-zero exit. The FSM gives 75 ns, the detector deck too.
 
 At each rising edge of compare the comparator decides
 
 .. math::
 
-   a\_above\_b = (h_A - h_B + v_\mathrm{os} + n) > 0
+   a\_above\_b = \left(h_A - h_B + v_\mathrm{os}\left(\tfrac{h_A + h_B}{2}\right) + n\right) > 0
 
-with :math:`n` Gaussian of rms ``cmp_noise_v``, and the output changes 2 ns after the
-edge. It then moves both holds by ``cmp_kick_common_v``, hold_a up by half of
-``cmp_kick_diff_v`` and hold_b down by half. Both random draws use fixed seeds
-derived from ``+seed``, so a run repeats exactly.
+with :math:`v_\mathrm{os}` interpolated linearly between its values at the lowest and
+highest held levels of the search (and held constant outside them), and :math:`n`
+Gaussian of rms ``cmp_noise_v``. The output changes 2 ns after the edge. The
+comparator then moves both holds by ``cmp_kick_common_v`` and their difference by
+``cmp_kick_diff_a_v`` or ``cmp_kick_diff_b_v``, after the decision that it made.
+Both random draws use fixed seeds derived from ``+seed``, so a run repeats exactly.
 
 Parameters
 ----------
+
+rapidtune/model.py writes the parameter file from three block simulations at the
+point itself, through the point's own model header and cells netlist (extracted
+lna_core). Nothing is cached between points.
 
 .. list-table::
    :header-rows: 1
@@ -96,39 +110,58 @@ Parameters
    * - Name
      - Meaning
      - From
-   * - tank_l_h, tank_c_fixed_f, tank_c_bit0_f to tank_c_bit3_f
-     - Ld and the tank capacitance of each bit
-     - AC sweep of the whole LNA over codes and frequency
-   * - tank_q0, tank_q_per_code
-     - loaded Q against code
-     - same sweep
-   * - s21_peak_db0, s21_peak_db_per_code
-     - S21 at resonance against code
-     - same sweep
+   * - tank_l_h
+     - Ld, fixed at the top level's 11.7 nH
+     - circuits/rapidtune_lna.spice
+   * - tank_c_fixed_f, tank_c_bit0_f to tank_c_bit3_f, tank_q0, tank_q_per_code,
+       s21_peak_db0, s21_peak_db_per_code, input_f_hz, input_q
+     - tank, bank, loaded Q, peak gain and input match
+     - benches/model_gain.sp: S21 of the whole LNA at every code, 696 to 1036 MHz
+       in 5 MHz steps, detector in reset; one least-squares fit of the equation
+       above to all 16 codes, with the 866 MHz point weighted three times
    * - tank_over_s21_db
      - tank peak over source peak EMF, in dB above S21
-     - same sweep
+     - same sweep, mean over the codes at 866 MHz
    * - carrier_hz, carrier_emf_v
      - carrier frequency and the source's peak EMF (0.03557 V at -25 dBm)
      - the bench's carrier
-   * - det_c0_v, det_c1_v_per_db, det_c2_v_per_db2
-     - held level against tank amplitude
-     - short detector transient
-   * - det_settle_v, det_a_to_b_v, det_droop_v_per_s, det_repeat_v
-     - tracking error at the hold, hold B above hold A, droop, repeatability
-     - same transient
-   * - det_reset_v, det_acquire_min_s
-     - reset level, least acquisition time for a valid hold
-     - same transient
-   * - cmp_offset_v
-     - comparator offset
-     - comparator deck, by bisection
+   * - det_c0_v, det_gain, det_knee_v, det_a_to_b_v
+     - held level against tank amplitude, and hold B above hold A
+     - benches/model_detector.sp: the detector with the comparator as its load,
+       a stand-in tank from 200 ohm at 0.05, 0.093, 0.173, 0.322 and 0.6 V, each
+       held on A and then on B in the FSM's step (reset 50 ns, hold at 125 ns,
+       read 24 ns later); one fit of all ten holds
+   * - det_repeat_v
+     - repeatability
+     - same run, spread of what the fit leaves (the steps differ in carrier phase
+       by 72 degrees)
+   * - det_droop_v_per_s
+     - droop of a held value
+     - same run, A from its hold to the next step's end (250 ns), mean of five
+   * - det_reset_v
+     - reset level
+     - same run, A at the end of the first reset
+   * - det_acquire_min_s
+     - least acquisition for a valid hold
+     - 70 ns, under the 75 ns the deck characterises
+   * - cmp_cm_low_v, cmp_cm_high_v, cmp_offset_low_v, cmp_offset_high_v
+     - offset at the lowest and highest held levels of the search
+     - benches/model_comparator.sp: bisection over +-30 mV, nine steps (0.12 mV),
+       at the levels that the fitted gain and detector give for the weakest and
+       strongest codes
    * - cmp_noise_v
      - input noise, rms
-     - comparator deck, from .noise (an estimate)
-   * - cmp_kick_common_v, cmp_kick_diff_v
-     - kickback that stays on the holds after a decision
-     - comparator deck
+     - same deck, .noise of the followers and preamplifier over 1 kHz to 10 GHz
+       divided by the gain at 1 kHz: an estimate, as ngspice has no periodic noise
+       analysis and the latch is left out
+   * - cmp_kick_common_v, cmp_kick_diff_a_v, cmp_kick_diff_b_v
+     - kickback that stays on the holds after a decision, for each decision
+     - same deck, isolated hold caps 2 mV apart, read after compare has fallen
+
+The model bench fails when a block simulation fails, when the gain fit is more than
+0.5 dB rms off the sweep or 0.25 dB off at 866 MHz at any code, when the detector
+curve misses a hold by more than 2 mV or does not rise, or when an offset lies at the
+bisection's bound.
 
 tests/cases/model_params_tt.txt is a hand-written typical case, not the output of
 a simulation. It puts the best code at 7 (:math:`f_0(7) \approx 866` MHz).
@@ -145,9 +178,14 @@ What the model leaves out
 Running it
 ----------
 
-``make model`` runs the hand-written case, and ``make model PARAMS=FILE STARTS=0,15``
-any other. From Python, ``rapidtune.model_run.write_params(path, mapping)`` writes a
-parameter file and ``run_model(params_path, folder, starts=None, seed=1)`` compiles
+``make model CORNER=ss TEMP=-40 VDD=1.7`` runs the block simulations and the model at
+one point into build/model, as the signoff bench model does at each of its points.
+``make model-run`` runs the hand-written case, and ``make model-run PARAMS=FILE
+STARTS=0,15`` any other parameter file. ``make check-model`` runs the whole circuit
+from starts 0 and 15 and the model from the same point's block simulations, and
+prints both side by side, start by start and code by code. From Python,
+``rapidtune.model_run.write_params(path, mapping)`` writes a parameter file and
+``run_model(params_path, folder, starts=None, seed=1)`` compiles
 and runs the model in folder, returning one dict a start (start, code, best, s21_db,
 loss_db, search_us). Any failure of the tools, a fatal, or a missing or garbled line
 raises SimulationError. For each start the model prints
@@ -178,10 +216,11 @@ build/fsm) runs two Icarus testbenches and prints ``failures`` and
 model/fsm_tb.sv wraps tune_fsm in the same three blocks and sets their parameters
 for each case. The plant has Ld of 11.7 nH, a binary bank with an 80 fF LSB, and a
 fixed capacitance that puts the resonance at 866 MHz on the chosen best code. Peak
-S21 is 11.2 dB at every code, and the detector slope is 8 mV/dB with no curvature,
-the least slope of the budget at the worst corner at -25 dBm. Settling, A to B,
-droop, repeatability, noise and kickback are zero, and the offset stands for the
-whole decision error.
+S21 is 11.2 dB at every code with no input-match term. The detector is linear (no
+knee) with its slope at the best code's amplitude set to 8 mV/dB, the least slope of
+the budget at the worst corner at -25 dBm, so the slope in mV/dB falls in proportion
+to the amplitude away from the best code. A to B, droop, repeatability, noise and
+kickback are zero, and the offset stands for the whole decision error.
 
 .. list-table::
    :header-rows: 1
@@ -224,34 +263,60 @@ direction on its first failure instead of the second.
 Results
 -------
 
-All figures below come from the model, with the bench's own parameters in the fsm
-rows and the hand-written tests/cases/model_params_tt.txt in the model rows. None
-comes from a block simulation.
+The fsm rows come from the model with the bench's own parameters, on commit ffdc3fd
+with the plant above. The model rows come from ``signoff sim signoff/rapidtune.toml
+model --corner C -j 3`` at tt, ss and ff on commit ffdc3fd, each at -40 and 85 C and
+1.7 and 1.9 V (12 points, parameters from block simulations on the extracted core).
 
 .. list-table::
    :header-rows: 1
 
    * - Run
      - Result
-   * - ``signoff sim signoff/rapidtune.toml fsm --corner tt``
-     - failures 0 of 2112 cases, worst loss 0.248 dB, longest search 67 cycles;
+   * - ``python -m rapidtune.fsm_bench``
+     - failures 0 of 2112 cases, worst loss 0.285 dB, longest search 67 cycles;
        unknown_outputs 0 of 1248 samples
    * - one_failure_stop applied to a copy, ``python -m rapidtune.fsm_bench``
-     - failures 298 (129 climb at Q 3, 55 at Q 3.5, 74 flat top, 40 non-monotonic),
-       worst loss 1.085 dB; unknown_outputs 0
+     - failures 400 (129 climb at Q 3, 100 at Q 3.5, 119 flat top, 52
+       non-monotonic); unknown_outputs 0
    * - fsm_tb with ``+low_q`` (the listed miss below)
-     - 13 of 576 cases fail, worst loss 0.845 dB
-   * - ``make model`` (hand-written case)
-     - final codes 1 to 14 from starts 0 to 15, loss up to 1.238 dB (starts 14 and
-       15), search 0.925 to 1.325 us
-   * - ``make model`` with cmp_kick_common_v set to 0 in a copy of the case
-     - final code 6 or 7 from every start, loss at most 0.014 dB, search 1.325 to
-       2.525 us
+     - 17 of 576 cases fail, worst loss 0.845 dB
+   * - model bench, tt (4 points)
+     - s21_db 10.72 to 10.86 dB, loss_db at most 0.018 dB, search_us 1.13 to 2.93
+   * - model bench, ss (4 points)
+     - s21_db 10.33 to 10.58 dB, loss_db at most 0.083 dB, search_us 0.93 to 3.33
+   * - model bench, ff (4 points)
+     - s21_db 11.03 to 11.11 dB, loss_db at most 0.019 dB, search_us 1.13 to 2.53
+   * - ``python -m rapidtune.model --corner tt`` (27 C, 1.8 V)
+     - gain fit 0.099 dB rms over the sweep and at most 0.075 dB off at 866 MHz; 62 s
+       of wall time for the three block decks and the model
 
-The fsm bench takes about 2.3 s of CPU.
+A model point costs about 60 CPU s: 2 s for the AC sweep, 17 s for the detector
+transient, 40 s for the comparator deck and 0.2 s for the model over 16 starts. The
+fsm bench takes about 2.4 s.
 
 Versions that did not work
 --------------------------
+
+One tank resonance a code
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first gain model fitted one resonance to each code and made its peak and Q linear
+in the code. Refitted to the AC sweep at tt, 27 C, 1.8 V, it read 10.75 dB at code 0
+where the sweep gives 9.99 dB, and 7.18 dB at code 15 where it gives 7.95 dB, and it
+put the best code at 3 where the sweep puts it at 5. The input match and the tank
+multiply, so one resonance cannot follow both. The model now carries the input
+match as its own fixed resonance and fits all 16 codes at once.
+
+Held level as a quadratic in dB
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A held level of :math:`c_0 + c_1 L + c_2 L^2` in the tank amplitude's dB left up to
+17 mV of error over 0.05 to 0.6 V of tank swing in the detector deck at tt, and its
+slope turned negative below about 0.09 V, where the simulation rises by 2.8 mV/dB.
+The follower peak detector is linear in amplitude above its knee and square law
+below, and :math:`c_0 + g\sqrt{A^2 + A_\mathrm{knee}^2}` follows its output to within 0.1 mV
+over the same run.
 
 Flat top made with a low Q
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
