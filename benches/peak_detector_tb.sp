@@ -109,25 +109,27 @@ foreach amplitude 0.12 0.3 0.6
     let settle[$k] = at_hold - det_mean
   end
   let settle_mv = 1e3*vecmax(abs(settle[1,11]))
-  let phase_values = held[1,5]
-  let repeat_mv = 1e3*(vecmax(phase_values) - vecmin(phase_values))
-  let level_v = mean(phase_values)
-  let slope = 1e3*(held[6] - held[7])/2
-  let edge_mv = 1e3*(held[8] - level_v)
-  if abs(edge_mv) gt repeat_mv
-    let repeat_mv = abs(edge_mv)
-  end
+  * Repeatability is the spread of one cap's values at one amplitude over the carrier
+  * phases, and the bank edge's shift on B; A against B is the difference of their
+  * means, so the phase spread is not counted twice.
   let a_values = vector(3)
   let a_values[0] = held[1]
   let a_values[1] = held[3]
   let a_values[2] = held[5]
-  let b_values = vector(2)
+  let b_values = vector(5)
   let b_values[0] = held[2]
   let b_values[1] = held[4]
-  let spread = vector(2)
-  let spread[0] = abs(vecmax(a_values) - vecmin(b_values))
-  let spread[1] = abs(vecmax(b_values) - vecmin(a_values))
-  let a_to_b = 1e3*vecmax(spread)
+  let b_values[2] = held[9]
+  let b_values[3] = held[10]
+  let b_values[4] = held[11]
+  let level_v = (mean(a_values) + mean(b_values))/2
+  let slope = 1e3*(held[6] - held[7])/2
+  let spread = vector(3)
+  let spread[0] = vecmax(a_values) - vecmin(a_values)
+  let spread[1] = vecmax(b_values) - vecmin(b_values)
+  let spread[2] = abs(held[8] - mean(b_values))
+  let repeat_mv = 1e3*vecmax(spread)
+  let a_to_b = 1e3*abs(mean(a_values) - mean(b_values))
 
   * KICKBACK AND DROOP
   * The compares of steps 7 to 11 act on hold_a as the kept best value.
