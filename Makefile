@@ -14,7 +14,7 @@ RTL := rtl/tune_fsm.sv rtl/tune_fsm_cosim.sv
 # interpreter comes first on PATH for every recipe.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv rtl layout extract tables size bench blocks cal crossings carrier test check clean
+.PHONY: all venv rtl layout extract tables size bench blocks cal crossings carrier datasheet test check clean
 
 all: rtl
 
@@ -69,6 +69,11 @@ crossings: venv rtl extract
 # RUNS picks a subset, as corner:dBm:start[:seed] separated by commas.
 carrier: venv rtl extract
 	$(PYTHON) -m rapidtune.carrier --jobs $(JOBS) $(if $(RUNS),--runs $(RUNS) --command "make carrier RUNS=$(RUNS)")
+
+# ONLY picks a subset of s21, nf, cal and p1db, separated by commas.
+datasheet: venv rtl extract
+	$(PYTHON) -m rapidtune.datasheet --jobs $(JOBS) $(if $(ONLY),--only $(ONLY)) \
+	  --command "make datasheet$(if $(ONLY), ONLY=$(ONLY))"
 
 test: venv rtl
 	$(PYTHON) -m pytest -q tests
