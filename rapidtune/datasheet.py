@@ -1,4 +1,5 @@
 import argparse
+import io
 import math
 import resource
 import shlex
@@ -207,8 +208,14 @@ def finish(plt, fig, path, run_line):
     fig.text(0.005, 0.005, run_line, fontsize=6, color="0.4", ha="left", va="bottom")
     fig.tight_layout(rect=(0, 0.025, 1, 1))
     path.parent.mkdir(parents=True, exist_ok=True)
-    fig.savefig(path, dpi=90)
+    buffer = io.BytesIO()
+    fig.savefig(buffer, dpi=90)
     plt.close(fig)
+
+    # A palette of 256 colours keeps 16 antialiased curves under 100 kB.
+    from PIL import Image
+    buffer.seek(0)
+    Image.open(buffer).convert("RGB").quantize(colors=256).save(path, optimize=True)
 
 
 def plot_s21(path, point, sweeps, run_line):
