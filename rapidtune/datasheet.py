@@ -103,8 +103,8 @@ def carrier_power_dbm(time, voltage, settle=SETTLE_S, frequency=CARRIER_HZ, load
     start = time[-1] - cycles / frequency
     if start < time[0]:
         raise rf.MeasurementError("the waveform starts after the settling time")
-    window = (time >= start) & (time <= time[-1])
-    if np.max(np.diff(time[window])) > 1 / (20 * frequency):
+    first = max(int(np.searchsorted(time, start)) - 1, 0)
+    if np.max(np.diff(time[first:])) > 1 / (20 * frequency):
         raise rf.MeasurementError("the time step is too coarse for the carrier")
     # Linear interpolation of 25 ps samples reads the carrier about 0.015 dB low, at
     # every level alike.
