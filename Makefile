@@ -15,7 +15,7 @@ RTL := rtl/tune_fsm.sv rtl/tune_fsm_cosim.sv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 .PHONY: all venv rtl layout extract tables size bench blocks cal model check-model model-run fsm flow \
-  crossings carrier test check clean
+  crossings carrier datasheet test check clean
 
 all: rtl
 
@@ -90,6 +90,11 @@ fsm: venv
 # OpenROAD flow of tune_fsm into build/flow, timed at the slow and fast corners.
 flow: venv
 	$(PYTHON) -m rapidtune.flow --dir build/flow
+
+# ONLY picks a subset of s21, nf, cal and p1db, separated by commas.
+datasheet: venv rtl extract
+	$(PYTHON) -m rapidtune.datasheet --jobs $(JOBS) $(if $(ONLY),--only $(ONLY)) \
+	  --command "make datasheet$(if $(ONLY), ONLY=$(ONLY))"
 
 test: venv rtl
 	$(PYTHON) -m pytest -q tests
