@@ -221,8 +221,10 @@ circuit are these:
 
 The tank capacitance moves the best code about three codes down. The sparam
 bench of signoff/rapidtune.toml, which now simulates the extracted core, gave
-these figures at tt with ``signoff sim signoff/rapidtune.toml sparam --corner
-tt -j 2``, against the same bench with ``--schematic``:
+these figures for the first drawing (commit 0b76f52, before the core was
+re-centred) at tt with ``signoff sim signoff/rapidtune.toml sparam --corner
+tt -j 2``, against the same bench with ``--schematic``. The present core's
+figures are in the README and doc/datasheet.md.
 
 .. list-table:: sparam at tt, 1.8 V (extracted core / schematic core)
    :header-rows: 1
