@@ -14,20 +14,20 @@ xm2 tank vcas mid vss sky130_fd_pr__nfet_01v8_lvt w=300 l=0.15 nf=60 ad=43.5 as=
 xcb vcas vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 ; 2 pF
 
 * BIAS MIRROR
-xm3 ibias ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+xm3 ibias ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 ; W1/10, same finger width
 xcf ibias vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 ; 2 pF, filters M3 and bias noise ahead of Rg
 xrg ibias gate vss sky130_fd_pr__res_high_po w=0.35 l=19.7 ; 20 kohm, well above the gate impedance; with Cin it sets the gate's settling at start-up
 
 * TANK
-xrd1 vdd tank vss sky130_fd_pr__res_high_po w=1.41 l=85.5
-xrd2 vdd tank vss sky130_fd_pr__res_high_po w=1.41 l=85.5
-xrd3 vdd tank vss sky130_fd_pr__res_high_po w=1.41 l=85.5
-xrd4 vdd tank vss sky130_fd_pr__res_high_po w=1.41 l=85.5
+xrd1 vdd tank vss sky130_fd_pr__res_high_po w=1.41 l=12.14 ; four of 3.08 kohm, 28% of the tank loss
+xrd2 vdd tank vss sky130_fd_pr__res_high_po w=1.41 l=12.14
+xrd3 vdd tank vss sky130_fd_pr__res_high_po w=1.41 l=12.14
+xrd4 vdd tank vss sky130_fd_pr__res_high_po w=1.41 l=12.14
 xcfix tank vss sky130_fd_pr__cap_mim_m3_1 w=5.55 l=5.55 ; 65 fF, puts 866 MHz at code 7 with 12 nH
 xbank tank code3 code2 code1 code0 vdd vss cap_bank
 
 * OUTPUT TAP
-xc1 tank rf_out sky130_fd_pr__cap_mim_m3_1 w=35.56 l=35.56
-xc2 rf_out vss sky130_fd_pr__cap_mim_m3_1 w=41.68 l=41.68
+xc1 tank rf_out sky130_fd_pr__cap_mim_m3_1 w=33.68 l=33.68 ; 2.29 pF, loads the tank with 1.22 mS from 50 ohm
+xc2 rf_out vss sky130_fd_pr__cap_mim_m3_1 w=54.62 l=54.62 ; 6 pF, its susceptance well above the 50 ohm's conductance, so the load follows C1:C2 more than the MIM corner
 
 .ends lna_core
