@@ -113,6 +113,119 @@ swings about 1.7 times what a conjugate tap would need. M2 stays saturated at th
 -3.7 dB. This is not fixed. Only a larger load share can lower both figures, and
 that means a lower loaded Q or a smaller Rd share.
 
+The re-centred core (C2 6 pF, a load of 1.22 mS, Rd 28% of the loss, see S21 under
+10 dB at a passive crossing) swings 0.40 to 0.53 V over the 32 crossing points
+(lna_core_ac, schematic), and S22 is -4.5 to -6.3 dB at the nine sparam points of
+the extracted core.
+
+Third attempt
+~~~~~~~~~~~~~
+
+We first worked out how far the tank can go. For a lossless tap the power into
+50 ohm is V_t^2 G_load / 2, which ties the swing to the gain::
+
+    V_t^2 = 2 P_av |S21|^2 / G_load
+
+At -20 dBm, 0.4 V with 10.3 dB of gain needs G_load of at least 1.34 mS at a
+single point. The analysis runs as follows:
+
+- The swing row is read at the highest-gain point of lna_core_ac, whose ideal
+  150 uA source gives 1.6 to 1.8 dB more gain than the lowest calibrated S21 of the
+  top level with bias_gen (12.24 dB against 10.63 dB on the re-centred core). G_load
+  must then be at least 2.0 mS at the cap-low crossing, against 1.17 mS today.
+- The tap must add the same 1.77 pF to the tank, or 866 MHz leaves codes 2 to 13.
+  The tap's shunt capacitance and conductance are tied, so 2.3 mS needs C2 near
+  3.5 pF with C1 of 2.45 to 2.55 pF. C2's susceptance is then close to the 50 ohm's
+  conductance, and G_load moves by about 7% each way between the cap corners.
+- A loaded Q of at least 3 with 12 nH allows 5.1 mS in all. Ld at Q 8 (1.89 mS)
+  with the bank, M2 and the detector stand-in takes 2.47 to 2.59 mS (lna_core_ac
+  with Rd removed). At the cap-high crossing the load and Rd share the remaining
+  2.5 mS, so Rd can carry at most about 6% of the loss. With the architecture's 35%
+  the load is held to about 22% of the loss, 1.15 mS at Q 3, and the swing is at
+  least 0.43 V even with no spread (0.39 V with a 10 nH Ld).
+- With the tank conductance capped, V_t = Gm V_emf / G_total (V_emf 63.2 mV) limits
+  the transconductance from the EMF to the drain to about 32 mS at the highest-gain
+  point, against 39 mS today. With Ls and the board's Lg fixed, Gm follows
+  Rin/(Rs + Rin), so a 20% cut takes Rin from about 45 to 30 ohm (S11 near -12 dB
+  typical) and needs gm1 about 35% lower, which is about half the core current.
+- We expected the spread to rise toward 2 dB, because the Rd/Rb tracking is lost
+  (about 0.7 dB of res-corner compensation at a 28% share) and M1 at half the
+  current follows the bias less closely over temperature. NF should rise by about
+  0.4 dB, and S22 should improve as the load approaches the rest of the tank's
+  conductance.
+
+The trial netlists are copies under build/swing_try, with circuits/ untouched.
+rapidtune.crossings reads circuits/ only, and its core block simulates the
+extracted lna_core, which a schematic copy does not change. A scratch script
+(not kept in the repository) therefore ran lna_core_ac and the sparam deck at the same 32 points
+through rapidtune.blocks.run_bench, with the copy in place of the lna_core
+schematic. The sparam runs use the schematics of every block, bias_gen included,
+and the top level's 11.7 nH Ld. The attempt's lna_core_ac figures were repeated by
+``python -m rapidtune.crossings --blocks tank --jobs 2 --dir
+build/swing_try/crossings_v6 --doc build/swing_try/crossings.rst`` on scratch
+commit 2e3fc8c, which holds the copy in circuits/ and is reverted by a8bf5f9. That
+run gave the same 0.30 to 0.39 V. The attempt changes three parts of lna_core:
+
+====  =============================  ====================================
+Part  Re-centred core                Third attempt
+====  =============================  ====================================
+Rd    four of 3.08 kohm (l = 12.14)  four of 20 kohm (w = 1.41, l = 85.5)
+C1    2.29 pF (side 33.68)           2.55 pF (side 35.56)
+C2    6 pF (side 54.62)              3.5 pF (side 41.68)
+M3    W1/10 (w = 20, nf = 4)         W1/5 (w = 40, nf = 8)
+====  =============================  ====================================
+
+The table gives the range over the 32 points, both on the schematic. The top-level
+figures come from the sparam deck, which reads S11, S22 and NF as the worst over
+the codes within 0.5 dB of the best S21, while lna_core_ac reads them at the best
+code.
+
+=================================  ===============  ==============  ==========
+Figure                             Re-centred core  Third attempt   Limit
+=================================  ===============  ==============  ==========
+swing at -20 dBm, lna_core_ac (V)  0.40 to 0.53     0.30 to 0.39    0.4
+swing at -25 dBm, lowest (V)       0.23             0.17            0.12
+core current, lna_core_ac (mA)     1.37 to 1.44     0.70 to 0.74
+S21, lna_core_ac (dB)              9.90 to 12.24    10.69 to 12.52
+S21, top level (dB)                10.63 to 11.53   10.73 to 12.75  10.3 to 12
+S21 spread, top level (dB)         0.89             2.02            2
+S11, top level, worst (dB)         -16.5            -12.0           -10
+NF, top level, worst (dB)          1.95             2.35            3.5
+S22, lna_core_ac (dB)              -7.5 to -5.8     -31.1 to -20.7
+S22, top level (dB)                -5.8 to -4.7     -11.3 to -9.2   -10
+loaded Q, best code                2.94 to 3.34     2.78 to 3.06    3 to 3.5
+step (% of frequency)              1.21 to 2.22     1.23 to 2.35    1.3 to 2.1
+best code, lna_core_ac             4 to 11          4 to 11         2 to 13
+best code, top level               4 to 12          4 to 11         2 to 13
+M2 worst terminal pair (V)         1.81             1.68            1.98
+=================================  ===============  ==============  ==========
+
+The swing meets 0.4 V with 6 mV to spare (0.394 V) while the top level's S21 holds
+10.73 dB, but the attempt breaks three other rows. The loaded Q falls to 2.78 at res
+low and cap high, the spread reaches 2.02 dB, and the top level's highest S21 is
+12.75 dB against the 12 dB stretch. The output is now matched at the best code
+(-20 dB or better on the core bench, -30 dB at the top level's worst point, ff, res
+low, cap low, 85 C, 1.9 V). At a loaded Q near 3 the gain is flat enough that codes
+7 to 15 lie within 0.5 dB of the best code 11 there, and code 7 gives -9.2 dB.
+
+We also ran the end of the range with Rd removed, on the same benches and points.
+With M3 at 45 um (nf = 9) the loaded Q is 3.02 to 3.30, but the swing is 0.31 to
+0.40 V, the top level's S21 is 10.51 to 12.78 dB and the spread 2.27 dB. With M3
+at 50 um (nf = 10) the swing falls to 0.38 V, but the top level's S21 drops to
+10.01 dB, the spread is 2.42 dB and S11 reaches -10.8 dB. Removing Rd by lengthening
+it instead (four of 200 kohm) adds enough resistor capacitance to put the best code
+at 1.
+
+The budget is out of reach of this architecture. With Ld of 10 to 15 nH at Q 8,
+a loaded Q of 3 to 3.5 and Rd carrying the loss that holds the spread down, the
+load cannot take the conductance that the swing needs. Every version that brings
+lna_core_ac under 0.4 V gives up the loaded Q, the spread or the top level's gain.
+Part of the gap comes from the bench itself: its ideal source spreads the gain by
+2.3 dB on today's core, against 0.89 dB with bias_gen. The best figure on the
+drawn circuit stays 0.40 to 0.53 V, and circuits/ is unchanged. Lowering the swing
+would take more tank conductance at the same Q, which means a smaller Ld with a
+larger bank, or a budget read with the real bias.
+
 Corner gain with a fixed bias current
 -------------------------------------
 
