@@ -191,7 +191,16 @@ def block_table(block, rows):
     return rst_table(headings, body)
 
 
-def write_doc(path, results, failures, found, run):
+def display_path(folder):
+    """A run folder as the project's relative path where it lies inside the project."""
+    folder = Path(folder).resolve()
+    try:
+        return str(folder.relative_to(ROOT))
+    except ValueError:
+        return str(folder)
+
+
+def write_doc(path, results, failures, found, run, folder):
     command, date, commit = run
     lines = ["Passive crossings", "=================", "",
              "signoff's corners pair the resistor and capacitor corners (both high or both",
@@ -201,7 +210,7 @@ def write_doc(path, results, failures, found, run):
              "lna_core with the other blocks' schematics; every other figure is from the",
              "schematics.", "",
              f"The run was ``{command}`` on commit {commit}, {date}. The run folders are",
-             "under build/crossings/.", ""]
+             f"under {display_path(folder)}/.", ""]
     summary = core_summary(results)
     if summary:
         low, low_point = summary["low"]
@@ -279,7 +288,7 @@ def main(argv=None):
             text = "  ".join(f"{name} {format(row[name], spec)}" for name, _, spec in BLOCKS[block]["columns"])
             print(f"{block:<11}{label(point):<34}{text}", flush=True)
     found = misses(results)
-    write_doc(args.doc, results, failures, found, run_name(args.command))
+    write_doc(args.doc, results, failures, found, run_name(args.command), args.dir)
     for text in found:
         print(f"miss: {text}")
     print(f"crossings: {len(jobs) - len(failures)} of {len(jobs)} points ran, {len(found)} misses; "
