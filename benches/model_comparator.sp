@@ -1,28 +1,28 @@
-model_comparator: offset, kickback and noise of the comparator at the ends of the held range, for the model
+model_comparator: offset, kickback and noise of the comparator at one held common mode, for the model
 .include circuits/strongarm.spice
-.param cm_low=0.9
-.param cm_high=1.1
+.param cm=1.0
 
 * SUPPLY, BIAS AND HELD INPUTS
 * Hold caps as in the detector, fed through 1 Gohm so that the source adds no
-* measurable charge during a kick. The runs take 20 ps steps, where 10 ps gave the
-* same offsets and kicks in twice the time. vlow and vhigh only carry the two common modes
-* into the control section.
+* measurable charge during a kick. vcm only carries the common mode into the
+* control section. The runs take 20 ps steps: 10 ps gave the same offsets and kicks
+* in twice the time, and 50 ps moved an offset near 0.8 V by 24 mV at ss.
 vsupply vdd 0 {vdd}
 ibias_cmp ibias_cmp 0 5u
-va source_a 0 dc {cm_low}
-vb source_b 0 dc {cm_low}
+va source_a 0 dc {cm}
+vb source_b 0 dc {cm}
 ra source_a hold_a 1g
 rb source_b hold_b 1g
 xca hold_a 0 sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xcb hold_b 0 sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 cw_hold_a hold_a 0 10f
 cw_hold_b hold_b 0 10f
-vlow cm_low 0 dc {cm_low}
-vhigh cm_high 0 dc {cm_high}
+vcm cm 0 dc {cm}
 
 * CLOCK
-vcompare compare_in 0 pulse(0 {vdd} 20n 1n 1n 39n 100n)
+* compare rises at 2 ns, as the holds start settled from the operating point, and
+* stays high for 40 ns.
+vcompare compare_in 0 pulse(0 {vdd} 2n 1n 1n 39n 100n)
 xbuf_compare compare_in 0 0 vdd vdd compare sky130_fd_sc_hd__buf_1
 
 * COMPARATOR AND LOAD
@@ -32,64 +32,58 @@ xload decision 0 0 vdd vdd decision_buf sky130_fd_sc_hd__buf_1
 * NOISE REPLICA
 * A second comparator, its latch in reset, sees its inputs straight from sources,
 * so that .noise shows the followers and preamplifier ahead of the latch.
-vnoise_a noise_in_a 0 dc {(cm_low+cm_high)/2} ac 0.5
-vnoise_b noise_in_b 0 dc {(cm_low+cm_high)/2} ac -0.5
+vnoise_a noise_in_a 0 dc {cm} ac 0.5
+vnoise_b noise_in_b 0 dc {cm} ac -0.5
 inoise_bias noise_bias 0 5u
 xnoise noise_in_a noise_in_b 0 noise_decision noise_bias vdd 0 strongarm
 
 .control
-save vdd cm_low cm_high hold_a hold_b decision_buf
+save vdd cm hold_a hold_b decision_buf
 op
 let value = v(vdd)/2
 set threshold = "$&value"
-let value = v(cm_low)
-set cm_low = "$&value"
-let value = v(cm_high)
-set cm_high = "$&value"
-echo "cm_low_v = $cm_low"
-echo "cm_high_v = $cm_high"
+let value = v(cm)
+set cm_now = "$&value"
+echo "cm_v = $cm_now"
 
 * OFFSET BY BISECTION
-* offset is the difference hold_a - hold_b at which the decision flips.
-set side = low
-foreach cm_now $cm_low $cm_high
-  set lower = -0.03
-  set upper = 0.03
-  repeat 9
-    let value = ($lower + $upper)/2
-    set middle = "$&value"
-    let value = $cm_now + $middle/2
-    alter va dc = $&value
-    let value = $cm_now - $middle/2
-    alter vb dc = $&value
-    tran 20p 80n
-    meas tran latched find v(decision_buf) at=75n
-    if latched gt $threshold
-      set upper = $middle
-    else
-      set lower = $middle
-    end
-  end
+* offset_v is the difference hold_a - hold_b at which the decision flips, read
+* after compare has fallen.
+set lower = -0.03
+set upper = 0.03
+repeat 9
   let value = ($lower + $upper)/2
-  echo "offset_v_$side = $&value"
-  set side = high
+  set middle = "$&value"
+  let value = $cm_now + $middle/2
+  alter va dc = $&value
+  let value = $cm_now - $middle/2
+  alter vb dc = $&value
+  tran 20p 60n
+  meas tran latched find v(decision_buf) at=57n
+  if latched gt $threshold
+    set upper = $middle
+  else
+    set lower = $middle
+  end
 end
+let value = ($lower + $upper)/2
+echo "offset_v = $&value"
 echo "offset_bound_v = 0.03"
 
 * KICKBACK
 * The step that a compare leaves on isolated hold caps 2 mV apart, read after
-* compare has fallen, for each decision, in the middle of the range.
+* compare has fallen, for each decision.
 set decision = a
 foreach sign 1 -1
-  let value = ($cm_low + $cm_high)/2 + $sign*1e-3
+  let value = $cm_now + $sign*1e-3
   alter va dc = $&value
-  let value = ($cm_low + $cm_high)/2 - $sign*1e-3
+  let value = $cm_now - $sign*1e-3
   alter vb dc = $&value
-  tran 20p 100n
-  meas tran a_before find v(hold_a) at=19n
-  meas tran b_before find v(hold_b) at=19n
-  meas tran a_after find v(hold_a) at=95n
-  meas tran b_after find v(hold_b) at=95n
+  tran 20p 60n
+  meas tran a_before find v(hold_a) at=1n
+  meas tran b_before find v(hold_b) at=1n
+  meas tran a_after find v(hold_a) at=57n
+  meas tran b_after find v(hold_b) at=57n
   let value = ((a_after - a_before) + (b_after - b_before))/2
   echo "kick_common_v_$decision = $&value"
   let value = (a_after - a_before) - (b_after - b_before)

@@ -146,17 +146,19 @@ lna_core). Nothing is cached between points.
      - 70 ns, under the 75 ns the deck characterises
    * - cmp_cm_low_v, cmp_cm_high_v, cmp_offset_low_v, cmp_offset_high_v
      - offset at the lowest and highest held levels of the search
-     - benches/model_comparator.sp: bisection over +-30 mV, nine steps (0.12 mV),
-       at the levels that the fitted gain and detector give for the weakest and
-       strongest codes
+     - benches/model_comparator.sp, run at each of the two levels (two ngspice runs at
+       once): bisection over +-30 mV in nine steps (0.12 mV), decision read after
+       compare has fallen; the levels are those that the fitted gain and detector give
+       for the weakest and strongest codes
    * - cmp_noise_v
      - input noise, rms
      - same deck, .noise of the followers and preamplifier over 1 kHz to 10 GHz
-       divided by the gain at 1 kHz: an estimate, as ngspice has no periodic noise
-       analysis and the latch is left out
+       divided by the gain at 1 kHz, the larger of the two levels: an estimate, as
+       ngspice has no periodic noise analysis and the latch is left out
    * - cmp_kick_common_v, cmp_kick_diff_a_v, cmp_kick_diff_b_v
      - kickback that stays on the holds after a decision, for each decision
-     - same deck, isolated hold caps 2 mV apart, read after compare has fallen
+     - same deck, isolated hold caps 2 mV apart, read after compare has fallen, mean
+       of the two levels
 
 The model bench fails when a block simulation fails, when the gain fit is more than
 0.5 dB rms off the sweep or 0.25 dB off at 866 MHz at any code, when the detector
@@ -291,9 +293,12 @@ model --corner C -j 3`` at tt, ss and ff on commit ffdc3fd, each at -40 and 85 C
      - gain fit 0.099 dB rms over the sweep and at most 0.075 dB off at 866 MHz; 62 s
        of wall time for the three block decks and the model
 
-A model point costs about 60 CPU s: 2 s for the AC sweep, 17 s for the detector
-transient, 40 s for the comparator deck and 0.2 s for the model over 16 starts. The
-fsm bench takes about 2.4 s.
+In the recorded run a model point cost about 60 CPU s: 2 s for the AC sweep, 17 s
+for the detector transient, 40 s for the comparator deck and 0.2 s for the model over
+16 starts. The comparator deck now runs once for each end of the held range, both at
+once, with compare 2 ns into each run, and ``python -m rapidtune.model --corner ss
+--temp -40 --vdd 1.7`` took 55 CPU s and 38 s of wall time. The fsm bench takes about
+2.4 s.
 
 Versions that did not work
 --------------------------

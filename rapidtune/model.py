@@ -1,6 +1,7 @@
 import argparse
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -159,21 +160,27 @@ def fit_detector(figures):
     return params, {"settle_low_v": float(settle.min()), "settle_high_v": float(settle.max())}
 
 
-def comparator_params(figures):
-    bound = _one(figures, "offset_bound_v")
-    params = {"cmp_cm_low_v": _one(figures, "cm_low_v"), "cmp_cm_high_v": _one(figures, "cm_high_v")}
-    for side in ("low", "high"):
-        offset = _one(figures, f"offset_v_{side}")
+def comparator_params(low, high):
+    """Comparator parameters from model_comparator's figures at the lowest and the
+    highest held level."""
+    params = {}
+    for side, figures in (("low", low), ("high", high)):
+        offset = _one(figures, "offset_v")
+        bound = _one(figures, "offset_bound_v")
         if abs(offset) > 0.95 * bound:
             raise SimulationError(f"the comparator's offset at the {side} common mode lies at the "
                                   f"bisection's bound of {1e3 * bound:g} mV")
+        params[f"cmp_cm_{side}_v"] = _one(figures, "cm_v")
         # The deck gives the input difference at which the decision flips; the model
         # adds its negative to hold_a - hold_b.
         params[f"cmp_offset_{side}_v"] = -offset
-    params["cmp_noise_v"] = _one(figures, "noise_v")
-    params["cmp_kick_common_v"] = (_one(figures, "kick_common_v_a") + _one(figures, "kick_common_v_b")) / 2
-    params["cmp_kick_diff_a_v"] = _one(figures, "kick_diff_v_a")
-    params["cmp_kick_diff_b_v"] = _one(figures, "kick_diff_v_b")
+    both = (low, high)
+    params["cmp_noise_v"] = max(_one(figures, "noise_v") for figures in both)
+    params["cmp_kick_common_v"] = float(np.mean([_one(figures, f"kick_common_v_{decision}")
+                                                 for figures in both for decision in "ab"]))
+    for decision in "ab":
+        params[f"cmp_kick_diff_{decision}_v"] = float(np.mean(
+            [_one(figures, f"kick_diff_v_{decision}") for figures in both]))
     return params
 
 
@@ -216,11 +223,15 @@ def characterise(folder, header_path, netlist_path, carrier_dbm=-25.0):
     params.update(detector)
     fit.update(settle)
 
-    # The comparator's offset is found at both ends of the levels held in a search.
-    low, high = held_range(params, carrier_dbm)
-    log = run_deck("model_comparator", folder / "comparator", header_path, netlist_path,
-                   params={"cm_low": f"{low:.4f}", "cm_high": f"{high:.4f}"})
-    params.update(comparator_params(parse_figures(log)))
+    # The comparator's offset is found at both ends of the levels held in a search,
+    # in two ngspice runs at once.
+    levels = held_range(params, carrier_dbm)
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        logs = list(pool.map(
+            lambda side: run_deck("model_comparator", folder / f"comparator_{side[0]}", header_path,
+                                  netlist_path, params={"cm": f"{side[1]:.4f}"}),
+            zip(("low", "high"), levels)))
+    params.update(comparator_params(*(parse_figures(log) for log in logs)))
     return params, fit
 
 

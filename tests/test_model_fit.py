@@ -103,30 +103,38 @@ def test_detector_run_with_amplitudes_out_of_order_fails():
         model.fit_detector(figures)
 
 
-def comparator_figures(low=1.5e-3, high=-0.7e-3):
-    return {"cm_low_v": [0.85], "cm_high_v": [1.05], "offset_v_low": [low], "offset_v_high": [high],
-            "offset_bound_v": [0.03], "noise_v": [1.6e-4], "kick_common_v_a": [3e-6],
-            "kick_common_v_b": [5e-6], "kick_diff_v_a": [2e-7], "kick_diff_v_b": [-3e-7]}
+def comparator_figures(cm=0.85, offset=1.5e-3, kick_a=2e-7, kick_b=-3e-7, noise=1.6e-4):
+    return {"cm_v": [cm], "offset_v": [offset], "offset_bound_v": [0.03], "noise_v": [noise],
+            "kick_common_v_a": [3e-6], "kick_common_v_b": [5e-6], "kick_diff_v_a": [kick_a],
+            "kick_diff_v_b": [kick_b]}
 
 
 def test_comparator_offset_changes_sign_for_the_model():
-    params = model.comparator_params(comparator_figures())
+    params = model.comparator_params(comparator_figures(),
+                                     comparator_figures(cm=1.05, offset=-0.7e-3, kick_b=-5e-7))
     assert params["cmp_offset_low_v"] == pytest.approx(-1.5e-3)
     assert params["cmp_offset_high_v"] == pytest.approx(0.7e-3)
+    assert params["cmp_cm_low_v"] == 0.85 and params["cmp_cm_high_v"] == 1.05
     assert params["cmp_kick_common_v"] == pytest.approx(4e-6)
-    assert params["cmp_kick_diff_b_v"] == pytest.approx(-3e-7)
+    assert params["cmp_kick_diff_b_v"] == pytest.approx(-4e-7)
+
+
+def test_comparator_noise_is_the_larger_of_the_two_ends_in_either_order():
+    quiet, loud = comparator_figures(noise=1.2e-4), comparator_figures(cm=1.05, noise=2.1e-4)
+    assert model.comparator_params(quiet, loud)["cmp_noise_v"] == pytest.approx(2.1e-4)
+    assert model.comparator_params(loud, quiet)["cmp_noise_v"] == pytest.approx(2.1e-4)
 
 
 def test_comparator_offset_at_the_bound_fails():
     with pytest.raises(SimulationError, match="high common mode"):
-        model.comparator_params(comparator_figures(high=-29.9e-3))
+        model.comparator_params(comparator_figures(), comparator_figures(cm=1.05, offset=-29.9e-3))
 
 
 def test_comparator_run_missing_its_noise_fails():
     figures = comparator_figures()
     del figures["noise_v"]
     with pytest.raises(SimulationError, match="noise_v"):
-        model.comparator_params(figures)
+        model.comparator_params(comparator_figures(), figures)
 
 
 def test_gain_sweep_file_missing_fails(tmp_path):
