@@ -4,22 +4,32 @@
 xbias_diode ibias_cmp ibias_cmp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpre_tail pre_tail ibias_cmp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xsink_source sink_bias ibias_cmp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsink_diode sink_bias sink_bias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsink_a source_a sink_bias vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsink_b source_b sink_bias vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Wide sinks keep about 0.1 V of margin to saturation at ss, -40 C, 0.8 V held.
+xsink_diode sink_bias sink_bias vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xsink_a source_a sink_bias vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xsink_b source_b sink_bias vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * INPUT FOLLOWERS
 * Each hold cap drives only its own follower, whose current is fixed. A pair with
 * a shared tail straight on the caps let the level held on one cap shift the
 * other by several mV, most of all while the free cap sits at its reset level.
-xfollow_a vdd hold_a source_a vss sky130_fd_pr__nfet_01v8 w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
-xfollow_b vdd hold_b source_b vss sky130_fd_pr__nfet_01v8 w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
+* The followers are lvt, which puts their sources near 0.25 V at ss, -40 C with
+* 0.8 V held, where the sinks stay saturated, and keeps the lvt pair below out of
+* triode at ff with 0.8 V held.
+xfollow_a vdd hold_a source_a vss sky130_fd_pr__nfet_01v8_lvt w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
+xfollow_b vdd hold_b source_b vss sky130_fd_pr__nfet_01v8_lvt w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
 
 * PREAMPLIFIER
-xpre_a pre_a source_a pre_tail vdd sky130_fd_pr__pfet_01v8 w=100 l=4 ad=29 as=29 pd=200.58 ps=200.58
-xpre_b pre_b source_b pre_tail vdd sky130_fd_pr__pfet_01v8 w=100 l=4 ad=29 as=29 pd=200.58 ps=200.58
+* The pair is lvt because a 100/4 pfet_01v8 needs about 1.2 V from gate to
+* source at ss, -40 C, which left the tail 20 mV with 1.3 V held at 1.7 V.
+* The MIM caps limit the noise bandwidth and the latch's kick on pre_a and
+* pre_b. They keep the preamplifier's step response near 21 ns, as before.
+xpre_a pre_a source_a pre_tail vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=4 ad=29 as=29 pd=200.58 ps=200.58
+xpre_b pre_b source_b pre_tail vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=4 ad=29 as=29 pd=200.58 ps=200.58
 xload_a pre_a vss vss sky130_fd_pr__res_high_po w=0.69 l=300
 xload_b pre_b vss vss sky130_fd_pr__res_high_po w=0.69 l=300
+xfilter_a pre_a vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xfilter_b pre_b vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
 * CLOCK
 xclock_p compare_n compare vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -27,9 +37,11 @@ xclock_n compare_n compare vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145
 
 * LATCH
 * out_a rises first when pre_a is lower, that is when hold_a is higher.
+* The inputs are lvt because pre_a and pre_b sit near 0.7 V at ss, -40 C, where a
+* pfet_01v8 pair was in subthreshold and the latch had not resolved after 60 ns.
 xtail tail compare_n vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xinput_a node_a pre_a tail vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xinput_b node_b pre_b tail vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xinput_a node_a pre_a tail vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xinput_b node_b pre_b tail vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xlatch_pa out_a out_b node_a vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xlatch_pb out_b out_a node_b vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xlatch_na out_a out_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
