@@ -35,6 +35,19 @@ and 1.7 V with res and cap high, and ff is 85 C and 1.9 V with res and cap low. 
 the loss are read at the calibrated code from the small-signal sweep of the same
 corner and seed. The run folders are under build/carrier/.
 
+The comparator was changed after that run (doc/failures_detector.rst). The four
+ss runs at -30 dBm of seed 1 from both starts and of seeds 3 and 5 from start 15
+were then repeated on commit 2489c42 (Wed Dec 23 06:22:17 UTC 2026) with
+``python -m rapidtune.carrier --jobs 1 --runs ss:-30:15:1,ss:-30:15:3,ss:-30:15:5,ss:-30:0:1``,
+which is the command of ``make carrier RUNS=...`` with its document written
+apart. Their rows below come from that run, and every other row from the first
+comparator. Seeds 3 and 5 still stop at code 15. There the held values of codes
+15, 14 and 13 sit near 0.64 and 0.68 V and lie within 1.3 mV of each other, and
+in seed 3 code 14 was held lower than code 15. The change from code to code so
+far from resonance is no larger than the detector's A-to-B mismatch and the
+comparator's 1 mV resolution (hold waveforms in build/carrier/ss_seed3 and
+ss_seed5).
+
 ======  ====  =============  =====  ===========  ========  =========  ===========  ==========  =========================
 corner  seed  carrier (dBm)  start  code (best)  S21 (dB)  loss (dB)  search (us)  power (mW)  misses
 ======  ====  =============  =====  ===========  ========  =========  ===========  ==========  =========================
@@ -56,16 +69,16 @@ ff            -25            0      7 (8)        11.13     0.02       2.13      
 ff            -25            15     9 (8)        11.13     0.02       1.93         5.79        none
 ff            -20            0      7 (8)        11.13     0.02       2.13         6.10        none
 ff            -20            15     7 (8)        11.13     0.02       2.33         6.09        none
-ss      1     -30            0      0 (2)        10.34     0.23       0.73         2.29        none
-ss      1     -30            15     15 (2)       5.44      5.13       0.73         2.30        loss 5.13 dB; S21 5.44 dB
+ss      1     -30            0      1 (2)        10.52     0.05       0.93         2.31        none
+ss      1     -30            15     3 (2)        10.52     0.06       3.13         2.31        none
 ss      2     -30            0      1 (2)        10.29     0.05       0.93         2.18        none
 ss      2     -30            15     3 (2)        10.28     0.06       3.13         2.18        none
 ss      3     -30            0      0 (2)        10.19     0.23       0.73         2.20        none
-ss      3     -30            15     15 (2)       5.28      5.14       0.73         2.21        loss 5.14 dB; S21 5.28 dB
+ss      3     -30            15     15 (2)       5.28      5.14       0.73         2.22        loss 5.14 dB; S21 5.28 dB
 ss      4     -30            0      1 (2)        10.48     0.05       0.93         2.29        none
 ss      4     -30            15     2 (2)        10.53     0.00       3.33         2.29        none
 ss      5     -30            0      0 (2)        10.13     0.23       0.73         2.17        none
-ss      5     -30            15     15 (2)       5.20      5.16       0.73         2.18        loss 5.16 dB; S21 5.20 dB
+ss      5     -30            15     15 (2)       5.20      5.16       0.73         2.19        loss 5.16 dB; S21 5.20 dB
 ======  ====  =============  =====  ===========  ========  =========  ===========  ==========  =========================
 
 Device voltage in steady state after done
@@ -186,18 +199,18 @@ ff_-20dBm_start15        bank_s1    1.90         1.91        0.01          0.01
 ff_-20dBm_start15        bank_s2    1.91         1.91        0.01          0.01
 ff_-20dBm_start15        bank_s3    0.10         1.05        1.14          1.14
 ff_-20dBm_start15        det_input  1.60         1.60        0.00          0.56
-ss_seed1_-30dBm_start0   m2         0.74         0.66        1.35          1.82
-ss_seed1_-30dBm_start0   bank_s0    0.02         1.00        1.02          1.02
-ss_seed1_-30dBm_start0   bank_s1    0.03         0.99        1.02          1.02
-ss_seed1_-30dBm_start0   bank_s2    0.03         0.99        1.01          1.01
-ss_seed1_-30dBm_start0   bank_s3    0.03         0.97        1.00          1.00
+ss_seed1_-30dBm_start0   m2         0.74         0.67        1.35          1.82
+ss_seed1_-30dBm_start0   bank_s0    1.70         1.70        0.00          0.00
+ss_seed1_-30dBm_start0   bank_s1    0.02         0.90        0.92          0.92
+ss_seed1_-30dBm_start0   bank_s2    0.03         0.89        0.92          0.92
+ss_seed1_-30dBm_start0   bank_s3    0.03         0.89        0.92          0.92
 ss_seed1_-30dBm_start0   det_input  0.84         0.84        0.05          0.64
-ss_seed1_-30dBm_start15  m2         0.73         0.61        1.31          1.76
+ss_seed1_-30dBm_start15  m2         0.74         0.66        1.35          1.82
 ss_seed1_-30dBm_start15  bank_s0    1.70         1.70        0.00          0.00
 ss_seed1_-30dBm_start15  bank_s1    1.70         1.70        0.00          0.00
-ss_seed1_-30dBm_start15  bank_s2    1.70         1.70        0.00          0.00
-ss_seed1_-30dBm_start15  bank_s3    1.70         1.70        0.00          0.00
-ss_seed1_-30dBm_start15  det_input  0.78         0.78        0.03          0.64
+ss_seed1_-30dBm_start15  bank_s2    0.03         0.85        0.87          0.87
+ss_seed1_-30dBm_start15  bank_s3    0.03         0.85        0.88          0.88
+ss_seed1_-30dBm_start15  det_input  0.84         0.84        0.06          0.64
 ss_seed2_-30dBm_start0   m2         0.74         0.67        1.35          1.82
 ss_seed2_-30dBm_start0   bank_s0    1.70         1.70        0.00          0.00
 ss_seed2_-30dBm_start0   bank_s1    0.02         0.89        0.92          0.92
@@ -251,6 +264,5 @@ ss_seed5_-30dBm_start15  det_input  0.83         0.83        0.01          0.64
 Misses
 ------
 
-- ss_seed1_-30dBm_start15: loss 5.13 dB, S21 5.44 dB
 - ss_seed3_-30dBm_start15: loss 5.14 dB, S21 5.28 dB
 - ss_seed5_-30dBm_start15: loss 5.16 dB, S21 5.20 dB

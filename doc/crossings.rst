@@ -230,3 +230,16 @@ ss   low   high  -40       1.7      0          14.43          0.54              
 ff   high  low   85        1.9      0          4.02           0.67                0.023             -0.012         180
 ff   low   high  85        1.9      0          1.93           0.66                0.026             -0.012         208
 ===  ====  ====  ========  =======  =========  =============  ==================  ================  =============  ============
+
+The comparator was changed after this run (doc/failures_detector.rst), so the
+three rows that ran are figures of the first comparator. The point that failed
+was rerun on the new comparator on commit 2489c42 (Wed Dec 23 06:25 UTC 2026,
+schematic). The crossing target has no selector for one point, so the rerun was
+``python -m rapidtune.blocks strongarm_tb --corner ss --res high --cap low --temp -40 --vdd 1.7 --dir /tmp/cmp_probe/crossing``.
+Each cell gives the range over the bench's cases.
+
+===  ====  ===  ========  =======  =========  ==============  ==================  ================  ===============  ============
+fet  res   cap  temp (C)  vdd (V)  cmp_wrong  cmp_decide_ns   cmp_kick_common_mv  cmp_kick_diff_mv  cmp_offset_mv    cmp_noise_uv
+===  ====  ===  ========  =======  =========  ==============  ==================  ================  ===============  ============
+ss   high  low  -40       1.7      0          3.945 to 3.975  0.129 to 0.138      0.0137 to 0.0153  -0.012 to 0.012  91.9
+===  ====  ===  ========  =======  =========  ==============  ==================  ================  ===============  ============

@@ -146,6 +146,55 @@ samples, starts 0 and 15, losses 0.68 and 4.7 dB). The sink is now cut during
 reset and the floor diode is a 20/0.5 device, so every reset ends at the same
 level (within 3 mV of the floor after 50 ns, waveform, ss).
 
+Comparator starved at ss with 0.8 V held
+----------------------------------------
+
+The first comparator on the followers (80/1 nfet_01v8 followers, a 100/4
+pfet_01v8 pair, pfet_01v8 latch inputs of 4/1) decided every case at tt and ff
+but not at ss, -40 C, 1.7 V. With 0.8 V held its latch had not parted 60 ns
+after compare and the bisection ran into its 10 mV bound. With 1.05 V held it
+took 22 to 30 ns, and with 1.3 V held the offset was -3.7 and +6.7 mV
+(strongarm_tb, ss, -40 C, 1.7 V, seeds 1 and 3). An operating point of the same
+comparator showed two causes:
+
+- The preamplifier's outputs sit at 0.68 to 0.70 V at ss, so the latch inputs
+  had about 1.0 V from gate to source, under their threshold at -40 C. The
+  latch then resolved only from subthreshold current.
+- The 100/4 pfet_01v8 pair needs 1.12 to 1.26 V from gate to source at ss. With
+  1.3 V held the followers' sources sit at 0.56 V, the tail was left 19 mV, and
+  the preamplifier's gain fell from 10 to 2.1, which let the latch's mismatch
+  through.
+
+The followers' sinks were out of saturation too (0.155 V against a vdsat of
+0.21 V with 0.8 V held), but that cost only 15% of the follower current.
+
+Large lvt latch inputs kicked the preamplifier
+----------------------------------------------
+
+An lvt pair (100/4) ahead of lvt latch inputs of 8/1, with the nfet_01v8
+followers, decided every case at ss. At ff, 85 C, 1.9 V with 0.8 V held the
+kick on the hold caps was 2.4 mV common and 0.51 mV differential, and the noise
+was 216 uV (the kickback and noise sections of strongarm_tb, ff, seed 1). The
+lvt inputs turn on early while the latch tail rises from ground and put their
+channel charge on pre_a and pre_b. At ff with 0.8 V held the lvt pair's sources
+are only 0.02 to 0.13 V above its drains, so the pair went into triode under
+that kick and passed it to the followers. Latch inputs of 4/1 cut the
+differential kick to 0.20 mV but left 227 uV of noise.
+
+A wide preamplifier pair coupled the latch into the followers
+-------------------------------------------------------------
+
+A 200/2 lvt pair behind lvt followers cut the noise at ff to 150 uV, because of
+its higher gm/ID and the larger capacitance on its outputs, and at ss it decided
+in 3.0 to 5.5 ns (strongarm_tb, ss, -40 C, 1.7 V, seeds 1, 3 and 5). In peak_detector_tb
+at ff, 85 C, 1.9 V, seed 1 the differential kick then rose to 0.17, 0.43 and
+0.55 mV at the small, nominal and large carrier, against 0.11, 0.23 and 0.41 mV
+before. The 200/2 pair has twice the gate-drain overlap of a 100/4 pair, and the
+kick that the latch puts on pre_a and pre_b reaches the followers' sources
+through it. Followers of 80/2 reduced the spread of the preamplifier's offset
+over seeds 1 to 5 by about a quarter (operating point at ss), but raised the
+same kick to 0.25, 0.64 and 0.86 mV, so the followers stayed at 80/1.
+
 Final design
 ------------
 
@@ -159,9 +208,59 @@ carrier's peak, and no device has its gate on the tank. The follower (lvt,
 the filter and the track node are pulled to a diode floor. The detector also
 sinks the comparator's 5 uA bias.
 
-Each hold cap drives its own 80/1 NMOS follower at 10 uA. A 100/4 PMOS pair with
-145 kohm loads amplifies the difference of the followers' outputs by about 20 and
-feeds a PMOS StrongARM latch (4/1 inputs) and the SR latch of before.
+Each hold cap drives its own 80/1 lvt NMOS follower into a 16/4 sink of 10 uA.
+A 100/4 lvt PMOS pair with 145 kohm loads and a 50 fF MIM cap on each output
+amplifies the difference of the followers' outputs by 6.5 to 11 and feeds a
+PMOS StrongARM latch with 4/1 lvt inputs and the SR latch of before. The lvt
+devices keep the sinks, the pair and its tail saturated from 0.8 V held at ss,
+-40 C, 1.7 V to 1.3 V held at ff, 85 C, 1.9 V, and at ss the gain is still 9
+with 0.6 V held (operating point). The MIM caps set the noise bandwidth and take
+up the latch's kick on the preamplifier's outputs. The comparator's bias
+currents are those of before.
+
+The figures below are from ``make blocks JOBS=2`` on commit 2489c42 (schematic,
+seeds 1 to 5 at each corner, 0.8, 1.05 and 1.3 V held). The detector bench's kick
+on the holds with the comparator attached is at most 0.38 mV common and
+0.23 mV differential.
+
+.. list-table:: Comparator (strongarm_tb)
+   :header-rows: 1
+
+   * - Corner
+     - Decision (ns)
+     - Offset (mV)
+     - Kick common (mV)
+     - Kick differential (mV)
+     - Noise (uV rms)
+     - Gain
+   * - tt, 27 C, 1.8 V
+     - 2.15 to 2.58
+     - -2.75 to 1.69
+     - 0.20 to 0.22
+     - 0.008 to 0.030
+     - 118 to 119
+     - 8.2 to 8.3
+   * - ss, -40 C, 1.7 V
+     - 2.94 to 6.72
+     - -2.43 to 1.19
+     - 0.09 to 0.10
+     - 0.005 to 0.017
+     - 84 to 85
+     - 10.5 to 10.7
+   * - ff, 85 C, 1.9 V
+     - 1.67 to 2.13
+     - -3.22 to 2.39
+     - 0.35 to 0.39
+     - 0.012 to 0.045
+     - 158 to 160
+     - 6.7 to 6.8
+
+Every seed now resolves at every common mode, and each seed's offset moves by
+less than 0.1 mV from 0.8 to 1.3 V held. The offset itself is set by mismatch of
+the lvt followers and pair, about 0.85 mV rms at the preamplifier in an operating
+point over seeds 1 to 5, so the seeds whose offset exceeds 1 mV (2 and 3 at ss,
+2, 3 and 5 at tt and ff) still decide 3 of the 6 cases on +-1 mV wrongly. That
+miss stands in signoff/pending under budget:comparator_ss.
 
 .. list-table:: Ports
    :header-rows: 1
