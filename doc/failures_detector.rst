@@ -150,8 +150,8 @@ Comparator starved at ss with 0.8 V held
 ----------------------------------------
 
 The first comparator on the followers (80/1 nfet_01v8 followers, a 100/4
-pfet_01v8 pair, pfet_01v8 latch inputs of 4/1) decided every case at tt and ff
-but not at ss, -40 C, 1.7 V. With 0.8 V held its latch had not parted 60 ns
+pfet_01v8 pair, pfet_01v8 latch inputs of 4/1) resolved within 11 ns at tt and
+ff but not at ss, -40 C, 1.7 V. With 0.8 V held its latch had not parted 60 ns
 after compare and the bisection ran into its 10 mV bound. With 1.05 V held it
 took 22 to 30 ns, and with 1.3 V held the offset was -3.7 and +6.7 mV
 (strongarm_tb, ss, -40 C, 1.7 V, seeds 1 and 3). An operating point of the same
@@ -172,7 +172,8 @@ Large lvt latch inputs kicked the preamplifier
 ----------------------------------------------
 
 An lvt pair (100/4) ahead of lvt latch inputs of 8/1, with the nfet_01v8
-followers, decided every case at ss. At ff, 85 C, 1.9 V with 0.8 V held the
+followers, decided every case at ss (strongarm_tb, ss, -40 C, 1.7 V, seed 5).
+At ff, 85 C, 1.9 V with 0.8 V held the
 kick on the hold caps was 2.4 mV common and 0.51 mV differential, and the noise
 was 216 uV (the kickback and noise sections of strongarm_tb, ff, seed 1). The
 lvt inputs turn on early while the latch tail rises from ground and put their
@@ -186,8 +187,8 @@ A wide preamplifier pair coupled the latch into the followers
 
 A 200/2 lvt pair behind lvt followers cut the noise at ff to 150 uV, because of
 its higher gm/ID and the larger capacitance on its outputs, and at ss it decided
-in 3.0 to 5.5 ns (strongarm_tb, ss, -40 C, 1.7 V, seeds 1, 3 and 5). In peak_detector_tb
-at ff, 85 C, 1.9 V, seed 1 the differential kick then rose to 0.17, 0.43 and
+in 3.0 to 5.5 ns (strongarm_tb, ss, -40 C, 1.7 V, seeds 1, 3 and 5). In
+peak_detector_tb at ff, 85 C, 1.9 V, seed 1 the differential kick then rose to 0.17, 0.43 and
 0.55 mV at the small, nominal and large carrier, against 0.11, 0.23 and 0.41 mV
 before. The 200/2 pair has twice the gate-drain overlap of a 100/4 pair, and the
 kick that the latch puts on pre_a and pre_b reaches the followers' sources
