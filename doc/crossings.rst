@@ -243,3 +243,14 @@ fet  res   cap  temp (C)  vdd (V)  cmp_wrong  cmp_decide_ns   cmp_kick_common_mv
 ===  ====  ===  ========  =======  =========  ==============  ==================  ================  ===============  ============
 ss   high  low  -40       1.7      0          3.945 to 3.975  0.129 to 0.138      0.0137 to 0.0153  -0.012 to 0.012  91.9
 ===  ====  ===  ========  =======  =========  ==============  ==================  ================  ===============  ============
+
+Interconnect files
+------------------
+
+The runs above set the resistor and capacitor corners through the kit's parameter
+files (parameters_res and parameters_cap of each pairing), but kept the interconnect
+file of the transistor corner's own pairing (rescap/res_high__cap_high.spice at ss).
+The mixed files hold only via, contact and metal values and width tolerances
+(rcvia, rm1 to rm5, tol_*). In the kit's continuous models they are read by the via
+resistors alone, which no block of the design holds, so the figures above stand.
+rapidtune.corners now includes the mixed file whenever the pairing has one.

@@ -9,6 +9,8 @@ CORNERS = {
     "ff": ("ff", "low", "low", "res_low__cap_low"),
 }
 
+RESCAP_NAMES = {"nom": "typical", "high": "high", "low": "low"}
+
 CELLS = ["lna_core", "bias_gen", "peak_detector", "strongarm"]
 
 
@@ -20,6 +22,12 @@ def header(corner, temp, vdd, mismatch_seed=None, res=None, cap=None):
     fet, corner_res, corner_cap, rescap = CORNERS[corner]
     res = res or corner_res
     cap = cap or corner_cap
+    # The kit's interconnect file for the pairing, where it has one (it pairs high
+    # and low only). Its via and metal values reach no device of the design, whose res
+    # and cap corners come from the parameter files below.
+    paired = f"res_{RESCAP_NAMES.get(res, res)}__cap_{RESCAP_NAMES.get(cap, cap)}"
+    if (kit_root() / f"libs.tech/combined/rescap/{paired}.spice").is_file():
+        rescap = paired
     models = kit_root() / "libs.tech/combined"
     lines = [f"* {corner}, {vdd} V, {temp} C",
              f".param MC_MM_SWITCH={0 if mismatch_seed is None else 1}",
