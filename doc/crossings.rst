@@ -251,6 +251,7 @@ The runs above set the resistor and capacitor corners through the kit's paramete
 files (parameters_res and parameters_cap of each pairing), but kept the interconnect
 file of the transistor corner's own pairing (rescap/res_high__cap_high.spice at ss).
 The mixed files hold only via, contact and metal values and width tolerances
-(rcvia, rm1 to rm5, tol_*). In the kit's continuous models they are read by the via
-resistors alone, which no block of the design holds, so the figures above stand.
+(rcvia, rcn, rm1 to rm5, tol_* and the like). In the kit's continuous models they are
+read only by the contact, via and redistribution-layer resistor models (mrcn, mrcvia,
+mrrdl and the like), which no block of the design holds, so the figures above stand.
 rapidtune.corners now includes the mixed file whenever the pairing has one.
