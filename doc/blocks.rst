@@ -1,7 +1,7 @@
 Block benches over corners and mismatch
 =======================================
 
-Written by ``python -m rapidtune.blocks peak_detector_tb strongarm_tb --corners tt,ss,ff --seeds 1-5 --jobs 2 --rst doc/blocks.rst`` on commit 2489c42, Wed Dec 23 06:56:27 UTC 2026, on the schematics of the blocks. Each cell gives the figure's range over the cases that the bench prints it for.
+Written by ``python -m rapidtune.blocks peak_detector_tb strongarm_tb --corners tt,ss,ff --seeds 1-5 --jobs 6 --rst doc/blocks.rst`` on commit efdebe9, Wed Dec 23 07:30:05 UTC 2026, on the schematics of the blocks. Each cell gives the figure's range over the cases that the bench prints it for.
 
 .. list-table:: peak_detector_tb
    :header-rows: 1
@@ -73,9 +73,9 @@ Written by ``python -m rapidtune.blocks peak_detector_tb strongarm_tb --corners 
      - 1.8
      - 0.9328
      - 0.0883
-     - 0.5897
+     - 0.2264
      - 7.174
-     - 0.5897
+     - 0.4909
      - 0.2151
      - 0.03787
      - 0.0031
@@ -88,9 +88,9 @@ Written by ``python -m rapidtune.blocks peak_detector_tb strongarm_tb --corners 
      - 111.3
      - 1.049
      - 0.106
-     - 0.625
+     - 0.2283
      - 25.02
-     - 0.625
+     - 0.515
      - 0.219
      - 0.1173
      - 0.01
@@ -101,11 +101,11 @@ Written by ``python -m rapidtune.blocks peak_detector_tb strongarm_tb --corners 
      - 1.14
      - 1.288
      - 113.2
-     - 1.275
+     - 1.274
      - 0.148
-     - 0.683
+     - 0.2772
      - 52.21
-     - 0.683
+     - 0.502
      - 0.23
      - 0.1641
      - 0.021
@@ -126,11 +126,11 @@ Written by ``python -m rapidtune.blocks peak_detector_tb strongarm_tb --corners 
      - 0.904 to 1.297
      - 0.904 to 1.297
      - 1.8
-     - 0.8964
+     - 0.8963
      - 0.0844
-     - 0.9585
+     - 0.3555
      - 7.27
-     - 0.9585
+     - 0.9481
      - 0.2114
      - 0.05766
      - 0.001
@@ -143,7 +143,7 @@ Written by ``python -m rapidtune.blocks peak_detector_tb strongarm_tb --corners 
      - 113.5
      - 1.013
      - 0.105
-     - 0.933
+     - 0.2712
      - 25.06
      - 1.011
      - 0.204
@@ -158,9 +158,9 @@ Written by ``python -m rapidtune.blocks peak_detector_tb strongarm_tb --corners 
      - 115.5
      - 1.241
      - 0.143
-     - 1.167
+     - 0.4511
      - 53.31
-     - 1.167
+     - 1.021
      - 0.202
      - 0.1822
      - 0.037
@@ -181,9 +181,9 @@ Written by ``python -m rapidtune.blocks peak_detector_tb strongarm_tb --corners 
      - 0.8513 to 1.245
      - 0.8513 to 1.245
      - 1.8
-     - 0.8437
+     - 0.8436
      - 0.0874
-     - 1.086
+     - 0.3688
      - 7.276
      - 1.088
      - 0.1948
@@ -198,9 +198,9 @@ Written by ``python -m rapidtune.blocks peak_detector_tb strongarm_tb --corners 
      - 109.4
      - 0.9601
      - 0.1055
-     - 1.262
+     - 0.4684
      - 25.04
-     - 1.262
+     - 1.185
      - 0.1861
      - 0.0861
      - 0.0032
@@ -213,9 +213,9 @@ Written by ``python -m rapidtune.blocks peak_detector_tb strongarm_tb --corners 
      - 111.6
      - 1.189
      - 0.141
-     - 1.246
+     - 0.4125
      - 54.01
-     - 1.246
+     - 1.205
      - 0.185
      - 0.1739
      - 0.037
@@ -236,9 +236,9 @@ Written by ``python -m rapidtune.blocks peak_detector_tb strongarm_tb --corners 
      - 0.8721 to 1.266
      - 0.8721 to 1.266
      - 1.8
-     - 0.8646
+     - 0.8645
      - 0.0861
-     - 0.9553
+     - 0.2386
      - 7.193
      - 1.093
      - 0.2179
@@ -251,11 +251,11 @@ Written by ``python -m rapidtune.blocks peak_detector_tb strongarm_tb --corners 
      - 1.065
      - 1.038
      - 109.2
-     - 0.9811
+     - 0.981
      - 0.105
-     - 1.259
+     - 0.481
      - 25.1
-     - 1.259
+     - 1.182
      - 0.22
      - 0.1088
      - 0.0047
@@ -268,7 +268,7 @@ Written by ``python -m rapidtune.blocks peak_detector_tb strongarm_tb --corners 
      - 111.4
      - 1.209
      - 0.142
-     - 1.108
+     - 0.3274
      - 53.81
      - 1.205
      - 0.225
@@ -291,9 +291,9 @@ Written by ``python -m rapidtune.blocks peak_detector_tb strongarm_tb --corners 
      - 0.8734 to 1.266
      - 0.8734 to 1.266
      - 1.8
-     - 0.866
+     - 0.8659
      - 0.0887
-     - 0.7784
+     - 0.1072
      - 7.121
      - 1.053
      - 0.2164
@@ -308,7 +308,7 @@ Written by ``python -m rapidtune.blocks peak_detector_tb strongarm_tb --corners 
      - 107.9
      - 0.9824
      - 0.107
-     - 0.9022
+     - 0.1756
      - 24.94
      - 1.132
      - 0.216
@@ -323,7 +323,7 @@ Written by ``python -m rapidtune.blocks peak_detector_tb strongarm_tb --corners 
      - 110
      - 1.21
      - 0.143
-     - 0.788
+     - 0.05953
      - 53.61
      - 1.156
      - 0.215
@@ -348,9 +348,9 @@ Written by ``python -m rapidtune.blocks peak_detector_tb strongarm_tb --corners 
      - 1.7
      - 0.8281
      - 0.057
-     - 0.1159
+     - 0.04152
      - 7.747
-     - 0.1159
+     - 0.0913
      - 0.1214
      - 0.04631
      - 0.0004
@@ -363,9 +363,9 @@ Written by ``python -m rapidtune.blocks peak_detector_tb strongarm_tb --corners 
      - 101.2
      - 0.9487
      - 0.2471
-     - 0.2028
+     - 0.1573
      - 25.46
-     - 0.2028
+     - 0.1056
      - 0.1277
      - 0.1041
      - 0.0034
@@ -378,9 +378,9 @@ Written by ``python -m rapidtune.blocks peak_detector_tb strongarm_tb --corners 
      - 103.2
      - 1.175
      - 0.301
-     - 0.327
+     - 0.2202
      - 50.27
-     - 0.327
+     - 0.269
      - 0.156
      - 0.1314
      - 0.011
@@ -403,9 +403,9 @@ Written by ``python -m rapidtune.blocks peak_detector_tb strongarm_tb --corners 
      - 1.7
      - 0.8138
      - 0.057
-     - 0.1445
+     - 0.03155
      - 7.86
-     - 0.1445
+     - 0.1177
      - 0.1096
      - 0.04507
      - 0.0005
@@ -416,11 +416,11 @@ Written by ``python -m rapidtune.blocks peak_detector_tb strongarm_tb --corners 
      - 1.006
      - 1.019
      - 103.9
-     - 0.9356
+     - 0.9355
      - 0.2719
-     - 0.3149
+     - 0.212
      - 25.6
-     - 0.3149
+     - 0.101
      - 0.1145
      - 0.09043
      - 0.0031
@@ -433,9 +433,9 @@ Written by ``python -m rapidtune.blocks peak_detector_tb strongarm_tb --corners 
      - 106
      - 1.165
      - 0.291
-     - 0.34
+     - 0.2785
      - 52.02
-     - 0.34
+     - 0.236
      - 0.143
      - 0.1266
      - 0.009
@@ -458,9 +458,9 @@ Written by ``python -m rapidtune.blocks peak_detector_tb strongarm_tb --corners 
      - 1.7
      - 0.7787
      - 0.0554
-     - 0.5495
+     - 0.1978
      - 7.903
-     - 0.5495
+     - 0.5475
      - 0.1057
      - 0.04851
      - 0.0008
@@ -473,7 +473,7 @@ Written by ``python -m rapidtune.blocks peak_detector_tb strongarm_tb --corners 
      - 100.2
      - 0.9006
      - 0.2477
-     - 0.5535
+     - 0.1609
      - 25.5
      - 0.62
      - 0.1015
@@ -488,7 +488,7 @@ Written by ``python -m rapidtune.blocks peak_detector_tb strongarm_tb --corners 
      - 102.4
      - 1.131
      - 0.282
-     - 0.568
+     - 0.2361
      - 53.36
      - 0.656
      - 0.133
@@ -511,9 +511,9 @@ Written by ``python -m rapidtune.blocks peak_detector_tb strongarm_tb --corners 
      - 0.8039 to 1.202
      - 0.8039 to 1.202
      - 1.7
-     - 0.7956
+     - 0.7955
      - 0.0566
-     - 0.3091
+     - 0.05067
      - 7.833
      - 0.3903
      - 0.1157
@@ -528,9 +528,9 @@ Written by ``python -m rapidtune.blocks peak_detector_tb strongarm_tb --corners 
      - 99.84
      - 0.9173
      - 0.2473
-     - 0.4333
+     - 0.1781
      - 25.53
-     - 0.4333
+     - 0.4262
      - 0.1206
      - 0.09238
      - 0.0027
@@ -543,7 +543,7 @@ Written by ``python -m rapidtune.blocks peak_detector_tb strongarm_tb --corners 
      - 102
      - 1.147
      - 0.29
-     - 0.382
+     - 0.1681
      - 52.68
      - 0.437
      - 0.149
@@ -568,9 +568,9 @@ Written by ``python -m rapidtune.blocks peak_detector_tb strongarm_tb --corners 
      - 1.7
      - 0.7951
      - 0.0558
-     - 0.3484
+     - 0.1261
      - 7.857
-     - 0.3484
+     - 0.3222
      - 0.1092
      - 0.0313
      - 0.001
@@ -583,7 +583,7 @@ Written by ``python -m rapidtune.blocks peak_detector_tb strongarm_tb --corners 
      - 98.37
      - 0.9166
      - 0.2424
-     - 0.2884
+     - 0.07507
      - 25.46
      - 0.3402
      - 0.12
@@ -598,7 +598,7 @@ Written by ``python -m rapidtune.blocks peak_detector_tb strongarm_tb --corners 
      - 100.5
      - 1.146
      - 0.301
-     - 0.311
+     - 0.0746
      - 52.14
      - 0.339
      - 0.148
@@ -623,7 +623,7 @@ Written by ``python -m rapidtune.blocks peak_detector_tb strongarm_tb --corners 
      - 1.9
      - 0.9637
      - 0.1522
-     - 1.271
+     - 0.469
      - 6.353
      - 1.289
      - 0.3696
@@ -638,7 +638,7 @@ Written by ``python -m rapidtune.blocks peak_detector_tb strongarm_tb --corners 
      - 117.9
      - 1.07
      - 0.193
-     - 1.433
+     - 0.4831
      - 23.58
      - 1.449
      - 0.371
@@ -653,9 +653,9 @@ Written by ``python -m rapidtune.blocks peak_detector_tb strongarm_tb --corners 
      - 119.9
      - 1.287
      - 0.199
-     - 1.539
+     - 0.5416
      - 52.13
-     - 1.539
+     - 1.481
      - 0.378
      - 0.187
      - 0.039
@@ -678,7 +678,7 @@ Written by ``python -m rapidtune.blocks peak_detector_tb strongarm_tb --corners 
      - 1.9
      - 0.9184
      - 0.148
-     - 1.134
+     - 0.3045
      - 6.365
      - 1.304
      - 0.3628
@@ -693,7 +693,7 @@ Written by ``python -m rapidtune.blocks peak_detector_tb strongarm_tb --corners 
      - 119.7
      - 1.025
      - 0.188
-     - 1.3
+     - 0.3079
      - 23.48
      - 1.472
      - 0.343
@@ -708,7 +708,7 @@ Written by ``python -m rapidtune.blocks peak_detector_tb strongarm_tb --corners 
      - 121.7
      - 1.243
      - 0.199
-     - 1.52
+     - 0.4102
      - 52.3
      - 1.521
      - 0.337
@@ -733,9 +733,9 @@ Written by ``python -m rapidtune.blocks peak_detector_tb strongarm_tb --corners 
      - 1.9
      - 0.8699
      - 0.1504
-     - 1.363
+     - 0.5746
      - 6.536
-     - 1.363
+     - 1.25
      - 0.3817
      - 0.07733
      - 0.0026
@@ -748,7 +748,7 @@ Written by ``python -m rapidtune.blocks peak_detector_tb strongarm_tb --corners 
      - 115.8
      - 0.9769
      - 0.1916
-     - 1.37
+     - 0.3891
      - 23.51
      - 1.416
      - 0.339
@@ -763,7 +763,7 @@ Written by ``python -m rapidtune.blocks peak_detector_tb strongarm_tb --corners 
      - 117.9
      - 1.194
      - 0.205
-     - 1.48
+     - 0.3746
      - 52.44
      - 1.481
      - 0.377
@@ -786,9 +786,9 @@ Written by ``python -m rapidtune.blocks peak_detector_tb strongarm_tb --corners 
      - 0.8946 to 1.267
      - 0.8946 to 1.267
      - 1.9
-     - 0.8879
+     - 0.8878
      - 0.1498
-     - 1.198
+     - 0.3861
      - 6.405
      - 1.27
      - 0.3695
@@ -803,7 +803,7 @@ Written by ``python -m rapidtune.blocks peak_detector_tb strongarm_tb --corners 
      - 115.7
      - 0.9946
      - 0.19
-     - 1.28
+     - 0.3409
      - 23.47
      - 1.433
      - 0.359
@@ -818,7 +818,7 @@ Written by ``python -m rapidtune.blocks peak_detector_tb strongarm_tb --corners 
      - 117.7
      - 1.212
      - 0.194
-     - 1.319
+     - 0.2956
      - 52.35
      - 1.492
      - 0.367
@@ -843,7 +843,7 @@ Written by ``python -m rapidtune.blocks peak_detector_tb strongarm_tb --corners 
      - 1.9
      - 0.891
      - 0.1533
-     - 0.9244
+     - 0.1484
      - 6.266
      - 1.225
      - 0.3443
@@ -858,7 +858,7 @@ Written by ``python -m rapidtune.blocks peak_detector_tb strongarm_tb --corners 
      - 114.4
      - 0.9977
      - 0.195
-     - 1.091
+     - 0.1776
      - 23.4
      - 1.375
      - 0.336
@@ -873,7 +873,7 @@ Written by ``python -m rapidtune.blocks peak_detector_tb strongarm_tb --corners 
      - 116.5
      - 1.215
      - 0.201
-     - 0.981
+     - 0.01913
      - 52.14
      - 1.43
      - 0.343

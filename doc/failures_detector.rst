@@ -287,3 +287,18 @@ miss stands in signoff/pending under budget:comparator_ss.
    * - strongarm
      - ibias_cmp
      - bias, from the detector
+
+Repeatability read across both caps
+-----------------------------------
+
+peak_detector_tb took its repeatability as the spread of five holds at one amplitude
+that alternate between A and B, and its A-to-B figure as the widest difference between
+any A and any B hold. Both therefore carried the other's error, and in doc/blocks.rst
+of commit 0d9603e they came out nearly equal (1.43 and 1.41 mV at ff, seed 1, 0.3 V).
+The bench now takes repeatability as one cap's spread over the carrier phases (A at
+three phases, B at five) together with the bank edge's shift on B, and A against B as
+the difference of the two caps' means. On the same circuit, ``make blocks`` on commit
+efdebe9 gives A against B of 0.02 to 0.57 mV, inside its 1 mV, and repeatability of
+0.09 to 1.52 mV, still over 0.2 mV. At ff, seed 1, 0.3 V the first hold after the
+bench's opening reset reads 1.4 mV above the later holds on A, which spread by
+0.38 mV among themselves.
