@@ -294,7 +294,7 @@ Repeatability read across both caps
 peak_detector_tb took its repeatability as the spread of five holds at one amplitude
 that alternate between A and B, and its A-to-B figure as the widest difference between
 any A and any B hold. Both therefore carried the other's error, and in doc/blocks.rst
-of commit 0d9603e they came out nearly equal (1.43 and 1.41 mV at ff, seed 1, 0.3 V).
+of commit 0d9603e they came out nearly equal (1.45 and 1.43 mV at ff, seed 1, 0.3 V).
 The bench now takes repeatability as one cap's spread over the carrier phases (A at
 three phases, B at five) together with the bank edge's shift on B, and A against B as
 the difference of the two caps' means. On the same circuit, ``make blocks`` on commit
