@@ -299,6 +299,8 @@ The bench now takes repeatability as one cap's spread over the carrier phases (A
 three phases, B at five) together with the bank edge's shift on B, and A against B as
 the difference of the two caps' means. On the same circuit, ``make blocks`` on commit
 efdebe9 gives A against B of 0.02 to 0.57 mV, inside its 1 mV, and repeatability of
-0.09 to 1.52 mV, still over 0.2 mV. At ff, seed 1, 0.3 V the first hold after the
-bench's opening reset reads 1.4 mV above the later holds on A, which spread by
-0.38 mV among themselves.
+0.09 to 1.52 mV, still over 0.2 mV. A copy of the bench that printed every hold, run
+at ff, seed 1, 0.3 V on the comparator before its common-mode mend, showed where the
+spread comes from: the first hold after the bench's opening reset read 1.43 mV above
+the later holds on A, which spread by 0.38 mV among themselves, and B's five holds
+spread by 0.17 mV.
