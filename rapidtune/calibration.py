@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from . import model, rf, sparam, tables
-from .corners import cells_netlist, compose, header
+from .corners import compose, point_files
 from .spice import ROOT, SimulationError, read_wrdata, run_ngspice
 
 START_CODES = (0, 15)
@@ -243,22 +243,9 @@ def main(argv=None):
     if any(not 0 <= start <= 15 for start in starts):
         parser.error("start codes run from 0 to 15")
     try:
-        if os.environ.get("SIGNOFF_HEADER"):
-            folder = Path(os.environ["SIGNOFF_DIR"])
-            header_path = Path(os.environ["SIGNOFF_HEADER"])
-            netlist_path = Path(os.environ["SIGNOFF_NETLIST"])
-            vdd = float(os.environ["SIGNOFF_VDD"])
-            corner = os.environ.get("SIGNOFF_CORNER", args.corner)
-            temp = float(os.environ.get("SIGNOFF_TEMP", args.temp))
-        else:
-            folder = Path(args.dir or ROOT / "build/cal")
-            folder.mkdir(parents=True, exist_ok=True)
-            header_path = folder / "header.spice"
-            header_path.write_text(header(args.corner, args.temp, args.vdd))
-            netlist_path = folder / "cells.spice"
-            netlist_path.write_text(cells_netlist(extracted=not args.schematic))
-            vdd = args.vdd
-            corner, temp = args.corner, args.temp
+        folder, header_path, netlist_path, corner, temp, vdd = point_files(
+            args.dir or ROOT / "build/cal", args.corner, args.temp, args.vdd,
+            extracted=not args.schematic)
         point = f"{corner}, {temp:g} C, {vdd:g} V, {args.carrier_dbm:g} dBm"
         if not os.environ.get("SIGNOFF_HEADER"):
             point += ", schematic core" if args.schematic else ", extracted core"

@@ -1,3 +1,4 @@
+import os
 import re
 from pathlib import Path
 
@@ -62,6 +63,23 @@ def cells_netlist(extracted=True):
             raise SimulationError(f"missing cell {path}{hint}")
         parts.append(f".include {path}")
     return "\n".join(parts) + "\n"
+
+
+def point_files(folder, corner, temp, vdd, extracted=True):
+    """Run folder, model header and cells netlist of a command bench's point, with its
+    corner, temperature and supply. Under signoff they are signoff's own; otherwise
+    they are written into folder for the point given."""
+    if os.environ.get("SIGNOFF_HEADER"):
+        return (Path(os.environ["SIGNOFF_DIR"]), Path(os.environ["SIGNOFF_HEADER"]),
+                Path(os.environ["SIGNOFF_NETLIST"]), os.environ.get("SIGNOFF_CORNER", corner),
+                float(os.environ.get("SIGNOFF_TEMP", temp)), float(os.environ["SIGNOFF_VDD"]))
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    header_path = folder / "header.spice"
+    header_path.write_text(header(corner, temp, vdd))
+    netlist_path = folder / "cells.spice"
+    netlist_path.write_text(cells_netlist(extracted=extracted))
+    return folder, header_path, netlist_path, corner, temp, vdd
 
 
 def schematic_netlist():

@@ -7,9 +7,9 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import least_squares
 
-from .corners import cells_netlist, compose, header
+from .corners import compose, point_files
 from .model_run import run_model, write_params
-from .spice import ROOT, SimulationError, parse_figures, read_wrdata, run_ngspice
+from .spice import ROOT, SimulationError, one_figure, parse_figures, read_wrdata, run_ngspice
 
 CODES = np.arange(16)
 BITS = ((CODES[:, None] >> np.arange(4)) & 1).astype(float)
@@ -123,7 +123,7 @@ def fit_detector(figures):
     """Detector parameters from model_detector's figures, and the hold's settling
     error (held less detector output) over the run, which the curve includes."""
     def series(name, count):
-        return np.array([_one(figures, f"{name}_{index}") for index in range(count)])
+        return np.array([one_figure(figures, f"{name}_{index}") for index in range(count)])
 
     amplitude = series("amplitude", DETECTOR_STEPS)
     track = series("track", DETECTOR_STEPS)
@@ -154,7 +154,7 @@ def fit_detector(figures):
         "det_a_to_b_v": float(a_to_b),
         "det_droop_v_per_s": float(np.mean(droop)),
         "det_repeat_v": float(np.max(result.fun) - np.min(result.fun)),
-        "det_reset_v": _one(figures, "reset_level"),
+        "det_reset_v": one_figure(figures, "reset_level"),
         "det_acquire_min_s": HOLD_ACQUIRE - 5e-9,
     }
     return params, {"settle_low_v": float(settle.min()), "settle_high_v": float(settle.max())}
@@ -165,32 +165,23 @@ def comparator_params(low, high):
     highest held level."""
     params = {}
     for side, figures in (("low", low), ("high", high)):
-        offset = _one(figures, "offset_v")
-        bound = _one(figures, "offset_bound_v")
+        offset = one_figure(figures, "offset_v")
+        bound = one_figure(figures, "offset_bound_v")
         if abs(offset) > 0.95 * bound:
             raise SimulationError(f"the comparator's offset at the {side} common mode lies at the "
                                   f"bisection's bound of {1e3 * bound:g} mV")
-        params[f"cmp_cm_{side}_v"] = _one(figures, "cm_v")
+        params[f"cmp_cm_{side}_v"] = one_figure(figures, "cm_v")
         # The deck gives the input difference at which the decision flips; the model
         # adds its negative to hold_a - hold_b.
         params[f"cmp_offset_{side}_v"] = -offset
     both = (low, high)
-    params["cmp_noise_v"] = max(_one(figures, "noise_v") for figures in both)
-    params["cmp_kick_common_v"] = float(np.mean([_one(figures, f"kick_common_v_{decision}")
+    params["cmp_noise_v"] = max(one_figure(figures, "noise_v") for figures in both)
+    params["cmp_kick_common_v"] = float(np.mean([one_figure(figures, f"kick_common_v_{decision}")
                                                  for figures in both for decision in "ab"]))
     for decision in "ab":
         params[f"cmp_kick_diff_{decision}_v"] = float(np.mean(
-            [_one(figures, f"kick_diff_v_{decision}") for figures in both]))
+            [one_figure(figures, f"kick_diff_v_{decision}") for figures in both]))
     return params
-
-
-def _one(figures, name):
-    values = figures.get(name.lower())
-    if not values:
-        raise SimulationError(f"the block run printed no {name}")
-    if len(values) > 1:
-        raise SimulationError(f"the block run printed {name} {len(values)} times")
-    return values[0]
 
 
 # BLOCK SIMULATIONS
@@ -263,20 +254,11 @@ def main(argv=None):
     parser.add_argument("--dir", help="run folder (default: $SIGNOFF_DIR, else build/model)")
     args = parser.parse_args(argv)
     try:
-        if os.environ.get("SIGNOFF_HEADER"):
-            folder = Path(os.environ["SIGNOFF_DIR"])
-            header_path = Path(os.environ["SIGNOFF_HEADER"])
-            netlist_path = Path(os.environ["SIGNOFF_NETLIST"])
-            point = (f"{os.environ.get('SIGNOFF_CORNER', '?')}, {os.environ.get('SIGNOFF_TEMP', '?')} C, "
-                     f"{os.environ.get('SIGNOFF_VDD', '?')} V")
-        else:
-            folder = Path(args.dir or ROOT / "build/model")
-            folder.mkdir(parents=True, exist_ok=True)
-            header_path = folder / "header.spice"
-            header_path.write_text(header(args.corner, args.temp, args.vdd))
-            netlist_path = folder / "cells.spice"
-            netlist_path.write_text(cells_netlist())
-            point = f"{args.corner}, {args.temp:g} C, {args.vdd:g} V, extracted core"
+        folder, header_path, netlist_path, corner, temp, vdd = point_files(
+            args.dir or ROOT / "build/model", args.corner, args.temp, args.vdd)
+        point = f"{corner}, {temp:g} C, {vdd:g} V"
+        if not os.environ.get("SIGNOFF_HEADER"):
+            point += ", extracted core"
         params, fit, rows = model_point(folder, header_path, netlist_path, args.carrier_dbm)
         print(f"# {point}, {args.carrier_dbm:g} dBm: {fit_summary(params, fit)}")
         for row in rows:
