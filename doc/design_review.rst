@@ -296,8 +296,9 @@ on the extracted core. Items M1 to M9 are the faults that the review showed.
        to about 196 CPU minutes.
      - moderate
      - M4's fix; the detector deck at 50 ps steps and the comparator's at 20 ps (same
-       figures within 0.4 mV common and 0.05 mV A to B, and the same offsets), about
-       60 CPU s a model point.
+       figures within 0.4 mV common and 0.05 mV A to B, and the same offsets), and the
+       comparator deck run once for each end of the held range, both at once: about
+       55 CPU s and 38 s of wall time a model point.
      - CI time in the README.
    * - M6
      - Repeatability from one A and one B hold an amplitude sees two of the five carrier

@@ -266,9 +266,10 @@ Results
 -------
 
 The fsm rows come from the model with the bench's own parameters, on commit ffdc3fd
-with the plant above. The model rows come from ``signoff sim signoff/rapidtune.toml
-model --corner C -j 3`` at tt, ss and ff on commit ffdc3fd, each at -40 and 85 C and
-1.7 and 1.9 V (12 points, parameters from block simulations on the extracted core).
+with the plant above. The model rows come from the sign-off run of .ci/run on commit
+d15ec99 (clean clone, 23 December 2026) at tt, ss and ff, each at -40 and 85 C and 1.7 and
+1.9 V (12 points, parameters from block simulations on the extracted core, with the
+comparator after its common-mode mend).
 
 .. list-table::
    :header-rows: 1
@@ -283,15 +284,12 @@ model --corner C -j 3`` at tt, ss and ff on commit ffdc3fd, each at -40 and 85 C
        non-monotonic); unknown_outputs 0
    * - fsm_tb with ``+low_q`` (the listed miss below)
      - 17 of 576 cases fail, worst loss 0.845 dB
-   * - model bench, tt (4 points)
-     - s21_db 10.72 to 10.86 dB, loss_db at most 0.018 dB, search_us 1.13 to 2.93
-   * - model bench, ss (4 points)
-     - s21_db 10.33 to 10.58 dB, loss_db at most 0.083 dB, search_us 0.93 to 3.33
-   * - model bench, ff (4 points)
-     - s21_db 11.03 to 11.11 dB, loss_db at most 0.019 dB, search_us 1.13 to 2.53
-   * - ``python -m rapidtune.model --corner tt`` (27 C, 1.8 V)
-     - gain fit 0.099 dB rms over the sweep and at most 0.075 dB off at 866 MHz; 62 s
-       of wall time for the three block decks and the model
+   * - model bench, 12 points
+     - s21_db 10.41 to 11.11 dB, loss_db at most 0.072 dB, search_us 1.13 to 3.33;
+       gain fit at most 0.14 dB rms and 0.145 dB off at 866 MHz
+   * - calibration bench, model against transistors
+     - model_error_db 0.021 to 0.065 dB at tt, ss and ff; at tt the model ends at code 5
+       from both starts and the transistors at codes 3 and 6 (best code 5)
 
 In the recorded run a model point cost about 60 CPU s: 2 s for the AC sweep, 17 s
 for the detector transient, 40 s for the comparator deck and 0.2 s for the model over
