@@ -291,7 +291,7 @@ comparator after its common-mode mend).
      - model_error_db 0.021 to 0.065 dB at tt, ss and ff; at tt the model ends at code 5
        from both starts and the transistors at codes 3 and 6 (best code 5)
 
-In the recorded run a model point cost about 60 CPU s: 2 s for the AC sweep, 17 s
+On commit ffdc3fd a model point cost about 60 CPU s: 2 s for the AC sweep, 17 s
 for the detector transient, 40 s for the comparator deck and 0.2 s for the model over
 16 starts. The comparator deck now runs once for each end of the held range, both at
 once, with compare 2 ns into each run, and ``python -m rapidtune.model --corner ss
