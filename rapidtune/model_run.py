@@ -1,5 +1,6 @@
 import argparse
 import math
+import os
 import re
 import shutil
 import subprocess
@@ -44,9 +45,13 @@ def compile_image(sources, top, image):
     """Compiles Icarus sources (relative to the project) into image."""
     image = Path(image)
     image.parent.mkdir(parents=True, exist_ok=True)
+    # iverilog keeps its temporary files under TMP, TMPDIR or TEMP, and make exports its
+    # own TEMP (the temperature of the point, such as -40), so all three point here.
+    scratch = str(image.parent.resolve())
+    environment = dict(os.environ, TMP=scratch, TMPDIR=scratch, TEMP=scratch)
     done = subprocess.run([tool("iverilog"), "-g2012", "-s", top, "-o", str(image)]
                           + [str(ROOT / source) for source in sources],
-                          capture_output=True, text=True)
+                          capture_output=True, text=True, env=environment)
     if done.returncode != 0:
         raise SimulationError(f"iverilog failed on {top}: {(done.stdout + done.stderr).strip()}")
     return image

@@ -147,3 +147,13 @@ def test_parse_model_needs_every_figure():
         model_run.parse_model(text.replace("loss_db = 0.0", "loss_db = nan?"), [0])
     with pytest.raises(SimulationError, match="model_cases"):
         model_run.parse_model(text.replace("model_cases = 1\n", ""), [0])
+
+
+def test_compile_ignores_a_temperature_in_temp(tmp_path, monkeypatch):
+    # make exports TEMP=-40 from `make cal TEMP=-40`, which is no folder.
+    monkeypatch.setenv("TEMP", "-40")
+    monkeypatch.setenv("TMPDIR", "-40")
+    monkeypatch.setenv("TMP", "-40")
+    monkeypatch.chdir(tmp_path)
+    rows = run(tmp_path, ideal(), starts=[0])
+    assert rows[0]["code"] == 7
