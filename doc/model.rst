@@ -346,6 +346,16 @@ that stays on a hold after the decision (about 0.1 mV in strongarm_tb, see
 doc/failures_detector.rst), not the transient step, and a common residual counts in
 the 2 mV decision error like an offset toward the best.
 
+make's TEMP reached iverilog
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make check-model CORNER=ss TEMP=-40 VDD=1.7`` ran both transients and the model's block
+simulations, and then stopped with "Error opening temporary file -40/...": make exports
+its command-line variables, and iverilog keeps its temporary files under TEMP. The
+sign-off run never sets TEMP, so it did not show this. rapidtune.model_run now points TMP,
+TMPDIR and TEMP at the run folder for iverilog, and a test compiles the model with all
+three set to -40.
+
 Icarus limits met while writing the model
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
