@@ -293,7 +293,7 @@ comparator after its common-mode mend).
    * - ``make check-model CORNER=ss TEMP=-40 VDD=1.7`` on commit 29bf981
      - transistors end at codes 1 and 2, the model at code 2 from both starts (best code
        2 in both); model_error_db 0.031 and 0.021 dB; the model's S21 at 866 MHz lies
-       0.01 to 0.14 dB under the sparam sweep at every code
+       0 to 0.14 dB under the sparam sweep at every code
 
 On commit ffdc3fd a model point cost about 60 CPU s: 2 s for the AC sweep, 17 s
 for the detector transient, 40 s for the comparator deck and 0.2 s for the model over
