@@ -32,7 +32,9 @@ The datasheet is doc/datasheet.md.
 ## Results
 
 The figures below come from the sign-off run of .ci/run (`make check`) on commit d15ec99 in a
-clean clone with an empty HOME (23 December 2026). lna_core is simulated as extracted from
+clean clone with an empty HOME (23 December 2026). The run was repeated on commit 29bf981,
+whose only code change keeps iverilog's temporary files in the model's run folder, and gave
+the same figures in every row. lna_core is simulated as extracted from
 its layout (Magic's capacitance, fingers merged into multi-finger devices), and bias_gen,
 peak_detector and strongarm as schematics, with the wire loads of the routing between
 blocks; signoff's table calls these rows "met on the schematic" because three of the four
@@ -74,8 +76,10 @@ signoff/rapidtune.toml: every row above, and its three planted faults are caught
 mirror with 7 of its 17 fingers by the model's S21, the start-up device removed by the
 start-up row, and a climb that ends on its first failure by the FSM bench). The power figure
 is the supply current of the transistors; the FSM runs in d_cosim and draws nothing in the
-simulation. The whole CI run took 19 min of wall time and 111 CPU minutes on 8 cores. One
-calibration transient takes 99 to 186 CPU s, above the 120 s budget (signoff/pending).
+simulation. The whole CI run on d15ec99 took 19 min of wall time and 111 CPU minutes on 8
+cores; on 29bf981 it took 25 min and 138 CPU minutes while `make check-model` shared the
+machine for its first 8 minutes. One calibration transient takes 99 to 186 CPU s on the
+quiet run (119 to 237 CPU s on the shared one), above the 120 s budget (signoff/pending).
 
 Outside CI, on the same circuits: `make crossings` (doc/crossings.rst) gives a lowest S21 of
 10.39 dB on the extracted core over the 32 crossings of transistor, res and cap corners,
