@@ -2,7 +2,7 @@ import os
 import re
 from pathlib import Path
 
-from .spice import ROOT, SimulationError, kit_root, standard_cells
+from .spice import ROOT, SimulationError, kit_root, run_ngspice, standard_cells
 
 CORNERS = {
     "tt": ("tt", "nom", "nom", "res_typical__cap_typical"),
@@ -111,3 +111,13 @@ def compose(deck, header_path, netlist_path, params=None, replace=None):
     if missing:
         raise SimulationError(f"{Path(deck).name} has no place for {', '.join(sorted(missing))}")
     return "\n".join(out) + "\n"
+
+
+def run_deck(name, folder, header_path, netlist_path, params=None):
+    """Composes benches/NAME.sp into folder with the point's header and cells, runs it
+    and returns ngspice's log."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / f"{name}.sp"
+    deck.write_text(compose(ROOT / f"benches/{name}.sp", header_path, netlist_path, params=params))
+    return run_ngspice(deck, folder)

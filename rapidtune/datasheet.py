@@ -9,11 +9,11 @@ from pathlib import Path
 
 import numpy as np
 
-from . import calibration, rf
+from . import calibration, corners, rf
 from .blocks import run_name
-from .corners import cells_netlist, compose, header
-from .sparam import CODES, port_voltages
-from .spice import ROOT, SimulationError, parse_figures, read_wrdata, run_ngspice
+from .corners import cells_netlist, header
+from .sparam import CODES, two_port
+from .spice import ROOT, SimulationError, parse_figures, read_wrdata
 
 POINTS = {"tt": (27.0, 1.8), "ss": (-40.0, 1.7), "ff": (85.0, 1.9)}
 PARTS = ("s21", "nf", "cal", "p1db")
@@ -42,14 +42,11 @@ JOB_NAMES = {"sweep": "sweep at", "cal": "calibration from start", "p1db": "comp
 
 # SWEEPS
 def sweep(folder, code, run):
-    frequency, v1f, v2f = port_voltages(folder / f"ds_{code}_f{run}.txt")
-    frequency_r, v1r, v2r = port_voltages(folder / f"ds_{code}_r{run}.txt")
-    if frequency.shape != frequency_r.shape or not np.allclose(frequency, frequency_r):
-        raise SimulationError(f"code {code}: forward and reverse {run} runs differ")
+    frequency, s = two_port(folder, code, run, prefix="ds")
     noise = read_wrdata(folder / f"ds_{code}_noise{run}.txt", 1)
     if noise.shape[0] != frequency.size or not np.allclose(noise[:, 0], frequency):
         raise SimulationError(f"code {code}: the {run} noise run is not on the AC run's frequencies")
-    return frequency, rf.s_from_ac(v1f, v2f, v1r, v2r), rf.noise_figure_db(noise[:, 1])
+    return frequency, s, rf.noise_figure_db(noise[:, 1])
 
 
 def code_curves(folder, code):
@@ -167,10 +164,7 @@ class Point:
 
 
 def run_deck(point, bench, folder, params=None):
-    folder.mkdir(parents=True, exist_ok=True)
-    deck = folder / f"{bench}.sp"
-    deck.write_text(compose(ROOT / "benches" / f"{bench}.sp", point.header, point.netlist, params))
-    return run_ngspice(deck, folder)
+    return corners.run_deck(bench, folder, point.header, point.netlist, params)
 
 
 def run_sweeps(point):

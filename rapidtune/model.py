@@ -7,9 +7,9 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import least_squares
 
-from .corners import compose, point_files
+from .corners import point_files, run_deck
 from .model_run import run_model, write_params
-from .spice import ROOT, SimulationError, one_figure, parse_figures, read_wrdata, run_ngspice
+from .spice import ROOT, SimulationError, one_figure, parse_figures, read_wrdata
 
 CODES = np.arange(16)
 BITS = ((CODES[:, None] >> np.arange(4)) & 1).astype(float)
@@ -185,13 +185,6 @@ def comparator_params(low, high):
 
 
 # BLOCK SIMULATIONS
-
-def run_deck(name, folder, header_path, netlist_path, params=None):
-    folder.mkdir(parents=True, exist_ok=True)
-    deck = folder / f"{name}.sp"
-    deck.write_text(compose(ROOT / f"benches/{name}.sp", header_path, netlist_path, params=params))
-    return run_ngspice(deck, folder)
-
 
 def held_range(params, carrier_dbm):
     """Held levels at the weakest and strongest codes for this carrier."""

@@ -20,9 +20,9 @@ def port_voltages(path):
     return frequency, data[:, 1] + 1j * data[:, 3], data[:, 5] + 1j * data[:, 7]
 
 
-def two_port(folder, code, band):
-    frequency, v1f, v2f = port_voltages(folder / f"sp_{code}_f{band}.txt")
-    frequency_r, v1r, v2r = port_voltages(folder / f"sp_{code}_r{band}.txt")
+def two_port(folder, code, band, prefix="sp"):
+    frequency, v1f, v2f = port_voltages(folder / f"{prefix}_{code}_f{band}.txt")
+    frequency_r, v1r, v2r = port_voltages(folder / f"{prefix}_{code}_r{band}.txt")
     if frequency.shape != frequency_r.shape or not np.allclose(frequency, frequency_r):
         raise SimulationError(f"code {code}: forward and reverse sweeps differ")
     return frequency, s_from_ac(v1f, v2f, v1r, v2r)
