@@ -33,8 +33,9 @@ The datasheet is doc/datasheet.md.
 
 The figures below come from the sign-off run of .ci/run (`make check`) on commit d15ec99 in a
 clean clone with an empty HOME (23 December 2026). The run was repeated on commit 29bf981,
-whose only code change keeps iverilog's temporary files in the model's run folder, and gave
-the same figures in every row. lna_core is simulated as extracted from
+whose only code change keeps iverilog's temporary files in the model's run folder, and on
+commit bba4f71, which makes one deck runner serve the model and the datasheet, and both gave
+the same figures in every row (bba4f71: 21 min of wall time, 118 CPU minutes). lna_core is simulated as extracted from
 its layout (Magic's capacitance, fingers merged into multi-finger devices), and bias_gen,
 peak_detector and strongarm as schematics, with the wire loads of the routing between
 blocks; signoff's table calls these rows "met on the schematic" because three of the four

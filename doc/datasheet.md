@@ -45,7 +45,7 @@ schematics and their wire loads estimated; "model" means the real-number model w
 parameters fitted to block simulations at the same point; "routed block" means the FSM after
 the OpenROAD flow. Unless a row names another run, the figure comes from the sign-off run of
 .ci/run on commit d15ec99 (23 December 2026, `make check` in a clean clone; repeated on
-29bf981 with the same figures), at tt (1.8 V,
+29bf981 and bba4f71 with the same figures), at tt (1.8 V,
 27 C), ss (1.7 V, -40 C, res and cap high) and ff (1.9 V, 85 C, res and cap low), with the
 sparam and startup rows also at -40, 27 and 85 C and the model at -40 and 85 C and 1.7 and
 1.9 V at each corner.
