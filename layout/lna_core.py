@@ -149,6 +149,12 @@ class Placed:
 
 # DEVICES
 
+LINK = 1.2  # metal ring links at the ends of an RF row
+LINK_GAP = 0.45
+FIELD_SEGMENT = 45.0  # longest segment under C2
+RUN_PITCH = 0.7  # metal 2 runs above the field
+
+
 class Nfet(Drawing):
     """Fingers in a row. Stripes on even places are sources. The gate strap lies
     below the diffusion and the stripes named in far cross it to the lower bar."""
@@ -197,6 +203,104 @@ class Nfet(Drawing):
             "gate": (pad - 0.3, strap_bottom - 0.1, pad + 0.3, strap_top + 0.1),
             "extent": (pad - 0.3, low_bar - BAR, length, high_bar + BAR),
         }
+
+
+
+class RfNfet(Drawing):
+    """Fingers in a row, each gate contacted at both ends of the diffusion by a
+    poly strap with rows of contacts, li and metal 1 over it. The stripes rise
+    to two metal 2 bars over the diffusion, sources on the low bar and drains on
+    the high bar. A dummy finger at each end has its gate and both sides on the
+    outer source stripe, and the links join both straps into a ring."""
+
+    def __init__(self, name, w, l, nf, lvt=False, straps=("low", "high"), rows=3, dummies=False, links=True):
+        super().__init__(name)
+        finger = snap(w / nf)
+        pitch = SD + l
+        ends = 1 if dummies else 0
+        count = nf + 2 * ends
+        length = count * pitch + SD
+        height = 0.16 + rows * 0.17 + (rows - 1) * 0.17
+        self.rect(DIFF, 0, 0, length, finger)
+        self.rect(NSDM, -0.125, -0.125, length + 0.125, finger + 0.125)
+
+        first = SD + ends * pitch
+        last = first + (nf - 1) * pitch + l
+        low = (-STRAP_GAP - height, -STRAP_GAP)
+        high = (finger + STRAP_GAP, finger + STRAP_GAP + height)
+        bottom = low[0] if "low" in straps else -0.13
+        top = high[1] if "high" in straps else finger + 0.13
+        if lvt:
+            self.rect(LVTN, -0.18, bottom - 0.18, length + 0.18, top + 0.18)
+
+        # FINGERS
+        for j in range(count):
+            x = SD + j * pitch
+            dummy = j < ends or j >= ends + nf
+            if dummy:
+                self.rect(POLY, x, low[0], x + l, finger + 0.13)
+            else:
+                self.rect(POLY, x, bottom, x + l, top)
+
+        # GATE STRAPS
+        link_left = -LINK_GAP - LINK
+        link_right = length + LINK_GAP + LINK
+        self.pins = {}
+        for side in straps:
+            y0, y1 = low if side == "low" else high
+            self.rect(POLY, first, y0, last, y1)
+            self.rect(NPC, first - 0.1, y0 - 0.1, last + 0.1, y1 + 0.1)
+            self.cuts(LICON, first + 0.05, y0 + 0.08, last - 0.05, y1 - 0.08, 0.17, 0.17)
+            self.rect(LI, first, y0, last, y1)
+            self.cuts(MCON, first + 0.06, y0 + 0.06, last - 0.06, y1 - 0.06, 0.17, 0.19)
+            if links:
+                self.rect(MET1, link_left, y0, link_right, y1)
+            else:
+                self.rect(MET1, first - 1.6, y0, last, y1)
+            self.pins[side + "_strap"] = (link_left if links else first - 1.6, y0, link_right if links else last, y1)
+
+        # DUMMY GATES
+        # Each dummy's poly runs down beside the strap and is tied there to the
+        # outer stripe, so the dummy has all three terminals on one net.
+        for j in ([0, count - 1] if dummies else []):
+            x = SD + j * pitch
+            stripe = SD / 2 + (0 if j == 0 else count) * pitch
+            cy = (low[0] + low[1]) / 2
+            self.rect(LICON, x + l / 2 - 0.085, cy - 0.085, x + l / 2 + 0.085, cy + 0.085)
+            self.rect(NPC, x + l / 2 - 0.2, cy - 0.2, x + l / 2 + 0.2, cy + 0.2)
+            self.rect(LI, min(stripe - 0.085, x + l / 2 - 0.085), cy - 0.165,
+                      max(stripe + 0.085, x + l / 2 + 0.085), cy + 0.165)
+            self.rect(LI, stripe - 0.085, cy, stripe + 0.085, finger)
+
+        # STRIPES
+        split = finger / 2
+        self.pins["low_bar"] = (0, 0, length, split - 0.16)
+        self.pins["high_bar"] = (0, split + 0.16, length, finger)
+        for k in range(count + 1):
+            x = SD / 2 + k * pitch
+            source = k < ends or k > ends + nf or (k - ends) % 2 == 0
+            self.cuts(LICON, x - 0.085, 0.06, x + 0.085, finger - 0.06, 0.17, 0.17)
+            self.rect(LI, x - 0.085, 0.0, x + 0.085, finger)
+            self.cuts(MCON, x - 0.085, 0.06, x + 0.085, finger - 0.06, 0.17, 0.19)
+            self.rect(MET1, x - 0.13, 0.0, x + 0.13, finger)
+            bar = self.pins["low_bar" if source else "high_bar"]
+            self.cuts(VIA1, x - 0.075, bar[1] + 0.085, x + 0.075, bar[3] - 0.085, 0.15, 0.17)
+        self.rect(MET2, *self.pins["low_bar"])
+        self.rect(MET2, *self.pins["high_bar"])
+
+        # RING LINKS
+        if links:
+            y0 = low[0] if "low" in straps else 0.0
+            y1 = high[1] if "high" in straps else finger
+            for x0 in (link_left, length + LINK_GAP):
+                self.rect(MET1, x0, y0, x0 + LINK, y1)
+                self.rect(MET2, x0, y0, x0 + LINK, y1)
+                self.cuts(VIA1, x0 + 0.085, y0 + 0.085, x0 + LINK - 0.085, y1 - 0.085, 0.15, 0.17)
+            self.pins["left_link"] = (link_left, y0, link_left + LINK, y1)
+            self.pins["right_link"] = (length + LINK_GAP, y0, link_right, y1)
+        self.pins["extent"] = (link_left if links else first - 1.6, low[0] if "low" in straps else -0.13,
+                               link_right if links else length, high[1] if "high" in straps else finger)
+        self.length, self.finger = length, finger
 
 
 class Mim(Drawing):
@@ -266,16 +370,25 @@ def tap(drawing, x0, y0, x1, y1):
     drawing.cuts(MCON, x0 + 0.12, y0 + 0.12, x1 - 0.12, y1 - 0.12, 0.17, 0.19)
     drawing.rect(MET1, x0, y0, x1, y1)
 
+def nfet_cell(name, device):
+    w, l, nf = [device["params"][key] for key in ("w", "l", "nf")]
+    return Nfet(name, w, l, int(nf), lvt=device["model"].endswith("_lvt"))
+
 
 # FLOOR PLAN
+# The left column holds the input capacitor and the bias decoupling, with rf_in,
+# ibias and vcas on the left edge. The middle column holds the transistors above
+# the gate bus, the bank switches and the bank. The right column holds the output
+# tap with the bank's resistors under C2, so rf_out and tank leave on the right
+# edge and the codes on the bottom edge.
+
+EDGE = 2.0  # cell edge to the first drawn device
+GAP_COLUMN = 3.0
+GAP_MIM = 2.0
+
 
 def params(device, *names):
     return [device["params"][name] for name in names]
-
-
-def nfet_cell(name, device):
-    w, l, nf = params(device, "w", "l", "nf")
-    return Nfet(name, w, l, int(nf), lvt=device["model"].endswith("_lvt"))
 
 
 def centre(box):
@@ -284,6 +397,30 @@ def centre(box):
 
 def square(x, y, half=0.4):
     return (x - half, y - half, x + half, y + half)
+
+
+def mim_outer(cell):
+    return cell.pins["extent"][2] - cell.pins["extent"][0]
+
+
+def place_mim(top, cell, x, y):
+    """Places a MIM by the lower left corner of its metal 3 rim."""
+    placed = Placed(cell, x + MIM_RIM, y + MIM_RIM)
+    top.place(cell, placed.x, placed.y)
+    return placed
+
+
+def rim_vias(top, placed, sides="nsew"):
+    """A row of metal 2 to metal 3 cuts along the rim of a bottom plate."""
+    x0, y0, x1, y1 = placed.box("bottom")
+    if "s" in sides:
+        top.cuts(VIA2, x0 + 0.6, y0 + 0.2, x1 - 0.6, y0 + 0.4, 0.2, 0.2)
+    if "n" in sides:
+        top.cuts(VIA2, x0 + 0.6, y1 - 0.4, x1 - 0.6, y1 - 0.2, 0.2, 0.2)
+    if "w" in sides:
+        top.cuts(VIA2, x0 + 0.2, y0 + 0.6, x0 + 0.4, y1 - 0.6, 0.2, 0.2)
+    if "e" in sides:
+        top.cuts(VIA2, x1 - 0.4, y0 + 0.6, x1 - 0.2, y1 - 0.6, 0.2, 0.2)
 
 
 def build(subckts):
@@ -296,160 +433,142 @@ def build(subckts):
         cells.append(cell)
         return cell
 
-    def mim(name):
-        w, l = params(core[name], "w", "l")
+    def mim(name, devices=core):
+        w, l = params(devices[name], "w", "l")
         return device(Mim("lna_core_" + name, w, l))
 
+    def rf_nfet(name, devices, **options):
+        w, l, nf = params(devices[name], "w", "l", "nf")
+        return device(RfNfet("lna_core_" + name, w, l, int(nf), lvt=devices[name]["model"].endswith("_lvt"), **options))
+
+    # LEFT COLUMN
+    cin, cf, cb = mim("xcin"), mim("xcf"), mim("xcb")
+    pcin = place_mim(top, cin, EDGE, EDGE)
+    pcf = place_mim(top, cf, EDGE, pcin.box("extent")[3] + GAP_MIM)
+    pcb = place_mim(top, cb, EDGE, pcf.box("extent")[3] + GAP_MIM)
+    left_right = pcin.box("extent")[2]
+
     # TRANSISTORS
-    m1 = device(nfet_cell("lna_core_m1", core["xm1"]))
-    m3 = device(nfet_cell("lna_core_m3", core["xm3"]))
-    w2, l2, nf2 = params(core["xm2"], "w", "l", "nf")
-    m2 = device(Nfet("lna_core_m2", w2, l2, int(nf2), lvt=core["xm2"]["model"].endswith("_lvt"), far="drain"))
-    f1 = snap(core["xm1"]["params"]["w"] / core["xm1"]["params"]["nf"])
-    f2 = snap(w2 / nf2)
-    x1, y1 = 0.0, 0.0
-    pm1 = Placed(m1, x1, y1)
-    pm3 = Placed(m3, x1 - 2.5 - m3.pins["low"][2], y1)
-    pm2 = Placed(m2, x1, y1 + f1 + f2 + 1.5, mirror=True)
+    m1 = rf_nfet("xm1", core, dummies=True)
+    m3 = rf_nfet("xm3", core, straps=("low",), rows=2, dummies=True, links=False)
+    m2 = rf_nfet("xm2", core, rows=2)
+    x_middle = left_right + GAP_COLUMN
+    row_y = EDGE + 2.4 - m1.pins["extent"][1]
+    pm3 = Placed(m3, x_middle + 3.0 - m3.pins["extent"][0], row_y)
+    tap_x = pm3.box("extent")[2] + 0.6
+    pm1 = Placed(m1, tap_x + 0.6 + 0.6 - m1.pins["extent"][0], row_y)
+    m1_top = pm1.box("extent")[3]
+    tap_y = m1_top + 0.5
+    pm2 = Placed(m2, pm1.x + (m1.length - m2.length) / 2, tap_y + 0.6 + 0.5 - m2.pins["extent"][1])
     for placed in (pm1, pm2, pm3):
-        top.place(placed.device, placed.x, placed.y, placed.mirror)
-    x3 = pm3.x
-    right = max(pm1.box("low")[2], pm2.box("low")[2])
-
-    # SUBSTRATE TAPS
-    low = pm1.box("low")[1]
-    tap_bottom = (x3 - 0.3, low - 1.2, right + 1.6, low - 0.6)
-    tank_bar = pm2.box("low")
-    tap_top = (x1 - 2.0, tank_bar[3] + 0.6, right + 1.6, tank_bar[3] + 1.2)
-    tap_right = (right + 1.0, tap_bottom[3], right + 1.6, tap_top[1])
-    for box in (tap_bottom, tap_top, tap_right):
-        tap(top, *box)
-    m3_low = pm3.box("low")
-    top.rect(MET1, m3_low[0], tap_bottom[3], m3_low[2], m3_low[3])
-
-    # BIAS MIRROR AND RG
-    ibias_x = pm3.box("gate")
-    m3_high = pm3.box("high")
-    wg, lg = params(core["xrg"], "w", "l")
-    rg = device(Resistor("lna_core_rg", wg, lg))
-    gate_y = tap_bottom[1] - 1.5
-    prg = Placed(rg, ibias_x[0] - 2.0 - rg.pins["extent"][2], gate_y + HEAD / 2)
-    top.place(rg, prg.x, prg.y)
-    rg_top = prg.box("b")
-    ibias_top = max(rg_top[3], m3_high[3])
-    top.rect(MET1, ibias_x[0], ibias_x[1], ibias_x[2], ibias_top)
-    top.rect(MET1, ibias_x[0], m3_high[1], m3_high[0] + 0.3, m3_high[3])
-    top.rect(MET1, rg_top[0], rg_top[1], ibias_x[2], rg_top[3])
-    top.label(MET1, "ibias", *centre(m3_high), m3_high)
-
-    # GATE
-    gate_pad = pm1.box("gate")
-    gx = centre(gate_pad)[0]
-    top.via(MET1, MET2, *gate_pad)
-    top.wire(MET2, [(gx, centre(gate_pad)[1]), (gx, gate_y)], 0.6)
-    top.via(MET2, MET4, *square(gx, gate_y))
-    rg_bottom = prg.box("a")
-    rg_land = (rg_bottom[0], gate_y - 0.4, rg_bottom[2] + 1.2, gate_y + 0.4)
-    top.rect(MET1, *rg_land)
-    top.via(MET1, MET4, rg_bottom[2] + 0.4, gate_y - 0.4, rg_bottom[2] + 1.2, gate_y + 0.4)
-
-    # INPUT CAPACITORS
-    cin = mim("xcin")
-    ce = mim("xce")
-    cin_side = cin.pins["bottom"][2] - MIM_RIM
-    ce_side = ce.pins["bottom"][2] - MIM_RIM
-    capm_top = gate_y - 0.4 - MIM_KEEP - 0.1
-    ce_x = max(pm1.box("low")[0] + 3.0, gx + 3.0)
-    pce = Placed(ce, ce_x, capm_top - ce_side)
-    pcin = Placed(cin, ce_x - 2.5 - cin_side, capm_top - cin_side)
-    for placed in (pcin, pce):
         top.place(placed.device, placed.x, placed.y)
-    plate = capm_top - 1.0
-    rg_x = rg_bottom[2] + 0.8
-    top.rect(MET4, rg_x - 0.4, plate, rg_x + 0.4, gate_y + 0.4)
-    top.rect(MET4, gx - 0.4, plate, gx + 0.4, gate_y + 0.4)
-    top.rect(MET4, pcin.box("top")[2] - 1.0, plate, pce.box("top")[0] + 1.0, plate + 0.8)
-    rim = pcin.box("bottom")
-    top.label(MET3, "rf_in", rim[0] + 0.3, (rim[1] + rim[3]) / 2, (rim[0], rim[1] + 1, rim[0] + MIM_RIM, rim[3] - 1))
+    middle_right = pm1.box("extent")[2] + 14.0
+
+    # LOCAL TAPS
+    tap(top, tap_x, 0.7, tap_x + 0.6, tap_y)
+    tap(top, tap_x, tap_y, pm1.box("extent")[2] + 1.0, tap_y + 0.6)
+    m3_low = pm3.box("low_bar")
+    top.rect(MET2, m3_low[0], m3_low[1], tap_x + 0.6, m3_low[3])
+    top.cuts(VIA1, tap_x + 0.1, m3_low[1] + 0.1, tap_x + 0.5, m3_low[3] - 0.1, 0.15, 0.17)
+
+    # GATE BUS
+    # Metal 2 to 4 along the whole low strap of M1, joined to Cin's top plate,
+    # so every finger is fed from both ends within a fraction of an ohm.
+    strap = pm1.box("low_strap")
+    bus = (left_right + 1.0, EDGE - 0.4, strap[2], strap[3])
+    top.rect(MET2, strap[0], bus[1], strap[2], strap[3])
+    inner = (strap[0] + LINK + 0.2, strap[2] - LINK - 0.2)
+    top.cuts(VIA1, inner[0], strap[1] + 0.1, inner[1], strap[3] - 0.1, 0.15, 0.17)
+    top.cuts(VIA2, inner[0], bus[1] + 0.1, inner[1], strap[3] - 0.1, 0.2, 0.2)
+    top.rect(MET3, *bus)
+    top.cuts(VIA3, bus[0] + 0.1, bus[1] + 0.1, bus[2] - 0.1, bus[3] - 0.1, 0.2, 0.2)
+    plate = pcin.box("top")
+    top.rect(MET4, plate[2] - 2.0, plate[1], bus[2], bus[3])
+    top.rect(MET4, plate[2] - 2.0, bus[1], bus[2], bus[3])
 
     # SOURCE
-    src_bar = pm1.box("low")
-    sx = centre(pce.box("top"))[0]
-    top.via(MET1, MET2, sx - 0.4, src_bar[1], sx + 0.4, src_bar[3])
+    low_bar = pm1.box("low_bar")
+    source = (low_bar[0] + 0.2, low_bar[1], low_bar[2] - 0.2, low_bar[3])
+    top.cuts(VIA2, source[0] + 0.1, source[1] + 0.1, source[2] - 0.1, source[3] - 0.1, 0.2, 0.2)
+    drop_x = strap[2] + 0.6
+    top.rect(MET3, source[0], source[1], drop_x + 3.0, source[3])
+    top.rect(MET3, drop_x, 0.0, drop_x + 3.0, source[3])
+    top.label(MET3, "src", drop_x + 1.5, 1.0, (drop_x, 0.0, drop_x + 3.0, 1.5))
+
+    ce = mim("xce")
+    pce = place_mim(top, ce, drop_x + 3.0, EDGE)
     rim = pce.box("bottom")
-    via_y = capm_top + 0.35
-    top.wire(MET2, [(sx, src_bar[1]), (sx, via_y)], 0.8)
-    top.via(MET2, MET3, sx - 0.4, via_y - 0.2, sx + 0.4, via_y + 0.2)
-    top.rect(MET3, sx - 0.4, capm_top, sx + 0.4, via_y + 0.25)
-    top.label(MET1, "src", *centre(src_bar), src_bar)
+    top.rect(MET3, drop_x + 2.0, rim[1], rim[0] + 0.6, rim[3])
+    top.rect(MET4, bus[2] - 1.0, bus[1], pce.box("top")[0] + 1.0, bus[3])
+    top.rect(MET4, pce.box("top")[0], bus[1], pce.box("top")[2], pce.box("top")[3])
 
-    # CASCODE GATE AND BIAS CAPACITORS
-    cb = mim("xcb")
-    cf = mim("xcf")
-    column = max(cb.pins["bottom"][2], cf.pins["bottom"][2]) - MIM_RIM
-    channel_x = min(pcin.box("extent")[0], prg.box("extent")[0]) - MIM_KEEP - 0.4
-    column_x = channel_x - 0.4 - MIM_KEEP - column
-    pcb = Placed(cb, column_x, pcin.y)
-    pcf = Placed(cf, column_x, pcb.box("bottom")[3] + 1.5 + MIM_RIM)
-    for placed in (pcb, pcf):
-        top.place(placed.device, placed.x, placed.y)
-    top.rect(MET3, column_x - MIM_RIM, pcb.box("bottom")[3], column_x + column + MIM_RIM, pcf.box("bottom")[1])
+    # MIRROR AND RG
+    # Rg's gate end stands between M3's strap and drain joins, and drops to the
+    # gate bus on metal 3.
+    wg, lg = params(core["xrg"], "w", "l")
+    rg = device(Resistor("lna_core_rg", wg, lg))
+    m3_high = pm3.box("high_bar")
+    m3_strap = pm3.box("low_strap")
+    riser = (x_middle, m3_strap[1], x_middle + 0.6, pcf.box("extent")[1] - 0.6)
+    rg_x = riser[2] + 0.8 - rg.pins["extent"][0]
+    prg = Placed(rg, rg_x, m3_strap[3] + 0.5 + HEAD + lg, mirror=True)
+    top.place(rg, prg.x, prg.y, mirror=True)
+    rg_gate = prg.box("b")
+    top.via(MET1, MET3, *rg_gate)
+    top.rect(MET3, rg_gate[0] - 0.15, bus[1], rg_gate[2] + 0.15, rg_gate[3])
+    rg_bias = prg.box("a")
 
-    cas_pad = pm2.box("gate")
-    cas_y = centre(cas_pad)[1]
-    cas_low = pcb.y + (pcb.box("top")[3] - pcb.y) / 2
-    top.via(MET1, MET2, *cas_pad)
-    top.wire(MET2, [(centre(cas_pad)[0], cas_y), (channel_x, cas_y), (channel_x, cas_low)], 0.6)
-    top.via(MET2, MET4, *square(channel_x, cas_low))
-    top.rect(MET4, pcb.box("top")[2] - 1.0, cas_low - 0.4, channel_x + 0.4, cas_low + 0.4)
-    top.label(MET2, "vcas", channel_x, cas_y, square(channel_x, cas_y, 0.3))
+    top.cuts(VIA1, m3_strap[0] + 0.1, m3_strap[1] + 0.05, m3_strap[0] + 1.2, m3_strap[3] - 0.05, 0.15, 0.17)
+    top.rect(MET2, riser[0], m3_strap[1], m3_strap[0] + 1.3, m3_strap[3])
+    top.rect(MET2, riser[0], m3_high[1], m3_high[0] + 0.5, m3_high[3])
+    top.rect(MET2, *riser)
+    top.rect(MET1, riser[0], rg_bias[1], rg_bias[2], rg_bias[3])
+    top.cuts(VIA1, riser[0] + 0.1, rg_bias[1] + 0.2, riser[2] - 0.1, rg_bias[3] - 0.2, 0.15, 0.17)
+    bias_y = riser[3]
+    top.rect(MET2, 0.0, bias_y - 0.6, riser[2], bias_y)
+    top.label(MET2, "ibias", 0.5, bias_y - 0.3, (0.0, bias_y - 0.6, 1.0, bias_y))
+    cf_plate = pcf.box("top")
+    stack_x = cf_plate[2] + MIM_RIM + MIM_KEEP + 0.6
+    top.via(MET2, MET4, stack_x - 0.4, bias_y - 0.4, stack_x + 0.4, bias_y + 0.4)
+    top.rect(MET4, cf_plate[2] - 1.0, cf_plate[1], stack_x + 0.4, cf_plate[1] + 1.0)
+    top.rect(MET4, stack_x - 0.4, bias_y - 0.4, stack_x + 0.4, cf_plate[1] + 1.0)
 
-    bias_y = min(centre(rg_top)[1], pcf.box("top")[3] - 1.0)
-    if bias_y < cas_y + 1.5:
-        sys.exit("layout: the ibias and vcas taps to Cf and Cb collide; move Cf up")
-    top.wire(MET1, [(ibias_x[0], rg_top[3] - 0.4), (ibias_x[0], bias_y), (channel_x, bias_y)], 0.8)
-    top.via(MET1, MET4, *square(channel_x, bias_y))
-    top.rect(MET4, pcf.box("top")[2] - 1.0, bias_y - 0.4, channel_x + 0.4, bias_y + 0.4)
+    # CASCODE GATE
+    # vcas rises on metal 3 in the gap beside Cin, clear of its bottom plate.
+    link = pm2.box("left_link")
+    cas_y = centre(link)[1]
+    cas_x = left_right + 1.5
+    top.via(MET2, MET3, link[0], cas_y - 0.8, link[2], cas_y + 0.8)
+    top.rect(MET3, cas_x - 0.5, cas_y - 0.8, link[2], cas_y + 0.8)
+    cb_plate = pcb.box("top")
+    cas_top = cb_plate[1] + 1.0
+    top.rect(MET3, cas_x - 0.5, cas_y - 0.8, cas_x + 0.5, cas_top)
+    top.via(MET3, MET4, cas_x - 0.5, cas_top - 1.0, cas_x + 0.5, cas_top)
+    top.rect(MET4, cb_plate[2] - 1.0, cas_top - 1.0, cas_x + 0.5, cas_top)
+    vcas_y = pcf.box("extent")[3] + GAP_MIM / 2
+    top.via(MET2, MET3, cas_x - 0.5, vcas_y - 0.4, cas_x + 0.5, vcas_y + 0.4)
+    top.rect(MET2, 0.0, vcas_y - 0.3, cas_x + 0.5, vcas_y + 0.3)
+    top.label(MET2, "vcas", 0.5, vcas_y, (0.0, vcas_y - 0.3, 1.0, vcas_y + 0.3))
 
-    # TANK
-    band = (x1, tank_bar[1], 0.0, tank_bar[1] + 3.0)
-    for k in range(int((tank_bar[2] - tank_bar[0] - 0.8) / 4.0) + 1):
-        top.via(MET1, MET4, tank_bar[0] + 4.0 * k, tank_bar[1], tank_bar[0] + 4.0 * k + 0.8, tank_bar[3])
-    rd_names = sorted(name for name in core if name.startswith("xrd"))
-    wd, ld = params(core[rd_names[0]], "w", "l")
-    rd = device(Resistor("lna_core_rd", wd, ld, count=len(rd_names)))
-    prd = Placed(rd, tap_right[2] + 2.0 - rd.pins["extent"][0], band[1] + 0.4, mirror=True)
-    top.place(rd, prd.x, prd.y, mirror=True)
-    heads = [prd.box(f"b{i}") for i in range(len(rd_names))]
-    for i in range(len(rd_names)):
-        top.via(MET1, MET4, *prd.box(f"a{i}"))
-    vdd_join = (heads[0][0], heads[0][1], heads[-1][2], heads[0][3])
-    top.rect(MET1, *vdd_join)
-    top.label(MET1, "vdd", *centre(vdd_join), vdd_join)
+    # CASCADE JOIN
+    m1_high = pm1.box("high_bar")
+    m2_low = pm2.box("low_bar")
+    top.rect(MET2, m2_low[0], m1_high[1], m2_low[2], m2_low[3])
 
-    cfix = mim("xcfix")
-    c1 = mim("xc1")
-    c2 = mim("xc2")
-    tank_capm = band[1] - 1.5
-    side = lambda cell: cell.pins["bottom"][2] - MIM_RIM
-    pcfix = Placed(cfix, prd.box("extent")[2] + 3.0, tank_capm - side(cfix))
-    pc1 = Placed(c1, pcfix.x + side(cfix) + 2.5, tank_capm - side(c1))
-    pc2 = Placed(c2, pc1.x + side(c1) + 3.3, tank_capm - side(c2))
-    for placed in (pcfix, pc1, pc2):
-        top.place(placed.device, placed.x, placed.y)
-    for placed in (pcfix, pc1):
-        plate = placed.box("top")
-        top.rect(MET4, plate[0], plate[3] - 0.5, plate[2], band[3])
-
-    c1_right = pc1.x + side(c1)
-    tab = (c1_right + MIM_RIM, pc1.y + 1.0, c1_right + MIM_RIM + 1.2, pc1.y + 3.0)
-    top.rect(MET3, tab[0] - 0.1, tab[1], tab[2], tab[3])
-    top.via(MET3, MET4, c1_right + 0.8, tab[1] + 0.2, c1_right + 1.6, tab[3] - 0.2)
-    top.rect(MET4, c1_right + 0.8, tab[1] + 0.2, pc2.box("top")[0] + 0.5, tab[3] - 0.2)
-    top.label(MET3, "rf_out", *centre(tab), tab)
+    # TANK BUS
+    m2_high = pm2.box("high_bar")
+    drain = (m2_high[0] + 0.2, m2_high[1], m2_high[2] - 0.2, m2_high[3])
+    top.cuts(VIA2, drain[0] + 0.1, drain[1] + 0.1, drain[2] - 0.1, drain[3] - 0.1, 0.2, 0.2)
+    tank_y0 = pm2.box("extent")[3] + 0.6
+    tank_bus = (pm2.box("extent")[0], tank_y0, middle_right, tank_y0 + 3.0)
+    top.rect(MET3, drain[0], drain[1], drain[2], tank_bus[3])
+    top.rect(MET3, *tank_bus)
+    top.cuts(VIA3, tank_bus[0] + 0.1, tank_bus[1] + 0.1, tank_bus[2] - 0.1, tank_bus[3] - 0.1, 0.2, 0.2)
+    top.rect(MET4, *tank_bus)
 
     # CAP BANK
-    xb = pc2.box("extent")[2] + 5.0
+    # The bank stands above the switch row, whose sources drop to a metal 3
+    # strap that runs straight into C2's bottom plate.
     units = {}
     for name, unit in bank.items():
         if unit["model"].endswith("cap_mim_m3_1") and unit["nets"][0] == "tank":
@@ -462,7 +581,12 @@ def build(subckts):
     pattern = bank_pattern(inner, [len(units[net]) for net in bits])
     grid = inner + 2
     pitch = a + 2 * MIM_RIM + 1.2
-    yb = band[1] - 1.0 - a - (grid - 1) * pitch
+    xb = x_middle + 2.6
+    strap_vss = (xb - 1.0, tank_bus[3] + 0.7, middle_right + 6.0, tank_bus[3] + 2.7)
+    switch_floor = strap_vss[3] + 0.4
+    row_height = 2 * BAR + 2 * BAR_GAP + STRAP + STRAP_GAP + 5.0
+    line = lambda i: (yb - MIM_RIM - 1.4 - i * 1.6, yb - MIM_RIM - 0.6 - i * 1.6)
+    yb = switch_floor + row_height + 0.8 + MIM_RIM + 1.4 + len(bits) * 1.6
     capm = lambda r, c: (xb + c * pitch, yb + r * pitch)
     track = lambda c, j: xb + c * pitch + 0.85 + j * 1.3
     reach = {}
@@ -487,19 +611,27 @@ def build(subckts):
     sheet_high = capm(grid - 2, grid - 2)
     sheet = (sheet_low[0] - MIM_RIM, sheet_low[1] - MIM_RIM, sheet_high[0] + a + MIM_RIM, sheet_high[1] + a + MIM_RIM)
     top.rect(MET4, *sheet)
-    spine_x = capm(0, grid // 2)[0] - 1.2
-    top.rect(MET4, spine_x - 0.7, sheet[3] - 0.5, spine_x + 0.7, band[3])
-    band = (band[0], band[1], spine_x + 0.7, band[3])
-    top.rect(MET4, *band)
-    top.label(MET4, "tank", band[0] + 2.0, centre(band)[1], (band[0] + 1.0, band[1], band[0] + 3.0, band[3]))
-
-    line = lambda i: (yb - MIM_RIM - 1.4 - i * 1.6, yb - MIM_RIM - 0.6 - i * 1.6)
-    lines_right = xb + grid * pitch
+    array_right = capm(0, grid - 1)[0] + a + MIM_RIM
+    array_top = capm(grid - 1, 0)[1] + a + MIM_RIM
+    lines_right = middle_right + 1.0
     for (c, j), y_top in reach.items():
         tx = track(c, j)
         y0, y1 = line(j)
         top.rect(MET2, tx - 0.25, y0, tx + 0.25, y_top)
         top.via(MET1, MET2, tx - 0.25, y0, tx + 0.25, y1)
+    for i in range(len(bits) + 1):
+        y0, y1 = line(i)
+        top.rect(MET1, xb - 1.0, y0, lines_right, y1)
+
+    # TANK RISE
+    # The tank bus climbs to the bank's sheet on metal 4 past the switch row.
+    spine = (xb - 0.6, tank_bus[1], xb + 2.4, yb - MIM_RIM - 1.1)
+    top.rect(MET4, *spine)
+    top.rect(MET4, spine[0], tank_bus[1], tank_bus[2], tank_bus[3])
+    entry_x = capm(0, 0)[0] + a + 2 * MIM_RIM
+    top.rect(MET4, spine[0], spine[3] - 1.0, entry_x + 0.3, spine[3])
+    top.rect(MET4, entry_x - 0.3, spine[3] - 1.0, entry_x + 0.3, sheet[1] + 1.0)
+    top.rect(MET4, entry_x - 0.3, sheet[1], sheet[0] + 1.0, sheet[1] + 1.0)
 
     # SWITCHES
     switches = [name for name in sorted(bank) if bank[name]["model"].startswith("sky130_fd_pr__nfet")]
@@ -507,7 +639,7 @@ def build(subckts):
     gaps = [capm(0, c)[0] + a + 1.2 for c in range(grid - 1)]
     row_top = line(len(bits))[0] - 0.8
     placed_switches = []
-    left = xb + 1.5
+    left = spine[2] + 2.0
     for k, net in enumerate(bits):
         name = by_drain[net]
         cell = device(nfet_cell("lna_core_" + name, bank[name]))
@@ -517,142 +649,244 @@ def build(subckts):
         ps = Placed(cell, stub_x - 0.5, row_top - finger - BAR_GAP - BAR)
         top.place(cell, ps.x, ps.y)
         placed_switches.append((name, net, ps, stub_x))
-        left = ps.box("low")[2] + 4.5
+        left = ps.box("low")[2] + 1.5
         y0, y1 = line(1 + k)
         bar = ps.box("high")
         top.rect(MET2, stub_x - 0.25, bar[1], stub_x + 0.25, y1)
         top.via(MET1, MET2, stub_x - 0.25, bar[1], stub_x + 0.25, bar[3])
         top.via(MET1, MET2, stub_x - 0.25, y0, stub_x + 0.25, y1)
     row_right = max(ps.box("low")[2] for _, _, ps, _ in placed_switches)
-    switch_low = min(ps.box("low")[1] for _, _, ps, _ in placed_switches)
-    switch_tap = (xb - 2.0, switch_low - 1.2, row_right + 1.0, switch_low - 0.6)
-    tap(top, *switch_tap)
+    if row_right > middle_right:
+        sys.exit(f"layout: the switch row runs past the middle column ({row_right:.1f} > {middle_right:.1f})")
+    top.rect(MET3, *strap_vss)
     for _, _, ps, _ in placed_switches:
         bar = ps.box("low")
-        top.rect(MET1, bar[0], switch_tap[3], bar[2], bar[1])
-    lines_right = max(lines_right, row_right + 1.0)
+        top.via(MET1, MET3, bar[0] + 0.3, bar[1], bar[2] - 0.3, bar[3])
+        top.rect(MET3, bar[0] + 0.3, strap_vss[1], bar[2] - 0.3, bar[3])
+    switch_tap = (spine[2] + 0.6, strap_vss[1] + 0.2, row_right, strap_vss[1] + 0.8)
+    tap(top, *switch_tap)
+    for k in range(int((switch_tap[2] - switch_tap[0] - 0.6) / 6.0) + 1):
+        top.via(MET1, MET3, switch_tap[0] + 6.0 * k, switch_tap[1], switch_tap[0] + 6.0 * k + 0.6, switch_tap[3])
 
-    # RESISTOR FIELD
-    # The field stands right of the array with every end at the bottom. Chains
-    # with an end on a bit bus come first, and the buses run on over their bodies
-    # to the risers, so those bodies must reach above the buses.
-    resistors = [name for name in sorted(bank) if bank[name]["model"].endswith("res_high_po")]
-    gates = {bank[name]["nets"][1]: net for name, net, _, _ in placed_switches}
-    ends = lambda name: bank[name]["nets"][:2]
-    nets = sorted({net for name in resistors for net in ends(name)} | set(gates))
-    channel_nets = ["vdd"] + [net for net in nets if net not in bits and net not in ("vdd", "vss") and not net.startswith("code")]
-    channel = lambda net: (switch_tap[1] - 2.0 - channel_nets.index(net) * 1.6,
-                           switch_tap[1] - 1.2 - channel_nets.index(net) * 1.6)
-    order = [name for name in resistors if set(bits) & set(ends(name))]
-    order += [name for name in resistors if not set(bits) & set(ends(name))]
-    base = switch_tap[1] + HEAD
-    chains = []
-    x = max(xb + grid * pitch, row_right + 1.0) + 2.0
-    for name in order:
-        w, l = params(bank[name], "w", "l")
-        segments = 2 * max(1, math.ceil(l / (2 * SEGMENT)))
-        cell = device(Resistor("lna_core_" + name, w, l, segments=segments))
-        pr = Placed(cell, x - cell.pins["extent"][0], base)
-        top.place(cell, pr.x, pr.y)
-        chains.append((name, pr))
-        x = pr.box("extent")[2] + 2.0
-    field_right = x
-
-    rail_y = switch_tap[1] - 1.2 - len(channel_nets) * 1.6 - 2.0
-    taps = {net: [] for net in channel_nets}
-    for name, pr in chains:
-        for head, net in ((pr.box("a"), ends(name)[0]), (pr.box("b"), ends(name)[1])):
-            hx = centre(head)[0]
-            if net.startswith("code"):
-                top.label(MET1, net, *centre(head), head)
-            elif net in bits or net == "vss":
-                y0, y1 = line(1 + bits.index(net)) if net in bits else (rail_y - 2.0, rail_y)
-                top.via(MET1, MET2, hx - 0.175, head[3] - 0.8, hx + 0.175, head[3])
-                top.rect(MET2, hx - 0.25, min(y0, head[1]), hx + 0.25, max(y1, head[3]))
-                top.via(MET1, MET2, hx - 0.25, y0, hx + 0.25, y1)
-                if net in bits:
-                    lines_right = max(lines_right, hx + 1.0)
-            else:
-                y0, y1 = channel(net)
-                top.via(MET1, MET3, hx - 0.4, head[1], hx + 0.4, head[1] + 0.8)
-                top.rect(MET3, hx - 0.4, y0, hx + 0.4, head[1] + 0.8)
-                top.via(MET1, MET3, hx - 0.4, y0, hx + 0.4, y1)
-                taps[net].append(hx)
-    for name, pr in chains:
-        cut = pr.box("extent")
-        if cut[0] < lines_right and cut[3] - HEAD - 0.5 < line(0)[1]:
-            sys.exit(f"layout: {name} is too short for the bit buses to cross it; give it fewer segments")
-    for i in range(len(bits) + 1):
-        y0, y1 = line(i)
-        top.rect(MET1, xb - 1.0, y0, lines_right, y1)
-
-    for name, net, ps, _ in placed_switches:
+    # SWITCH GATES
+    # Each gate line crosses the switches to its right on metal 2 over the
+    # diffusion, the line of the rightmost switch lowest, so no drop crosses a line.
+    channel_x = middle_right + 0.9
+    channel = lambda i: (channel_x + i * 0.9, channel_x + i * 0.9 + 0.5)
+    gate_lines = {}
+    for k, (name, net, ps, _) in enumerate(placed_switches):
         pad = ps.box("gate")
         gate = bank[name]["nets"][1]
-        y0, y1 = channel(gate)
+        y = ps.box("low")[3] + BAR_GAP + STRAP + STRAP_GAP + 0.6 + (len(placed_switches) - 1 - k) * 0.9
         px = centre(pad)[0]
         top.via(MET1, MET2, *pad)
-        top.rect(MET2, px - 0.3, y0, px + 0.3, pad[3])
-        top.via(MET1, MET2, px - 0.3, y0, px + 0.3, y1)
-        taps[gate].append(px)
+        top.rect(MET2, px - 0.3, pad[1], px + 0.3, y + 0.5)
+        gate_lines[gate] = (px - 0.3, y, y + 0.5)
 
-    # BIAS DECOUPLING
-    # A bank MIM off the tank stands right of the resistor field, its top plate
-    # brought down to its net's channel and its bottom plate to the vss rail.
-    decoupling = []
-    cap_x = field_right + MIM_RIM + MIM_KEEP + 2.5
-    for name in sorted(bank):
-        unit = bank[name]
-        if not unit["model"].endswith("cap_mim_m3_1") or unit["nets"][0] == "tank":
+    # OUTPUT TAP
+    c2, c1, bias_cap, cfix = mim("xc2"), mim("xc1"), mim("xbias_cap", bank), mim("xcfix")
+    tracks = 10
+    c2_x = channel(tracks - 1)[1] + 1.0
+    pc2 = place_mim(top, c2, c2_x, EDGE)
+    width = pc2.box("extent")[2] + EDGE
+    pc1 = place_mim(top, c1, width - EDGE - mim_outer(c1), pc2.box("extent")[3] + 3.0)
+    pbias = place_mim(top, bias_cap, pc1.box("extent")[0] - GAP_MIM - mim_outer(bias_cap), pc1.box("extent")[1])
+    c1_rim = pc1.box("bottom")
+    tab = (c1_rim[0] + 2.0, c1_rim[1] - 1.2, c1_rim[0] + 6.0, c1_rim[1] + 0.1)
+    top.rect(MET3, *tab)
+    top.cuts(VIA3, tab[0] + 0.2, tab[1] + 0.2, tab[2] - 0.2, tab[1] + 0.6, 0.2, 0.2)
+    c2_plate = pc2.box("top")
+    top.rect(MET4, tab[0], c2_plate[3] - 1.0, tab[2], tab[1] + 0.7)
+    top.rect(MET4, c2_plate[2] - 1.0, c2_plate[1] + 10.0, width, c2_plate[1] + 14.0)
+    top.label(MET4, "rf_out", width - 0.5, c2_plate[1] + 12.0, (width - 1.0, c2_plate[1] + 10.0, width, c2_plate[1] + 14.0))
+    c2_rim = pc2.box("bottom")
+    top.rect(MET3, c2_rim[2] - 1.0, c2_rim[1] + 20.0, width, c2_rim[1] + 24.0)
+    top.label(MET3, "vss", width - 0.5, c2_rim[1] + 22.0, (width - 1.0, c2_rim[1] + 20.0, width, c2_rim[1] + 24.0))
+    top.rect(MET3, c2_rim[2] - 8.0, 0.0, c2_rim[2] - 2.0, c2_rim[1] + 1.0)
+    top.label(MET3, "vss", c2_rim[2] - 5.0, 0.5, (c2_rim[2] - 8.0, 0.0, c2_rim[2] - 2.0, 1.0))
+    top.rect(MET3, strap_vss[0], strap_vss[1], c2_rim[0] + 1.0, strap_vss[3])
+
+    # TANK
+    c1_plate = pc1.box("top")
+    top.rect(MET4, c1_plate[2] - 1.0, c1_plate[3] - 4.0, width, c1_plate[3] - 1.0)
+    top.label(MET4, "tank", width - 0.5, c1_plate[3] - 2.5, (width - 1.0, c1_plate[3] - 4.0, width, c1_plate[3] - 1.0))
+    gap_row = max(r for r in range(grid - 1) if capm(r, 0)[1] + a + MIM_RIM + 0.3 < c1_plate[3] - 2.0)
+    bridge_y = capm(gap_row, 0)[1] + a + MIM_RIM + 0.3
+    top.rect(MET4, sheet[2] - 1.0, bridge_y, c1_plate[0] + 1.0, bridge_y + 0.6)
+    top.rect(MET4, sheet[2] - 1.0, min(bridge_y, sheet[3] - 1.0), sheet[2], bridge_y + 0.6)
+    if bridge_y < pbias.box("extent")[3] + 1.0:
+        sys.exit("layout: the tank bridge to C1 crosses the off-bias capacitor")
+    pcfix = place_mim(top, cfix, channel_x, strap_vss[1] - 1.5 - mim_outer(cfix))
+    fix_rim = pcfix.box("bottom")
+    top.rect(MET3, fix_rim[0], fix_rim[3] - 0.1, fix_rim[0] + 2.0, strap_vss[1] + 0.1)
+    top.rect(MET4, tank_bus[2] - 1.0, tank_bus[1], pcfix.box("top")[0] + 1.0, tank_bus[3])
+    top.rect(MET4, pcfix.box("top")[0], tank_bus[1], pcfix.box("top")[2], pcfix.box("top")[3])
+
+    # RESISTOR FIELD
+    # The bank's resistors lie under C2, whose bottom plate shields them. The
+    # gate resistors run up from their code pins on the bottom edge; every other
+    # end is at the top, where the off-bias ends share a metal 1 strip and the
+    # rest leave on metal 2 runs, stacked in the order of their ends, to the
+    # channel beside C2.
+    resistors = [name for name in sorted(bank) if bank[name]["model"].endswith("res_high_po")]
+    ends = lambda name: bank[name]["nets"][:2]
+    gate_resistors = sorted((name for name in resistors if ends(name)[0].startswith("code")), key=lambda n: ends(n)[0])
+    supply = [name for name in resistors if "vdd" in ends(name)]
+    others = [name for name in resistors if name not in gate_resistors and name not in supply]
+    capm_c2 = pc2.box("bottom")[0] + MIM_RIM
+    head_top = pc2.box("top")[3] - 0.2 - HEAD - 1.5 - 11 * RUN_PITCH
+    field = []
+    x = capm_c2 + 0.8
+    for name in gate_resistors + others + supply:
+        w, l = params(bank[name], "w", "l")
+        segments = max(1, math.ceil(l / FIELD_SEGMENT))
+        odd = name in gate_resistors
+        if (segments % 2 == 1) != odd:
+            segments += 1
+        cell = device(Resistor("lna_core_" + name, w, l, segments=segments))
+        body = l / segments
+        pr = Placed(cell, x, head_top - body if odd else head_top, mirror=not odd)
+        top.place(cell, pr.x, pr.y, mirror=not odd)
+        field.append((name, pr))
+        x += segments * (w + RES_GAP)
+    if x > pc2.box("top")[2] - 0.5:
+        sys.exit("layout: the resistor field is wider than C2")
+
+    heads = []
+    for name, pr in field:
+        for pin, net in zip(("a", "b"), ends(name)):
+            heads.append((pr.box(pin), net))
+    strip_y = (head_top + HEAD + 0.3, head_top + HEAD + 0.8)
+    offbias = [box for box, net in heads if net == "off_bias"]
+    for box in offbias:
+        top.rect(MET1, box[0], box[3] - 0.5, box[2], strip_y[1])
+    top.rect(MET1, min(b[0] for b in offbias), strip_y[0], max(b[2] for b in offbias), strip_y[1])
+
+    runs = []
+    for box, net in heads:
+        hx = centre(box)[0]
+        if net.startswith("code"):
+            top.rect(MET1, box[0], 1.2, box[2], box[1] + 0.5)
+            top.via(MET1, MET2, hx - 0.3, 1.2, hx + 0.3, 2.0)
+            top.rect(MET2, hx - 0.3, 0.0, hx + 0.3, 2.0)
+            top.label(MET2, net, hx, 0.5, (hx - 0.3, 0.0, hx + 0.3, 1.0))
+        elif net != "off_bias":
+            runs.append((hx, net, box))
+    runs.append((min(b[0] for b in offbias) + 0.2, "off_bias", None))
+    runs.sort()
+    run_y = lambda i: (strip_y[1] + 0.35 + i * RUN_PITCH, strip_y[1] + 0.7 + i * RUN_PITCH)
+    vdd_run = next(i for i, run in enumerate(runs) if run[1] == "vdd")
+    if vdd_run != len(runs) - 1:
+        sys.exit("layout: the supply resistor must stand rightmost in the field")
+    if run_y(len(runs) - 1)[1] > pc2.box("top")[3] - 0.2:
+        sys.exit("layout: the field's runs do not fit under C2")
+    order = ["vss", "off_bias"] + sorted(gate_lines) + sorted(net for net in bits)
+    track_of = {net: channel(i) for i, net in enumerate(order)}
+    for i, (hx, net, box) in enumerate(runs):
+        y0, y1 = run_y(i)
+        if box is not None:
+            top.via(MET1, MET2, hx - 0.2, box[3] - 0.6, hx + 0.2, box[3])
+        else:
+            top.via(MET1, MET2, hx - 0.2, strip_y[0], hx + 0.2, strip_y[1])
+        top.rect(MET2, hx - 0.2, min(box[3] - 0.6, y0) if box else strip_y[0], hx + 0.2, y1)
+        if net == "vdd":
+            top.rect(MET2, hx - 0.2, y0, width, y1)
+            top.label(MET2, "vdd", width - 0.5, (y0 + y1) / 2, (width - 1.0, y0, width, y1))
+            runs[i] = (hx, net, (hx, y0, width, y1))
             continue
-        w, l = params(unit, "w", "l")
-        cell = device(Mim("lna_core_" + name, w, l))
-        pm = Placed(cell, cap_x, base)
-        top.place(cell, pm.x, pm.y)
-        plate = pm.box("top")
-        stack_x = pm.x - MIM_RIM - MIM_KEEP - 0.6
-        top.rect(MET4, stack_x - 0.4, plate[1], plate[0] + 1.0, plate[1] + 0.8)
-        top.via(MET2, MET4, stack_x - 0.4, plate[1], stack_x + 0.4, plate[1] + 0.8)
-        y0, y1 = channel(unit["nets"][0])
-        top.rect(MET2, stack_x - 0.4, y0, stack_x + 0.4, plate[1] + 0.8)
-        top.via(MET1, MET2, stack_x - 0.4, y0, stack_x + 0.4, y1)
-        taps[unit["nets"][0]].append(stack_x)
-        decoupling.append(pm)
-        cap_x = pm.box("extent")[2] + MIM_KEEP + 3.0
-    field_right = max([field_right] + [pm.box("extent")[2] + 1.0 for pm in decoupling])
+        t0, t1 = track_of[net]
+        top.rect(MET2, t0, y0, hx + 0.2, y1)
+        top.via(MET2, MET3, t0, y0 - 0.05, t1, y1 + 0.05)
+        runs[i] = (hx, net, (t0, y0, t1, y1))
 
-    vdd_x = xb - 3.5
-    taps["vdd"].append(vdd_x)
-    for net, xs in taps.items():
-        if xs:
-            y0, y1 = channel(net)
-            top.rect(MET1, min(xs) - 0.4, y0, max(xs) + 0.4, y1)
+    # CHANNEL
+    for hx, net, box in runs:
+        if net == "vdd":
+            continue
+        t0, y0, t1, y1 = box
+        if net == "vss":
+            top.rect(MET3, t0, strap_vss[1], t1, y1)
+            y0, y1 = line(0)
+            top.rect(MET3, t0, y0, t1, box[3])
+            top.via(MET1, MET3, t0, y0, t1, y1)
+        elif net == "off_bias":
+            plate = pbias.box("top")
+            below = pbias.box("bottom")[1] - 0.5
+            top.rect(MET3, t0, y0, t1, below)
+            top.via(MET3, MET4, t0, below - 0.8, t1, below)
+            top.rect(MET4, t0, below - 0.8, t1, plate[1] + 1.0)
+            top.rect(MET4, t0, plate[1], plate[0] + 1.0, plate[1] + 1.0)
+        elif net in gate_lines:
+            gx, g0, g1 = gate_lines[net]
+            top.rect(MET3, t0, g0, t1, y1)
+            top.via(MET2, MET3, t0, g0, t1, g1)
+            top.rect(MET2, gx, g0, t1, g1)
+        else:
+            k = bits.index(net)
+            b0, b1 = line(1 + k)
+            top.rect(MET3, t0, b0, t1, y1)
+            top.via(MET1, MET3, t0, b0, t1, b1)
+            top.rect(MET1, lines_right - 1.0, b0, t1, b1)
+    top.rect(MET1, lines_right - 1.0, line(0)[0], track_of["vss"][1], line(0)[1])
 
-    # SUPPLY AND GROUND
-    vdd_line = channel("vdd")
-    top.wire(MET1, [(centre(vdd_join)[0], vdd_join[1] + 0.4), (centre(vdd_join)[0], vdd_join[1] - 1.5), (vdd_x, vdd_join[1] - 1.5)], 0.8)
-    top.via(MET1, MET2, *square(vdd_x, vdd_join[1] - 1.5))
-    top.rect(MET2, vdd_x - 0.4, vdd_line[0], vdd_x + 0.4, vdd_join[1] - 1.1)
-    top.via(MET1, MET2, vdd_x - 0.4, vdd_line[0], vdd_x + 0.4, vdd_line[1])
+    # LOAD RESISTOR
+    # Rd stands above the bank, its tank ends dropping to the sheet on metal 4
+    # between two dummy units and its supply ends on the top edge.
+    rd_names = sorted(name for name in core if name.startswith("xrd"))
+    wd, ld = params(core[rd_names[0]], "w", "l")
+    rd = device(Resistor("lna_core_rd", wd, ld, count=len(rd_names)))
+    column = grid // 2 - 1
+    gap_x = capm(0, column)[0] + a + MIM_RIM + 0.6
+    prd = Placed(rd, gap_x - (rd.pins["extent"][2] - rd.pins["extent"][0]) / 2 - rd.pins["extent"][0],
+                 array_top + 0.8 + HEAD + ld, mirror=True)
+    top.place(rd, prd.x, prd.y, mirror=True)
+    tank_heads = [prd.box(f"b{i}") for i in range(len(rd_names))]
+    for box in tank_heads:
+        top.via(MET1, MET4, *box)
+    top.rect(MET4, tank_heads[0][0], tank_heads[0][1], tank_heads[-1][2], tank_heads[0][3])
+    top.rect(MET4, gap_x - 0.3, sheet[3] - 1.0, gap_x + 0.3, tank_heads[0][3])
+    supply_heads = [prd.box(f"a{i}") for i in range(len(rd_names))]
+    height = max(supply_heads[0][3] + 0.6 + EDGE, pcb.box("extent")[3] + EDGE, pc1.box("extent")[3] + EDGE)
+    vdd_bar = (supply_heads[0][0], supply_heads[0][1], supply_heads[-1][2], supply_heads[0][3])
+    top.rect(MET1, *vdd_bar)
+    top.via(MET1, MET2, *vdd_bar)
+    top.rect(MET2, vdd_bar[0], vdd_bar[1], vdd_bar[2], height)
+    top.label(MET2, "vdd", centre(vdd_bar)[0], height - 0.5, (vdd_bar[0], height - 1.0, vdd_bar[2], height))
+    supply_run = next(box for hx, net, box in runs if net == "vdd")
+    top.rect(MET2, vdd_bar[0], height - 2.2, width - 1.0, height - 1.4)
+    top.rect(MET2, width - 1.8, supply_run[1], width - 1.0, height - 1.4)
 
-    rail = (column_x - 2.0, rail_y - 2.0, max(field_right, lines_right), rail_y)
-    vss_line = line(0)
-    top.via(MET1, MET2, xb - 1.8, vss_line[0], xb - 1.0, vss_line[1])
-    top.rect(MET1, xb - 1.8, vss_line[0], xb - 1.0, vss_line[1])
-    top.rect(MET2, xb - 1.8, rail[1], xb - 1.0, vss_line[1])
-    top.via(MET1, MET2, xb - 1.8, switch_tap[1], xb - 1.0, switch_tap[3])
-    top.via(MET1, MET2, xb - 1.8, rail[1], xb - 1.0, rail[3])
-    top.rect(MET1, *rail)
-    top.label(MET1, "vss", rail[0] + 1.0, centre(rail)[1], (rail[0], rail[1], rail[0] + 2.0, rail[3]))
-    drop_x = x3 + m3.pins["low"][2] / 2
-    top.rect(MET1, drop_x - 0.4, rail[1], drop_x + 0.4, tap_bottom[3])
-    for placed in (pcb, pcfix, pc2, *decoupling):
-        capm_x, capm_y = placed.x, placed.y
-        dx = capm_x + 2.0
-        top.rect(VIA2, dx - 0.1, capm_y - 0.45, dx + 0.1, capm_y - 0.25)
-        top.rect(MET2, dx - 0.4, rail[1], dx + 0.4, capm_y - 0.2)
-        top.via(MET1, MET2, dx - 0.4, rail[1], dx + 0.4, rail[3])
+    # LEFT EDGE
+    cin_rim = pcin.box("bottom")
+    top.rect(MET3, 0.0, cin_rim[1] + 16.0, cin_rim[0] + 0.6, cin_rim[1] + 24.0)
+    top.label(MET3, "rf_in", 0.5, cin_rim[1] + 20.0, (0.0, cin_rim[1] + 16.0, 1.0, cin_rim[1] + 24.0))
+    for placed in (pcf, pcb):
+        rim = placed.box("bottom")
+        top.rect(MET3, 0.0, rim[1] + 10.0, rim[0] + 0.6, rim[1] + 14.0)
+        top.label(MET3, "vss", 0.5, rim[1] + 12.0, (0.0, rim[1] + 10.0, 1.0, rim[1] + 14.0))
 
+    # LEFT COLUMN RETURN
+    # Cf and Cb share their bottom plates and reach the bank's dummy ring, so
+    # the two left-edge vss pins belong to the one ground.
+    cf_rim, cb_rim = pcf.box("bottom"), pcb.box("bottom")
+    top.rect(MET3, cf_rim[0] + 3.0, cf_rim[3] - 0.6, cf_rim[0] + 9.0, cb_rim[1] + 0.6)
+    join_row = next(r for r in range(grid) if capm(r, 0)[1] > cas_top + 1.0)
+    join_y = capm(join_row, 0)[1] + 1.0
+    top.rect(MET3, cb_rim[2] - 0.6, join_y, capm(join_row, 0)[0] - MIM_RIM + 0.6, join_y + 3.0)
+
+    # BIAS CAPACITOR RETURN
+    bias_rim = pbias.box("bottom")
+    top.rect(MET3, pc2.box("bottom")[0] + 8.0, pc2.box("bottom")[3] - 0.6, pc2.box("bottom")[0] + 12.0, bias_rim[1] + 0.6)
+
+    # SUBSTRATE RING
+    # A closed ring of substrate taps round the cell, returned to C2's bottom
+    # plate on its own via stack.
+    ring = 0.6
+    inside = (0.1 + ring, height - 0.1 - ring)
+    for box in ((0.1, 0.1, width - 0.1, 0.1 + ring), (0.1, height - 0.1 - ring, width - 0.1, height - 0.1),
+                (0.1, inside[0], 0.1 + ring, inside[1]), (width - 0.1 - ring, inside[0], width - 0.1, inside[1])):
+        tap(top, *box)
+    top.via(MET1, MET3, c2_rim[2] - 7.0, 0.1, c2_rim[2] - 3.0, 0.1 + ring)
     return top, cells
 
 
