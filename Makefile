@@ -38,11 +38,15 @@ layout: venv
 	$(PYTHON) layout/lna_core.py
 	GDS=build/layout/lna_core.gds PNG=doc/plots/lna_core_layout.png klayout -zz -r layout/plot.py
 
-# Magic's netlist holds one device a finger; the merged copy holds the same devices
-# as multi-finger transistors with all of Magic's wiring capacitance.
+# Magic's netlists hold one device a finger. The reduced copy holds the same devices
+# as multi-finger transistors with all of Magic's wiring capacitance, and the RC
+# netlist's feed and return resistances lumped in front of them.
 extract: layout
+	$(SIGNOFF) extract layout/extract_rc.toml lna_core
+	mv build/extracted/lna_core.spice build/layout/lna_core.rc.spice
 	$(SIGNOFF) extract layout/extract.toml lna_core
-	$(PYTHON) layout/merge_fingers.py build/extracted/lna_core.spice build/layout/lna_core.merged.spice
+	$(PYTHON) layout/reduce.py build/extracted/lna_core.spice build/layout/lna_core.rc.spice build/layout/lna_core.reduced.spice
+	$(PYTHON) layout/reduce.py build/extracted/lna_core.spice build/layout/lna_core.rc.spice build/layout/lna_core_reduced.spice lna_core_reduced
 
 tables: venv
 	$(PYTHON) -m rapidtune.tables

@@ -1,11 +1,16 @@
-core: S21 at 866 MHz of lna_core at its best bank code, in the whole receiver
+core: S21, NF and S11 at 866 MHz of lna_core at its best bank code, in the whole receiver
 .include circuits/rapidtune_lna.spice
 .include circuits/bias_gen.spice
 .include circuits/peak_detector.spice
 .include circuits/strongarm.spice
 .include benches/board.spice
 
+* KLU solves the RC netlist's operating point about five times faster than Sparse.
+.options klu
+
 * PORTS
+* Both terminations are noiseless, so inoise is the LNA's own noise and NF refers
+* to the standard source at 290 K whatever the circuit temperature.
 vs1 drive1 0 dc 0 ac 1
 rs1 drive1 p1 50 noisy=0
 xbin p1 rf_in 0 board_in
@@ -59,8 +64,39 @@ while code < 16
   end
   let code = code + 1
 end
+
+* BEST CODE
+let level0 = supply * (best % 2)
+let level1 = supply * (floor(best / 2) % 2)
+let level2 = supply * (floor(best / 4) % 2)
+let level3 = supply * (floor(best / 8) % 2)
+alter vc0 dc = $&level0
+alter vc1 dc = $&level1
+alter vc2 dc = $&level2
+alter vc3 dc = $&level3
+ac lin 1 866e6 866e6
+let reflection = 2 * v(p1) - 1
+let s11_re = real(reflection)
+let s11_im = imag(reflection)
+let s11_db = db(reflection)
+set s11_re = "$&s11_re"
+set s11_im = "$&s11_im"
+set s11_db = "$&s11_db"
+* Noise needs the Sparse solver.
+option sparse
+noise v(rf_out) vs1 lin 3 865e6 867e6
+* The deck's only noise run: noise1 holds its spectrum, noise2 the integral.
+setplot noise1
+let nf_all = 10 * log10(1 + inoise_spectrum^2 / (4 * 1.380649e-23 * 290 * 50))
+let nf_db = nf_all[1]
+set nf_db = "$&nf_db"
+setplot const
 let s21_db = s21[best]
 echo "best_code = $&best"
 echo "s21_db = $&s21_db"
+echo "nf_db = $nf_db"
+echo "s11_db = $s11_db"
+echo "s11_re = $s11_re"
+echo "s11_im = $s11_im"
 .endc
 .end

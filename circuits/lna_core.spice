@@ -5,16 +5,16 @@
 .subckt lna_core rf_in rf_out tank src ibias vcas code3 code2 code1 code0 vdd vss
 
 * INPUT
-xcin gate rf_in sky130_fd_pr__cap_mim_m3_1 w=38.6 l=38.6 ; 3 pF, over five times Ct so it barely detunes the input
-xm1 mid gate src vss sky130_fd_pr__nfet_01v8_lvt w=200 l=0.5 nf=40 ad=29 as=30.45 pd=211.6 ps=222.2 ; lowest NF of eq. (3) at the gain target and the board's Lg, gm/ID 11.4; L = 0.5 keeps gm1 near the bias's 1/Rb over temperature
-xce gate src sky130_fd_pr__cap_mim_m3_1 w=4.28 l=4.28 ; 39 fF, sets Ct for 11 dB, 7% of Ct
+xcin gate rf_in sky130_fd_pr__cap_mim_m3_1 w=32 l=32 ; 2.07 pF: the sizing takes 3 pF, and this re-centres the input on the drawn core, whose gate wiring adds about 50 fF to vss and mid
+xm1 mid gate src vss sky130_fd_pr__nfet_01v8_lvt w=200 l=0.5 nf=80 ad=29 as=29.72 pd=223.2 ps=228.8 ; lowest NF of eq. (3) at the gain target and the board's Lg, gm/ID 11.4; L = 0.5 keeps gm1 near the bias's 1/Rb over temperature
+xce gate src sky130_fd_pr__cap_mim_m3_1 w=2.52 l=2.52 ; 14 fF: Ct wants 39 fF here, and the drawing adds about 25 fF of gate to src wiring
 
 * CASCODE
-xm2 tank vcas mid vss sky130_fd_pr__nfet_01v8_lvt w=300 l=0.15 nf=60 ad=43.5 as=44.95 pd=317.4 ps=328 ; gm2 near gm1 keeps eq. (1) close to its long-channel value
+xm2 tank vcas mid vss sky130_fd_pr__nfet_01v8_lvt w=300 l=0.15 nf=120 ad=43.5 as=44.22 pd=334.8 ps=340.4 ; gm2 near gm1 keeps eq. (1) close to its long-channel value
 xcb vcas vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 ; 2 pF
 
 * BIAS MIRROR
-xm3 ibias ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 ; W1/10, same finger width
+xm3 ibias ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 nf=8 ad=2.9 as=3.625 pd=22.32 ps=27.9 ; W1/10, same finger width
 xcf ibias vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 ; 2 pF, filters M3 and bias noise ahead of Rg
 xrg ibias gate vss sky130_fd_pr__res_high_po w=0.35 l=19.7 ; 20 kohm, well above the gate impedance; with Cin it sets the gate's settling at start-up
 

@@ -39,6 +39,7 @@ CUTS = {  # cut between METALS[i] and METALS[i + 1]: size, space, lower and uppe
     MET3: (VIA3, 0.2, 0.2, 0.09, 0.065),
 }
 
+GROUP = 3  # cuts per block side
 SD = 0.33  # source and drain stripe between gates
 STRAP_GAP = 0.4  # diffusion edge to gate strap
 STRAP = 0.37
@@ -99,8 +100,12 @@ class Drawing:
             self.cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer[0], datatype=layer[1]))
         return (x0, y0, x1, y1)
 
-    def cuts(self, layer, x0, y0, x1, y1, size, space):
-        """Centred array of square cuts inside a box."""
+    def cuts(self, layer, x0, y0, x1, y1, size, space, blocks=True):
+        """Centred array of square cuts inside a box, in blocks of GROUP by GROUP.
+        Magic reads touching cuts as one contact and its resistance extraction
+        joins the layers at a single point of it, so a long unbroken row would
+        extract as a feed from its middle. The missing cut between blocks keeps
+        each block a contact of its own."""
         pitch = size + space
         nx = max(1, int((x1 - x0 - size) / pitch + 1e-6) + 1)
         ny = max(1, int((y1 - y0 - size) / pitch + 1e-6) + 1)
@@ -108,6 +113,8 @@ class Drawing:
         sy = snap((y0 + y1 - (ny - 1) * pitch - size) / 2)
         for i in range(nx):
             for j in range(ny):
+                if blocks and ((nx > GROUP + 1 and i % (GROUP + 1) == GROUP) or (ny > GROUP + 1 and j % (GROUP + 1) == GROUP)):
+                    continue
                 self.rect(layer, sx + i * pitch, sy + j * pitch, sx + i * pitch + size, sy + j * pitch + size)
 
     def via(self, bottom, top, x0, y0, x1, y1):
@@ -279,12 +286,13 @@ class RfNfet(Drawing):
         for k in range(count + 1):
             x = SD / 2 + k * pitch
             source = k < ends or k > ends + nf or (k - ends) % 2 == 0
-            self.cuts(LICON, x - 0.085, 0.06, x + 0.085, finger - 0.06, 0.17, 0.17)
+            # A stripe is one terminal in the extraction, so its cuts stay unbroken
+            self.cuts(LICON, x - 0.085, 0.06, x + 0.085, finger - 0.06, 0.17, 0.17, blocks=False)
             self.rect(LI, x - 0.085, 0.0, x + 0.085, finger)
-            self.cuts(MCON, x - 0.085, 0.06, x + 0.085, finger - 0.06, 0.17, 0.19)
+            self.cuts(MCON, x - 0.085, 0.06, x + 0.085, finger - 0.06, 0.17, 0.19, blocks=False)
             self.rect(MET1, x - 0.13, 0.0, x + 0.13, finger)
             bar = self.pins["low_bar" if source else "high_bar"]
-            self.cuts(VIA1, x - 0.075, bar[1] + 0.085, x + 0.075, bar[3] - 0.085, 0.15, 0.17)
+            self.cuts(VIA1, x - 0.075, bar[1] + 0.085, x + 0.075, bar[3] - 0.085, 0.15, 0.17, blocks=False)
         self.rect(MET2, *self.pins["low_bar"])
         self.rect(MET2, *self.pins["high_bar"])
 
@@ -446,10 +454,11 @@ def build(subckts):
     pcin = place_mim(top, cin, EDGE, EDGE)
     pcf = place_mim(top, cf, EDGE, pcin.box("extent")[3] + GAP_MIM)
     pcb = place_mim(top, cb, EDGE, pcf.box("extent")[3] + GAP_MIM)
-    left_right = pcin.box("extent")[2]
+    # The gap beside Cf holds the ibias stack, and vcas rises past it.
+    left_right = max(pcin.box("extent")[2], pcf.box("extent")[2] + 3.0)
 
     # TRANSISTORS
-    m1 = rf_nfet("xm1", core, dummies=True)
+    m1 = rf_nfet("xm1", core, straps=("low",), rows=2, dummies=True, links=False)
     m3 = rf_nfet("xm3", core, straps=("low",), rows=2, dummies=True, links=False)
     m2 = rf_nfet("xm2", core, rows=2)
     x_middle = left_right + GAP_COLUMN
@@ -462,7 +471,7 @@ def build(subckts):
     pm2 = Placed(m2, pm1.x + (m1.length - m2.length) / 2, tap_y + 0.6 + 0.5 - m2.pins["extent"][1])
     for placed in (pm1, pm2, pm3):
         top.place(placed.device, placed.x, placed.y)
-    middle_right = pm1.box("extent")[2] + 14.0
+    middle_right = pm1.box("extent")[2] + 10.5
 
     # LOCAL TAPS
     tap(top, tap_x, 0.7, tap_x + 0.6, tap_y)
@@ -472,26 +481,33 @@ def build(subckts):
     top.cuts(VIA1, tap_x + 0.1, m3_low[1] + 0.1, tap_x + 0.5, m3_low[3] - 0.1, 0.15, 0.17)
 
     # GATE BUS
-    # Metal 2 to 4 along the whole low strap of M1, joined to Cin's top plate,
-    # so every finger is fed from both ends within a fraction of an ohm.
+    # M1's strap climbs to metal 4 along its whole length, and a wide metal 4
+    # bus below it runs to Cin's top plate. Metal 2 and 3 stay on the strap's
+    # own footprint to keep the gate's capacitance to the substrate and to
+    # the source bar low.
     strap = pm1.box("low_strap")
     bus = (left_right + 1.0, EDGE - 0.4, strap[2], strap[3])
-    top.rect(MET2, strap[0], bus[1], strap[2], strap[3])
-    inner = (strap[0] + LINK + 0.2, strap[2] - LINK - 0.2)
+    inner = (strap[0] + 1.8, strap[2] - 0.2)
+    for layer in (MET2, MET3):
+        top.rect(layer, inner[0] - 0.2, strap[1], strap[2], strap[3])
     top.cuts(VIA1, inner[0], strap[1] + 0.1, inner[1], strap[3] - 0.1, 0.15, 0.17)
-    top.cuts(VIA2, inner[0], bus[1] + 0.1, inner[1], strap[3] - 0.1, 0.2, 0.2)
-    top.rect(MET3, *bus)
-    top.cuts(VIA3, bus[0] + 0.1, bus[1] + 0.1, bus[2] - 0.1, bus[3] - 0.1, 0.2, 0.2)
+    top.cuts(VIA2, inner[0], strap[1] + 0.1, inner[1], strap[3] - 0.1, 0.2, 0.2)
+    top.cuts(VIA3, inner[0], strap[1] + 0.1, inner[1], strap[3] - 0.1, 0.2, 0.2)
     plate = pcin.box("top")
     top.rect(MET4, plate[2] - 2.0, plate[1], bus[2], bus[3])
     top.rect(MET4, plate[2] - 2.0, bus[1], bus[2], bus[3])
 
     # SOURCE
+    # Metal 3 and 4 cover the whole row, so the fingers far from the drop are
+    # returned through a sheet and not through the source bar alone.
     low_bar = pm1.box("low_bar")
     source = (low_bar[0] + 0.2, low_bar[1], low_bar[2] - 0.2, low_bar[3])
     top.cuts(VIA2, source[0] + 0.1, source[1] + 0.1, source[2] - 0.1, source[3] - 0.1, 0.2, 0.2)
     drop_x = strap[2] + 0.6
-    top.rect(MET3, source[0], source[1], drop_x + 3.0, source[3])
+    sheet_top = pm1.box("high_bar")[3]
+    top.rect(MET3, source[0], source[1], drop_x + 3.0, sheet_top)
+    top.rect(MET4, source[0], source[1] + 0.5, drop_x + 3.0, sheet_top)
+    top.cuts(VIA3, source[0] + 0.1, source[1] + 0.6, drop_x + 2.9, sheet_top - 0.1, 0.2, 0.2)
     top.rect(MET3, drop_x, 0.0, drop_x + 3.0, source[3])
     top.label(MET3, "src", drop_x + 1.5, 1.0, (drop_x, 0.0, drop_x + 3.0, 1.5))
 
@@ -503,19 +519,20 @@ def build(subckts):
     top.rect(MET4, pce.box("top")[0], bus[1], pce.box("top")[2], pce.box("top")[3])
 
     # MIRROR AND RG
-    # Rg's gate end stands between M3's strap and drain joins, and drops to the
-    # gate bus on metal 3.
+    # Rg folds once above M3's drain join. Its gate end drops past the join to
+    # the gate bus on metal 3.
     wg, lg = params(core["xrg"], "w", "l")
-    rg = device(Resistor("lna_core_rg", wg, lg))
+    rg = device(Resistor("lna_core_rg", wg, lg, segments=2))
     m3_high = pm3.box("high_bar")
     m3_strap = pm3.box("low_strap")
     riser = (x_middle, m3_strap[1], x_middle + 0.6, pcf.box("extent")[1] - 0.6)
     rg_x = riser[2] + 0.8 - rg.pins["extent"][0]
-    prg = Placed(rg, rg_x, m3_strap[3] + 0.5 + HEAD + lg, mirror=True)
-    top.place(rg, prg.x, prg.y, mirror=True)
+    prg = Placed(rg, rg_x, m3_high[3] + 1.0 + HEAD)
+    top.place(rg, prg.x, prg.y)
     rg_gate = prg.box("b")
     top.via(MET1, MET3, *rg_gate)
     top.rect(MET3, rg_gate[0] - 0.15, bus[1], rg_gate[2] + 0.15, rg_gate[3])
+    top.via(MET3, MET4, rg_gate[0] - 0.15, bus[1], rg_gate[2] + 0.15, bus[1] + 0.8)
     rg_bias = prg.box("a")
 
     top.cuts(VIA1, m3_strap[0] + 0.1, m3_strap[1] + 0.05, m3_strap[0] + 1.2, m3_strap[3] - 0.05, 0.15, 0.17)
@@ -534,12 +551,14 @@ def build(subckts):
     top.rect(MET4, stack_x - 0.4, bias_y - 0.4, stack_x + 0.4, cf_plate[1] + 1.0)
 
     # CASCODE GATE
-    # vcas rises on metal 3 in the gap beside Cin, clear of its bottom plate.
+    # vcas rises on metal 3 in the gap beside Cin, clear of its bottom plate,
+    # and crosses to M2 on metal 4 over Rg's drop.
     link = pm2.box("left_link")
     cas_y = centre(link)[1]
     cas_x = left_right + 1.5
-    top.via(MET2, MET3, link[0], cas_y - 0.8, link[2], cas_y + 0.8)
-    top.rect(MET3, cas_x - 0.5, cas_y - 0.8, link[2], cas_y + 0.8)
+    top.via(MET2, MET4, link[0], cas_y - 0.8, link[2], cas_y + 0.8)
+    top.rect(MET4, cas_x - 0.5, cas_y - 0.8, link[2], cas_y + 0.8)
+    top.via(MET3, MET4, cas_x - 0.5, cas_y - 0.8, cas_x + 0.5, cas_y + 0.8)
     cb_plate = pcb.box("top")
     cas_top = cb_plate[1] + 1.0
     top.rect(MET3, cas_x - 0.5, cas_y - 0.8, cas_x + 0.5, cas_top)
@@ -568,7 +587,8 @@ def build(subckts):
 
     # CAP BANK
     # The bank stands above the switch row, whose sources drop to a metal 3
-    # strap that runs straight into C2's bottom plate.
+    # strap that runs straight into C2's bottom plate, doubled on metal 4 past
+    # the tank's rise.
     units = {}
     for name, unit in bank.items():
         if unit["model"].endswith("cap_mim_m3_1") and unit["nets"][0] == "tank":
@@ -582,24 +602,40 @@ def build(subckts):
     grid = inner + 2
     pitch = a + 2 * MIM_RIM + 1.2
     xb = x_middle + 2.6
-    strap_vss = (xb - 1.0, tank_bus[3] + 0.7, middle_right + 6.0, tank_bus[3] + 2.7)
+    strap_vss = (xb - 1.0, tank_bus[3] + 0.7, middle_right + 6.0, tank_bus[3] + 4.7)
     switch_floor = strap_vss[3] + 0.4
     row_height = 2 * BAR + 2 * BAR_GAP + STRAP + STRAP_GAP + 5.0
     line = lambda i: (yb - MIM_RIM - 1.4 - i * 1.6, yb - MIM_RIM - 0.6 - i * 1.6)
     yb = switch_floor + row_height + 0.8 + MIM_RIM + 1.4 + len(bits) * 1.6
     capm = lambda r, c: (xb + c * pitch, yb + r * pitch)
     track = lambda c, j: xb + c * pitch + 0.85 + j * 1.3
+    # The tank's circulating current runs between the bank and Ld's pin beside
+    # C1, so the bridge to C1 is a unit tall. It passes where one dummy of the
+    # ring's right column is left out, and a bare metal 3 plate keeps the ring
+    # closed there.
+    c1_low = EDGE + params(core["xc2"], "w")[0] + 2 * MIM_RIM + 3.0 + MIM_RIM
+    c1_high = c1_low + params(core["xc1"], "w")[0]
+    last = grid - 1
+    rows = [r for r in range(1, last) if capm(r, last)[1] - 1.0 >= c1_low + 0.5
+            and capm(r, last)[1] + a + 1.0 <= c1_high - 0.5]
+    if not rows:
+        sys.exit("layout: no row of the bank faces C1 for the tank bridge")
+    bridge_row = max(rows)
     reach = {}
     for r in range(grid):
         for c in range(grid):
             x, y = capm(r, c)
-            top.place(unit, x, y)
+            if (r, c) == (bridge_row, last):
+                top.rect(MET3, x - MIM_RIM, y - MIM_RIM, x + a + MIM_RIM, y + a + MIM_RIM)
+            else:
+                top.place(unit, x, y)
             ring = r in (0, grid - 1) or c in (0, grid - 1)
             slot = None if ring else pattern[r - 1][c - 1]
             if slot is None or slot < 0:
-                top.rect(VIA3, x + 0.3, y - 0.45, x + 0.5, y - 0.25)
-                if ring:
-                    top.rect(MET4, x + 0.1, y - 0.55, x + 1.0, y + 1.0)
+                if (r, c) != (bridge_row, last):
+                    top.rect(VIA3, x + 0.3, y - 0.45, x + 0.5, y - 0.25)
+                    if ring:
+                        top.rect(MET4, x + 0.1, y - 0.55, x + 1.0, y + 1.0)
                 j = 0 if ring else None
             else:
                 j = 1 + slot
@@ -690,13 +726,14 @@ def build(subckts):
     pc2 = place_mim(top, c2, c2_x, EDGE)
     width = pc2.box("extent")[2] + EDGE
     pc1 = place_mim(top, c1, width - EDGE - mim_outer(c1), pc2.box("extent")[3] + 3.0)
-    pbias = place_mim(top, bias_cap, pc1.box("extent")[0] - GAP_MIM - mim_outer(bias_cap), pc1.box("extent")[1])
     c1_rim = pc1.box("bottom")
-    tab = (c1_rim[0] + 2.0, c1_rim[1] - 1.2, c1_rim[0] + 6.0, c1_rim[1] + 0.1)
+    # C1 carries the tank's circulating current into C2, so its tab to C2's top
+    # plate is wide and holds an array of cuts.
+    tab = (c1_rim[0] + 2.0, c1_rim[1] - 1.9, c1_rim[0] + 16.0, c1_rim[1] + 0.1)
     top.rect(MET3, *tab)
-    top.cuts(VIA3, tab[0] + 0.2, tab[1] + 0.2, tab[2] - 0.2, tab[1] + 0.6, 0.2, 0.2)
+    top.cuts(VIA3, tab[0] + 0.2, tab[1] + 0.2, tab[2] - 0.2, c1_rim[1] + 0.2, 0.2, 0.2)
     c2_plate = pc2.box("top")
-    top.rect(MET4, tab[0], c2_plate[3] - 1.0, tab[2], tab[1] + 0.7)
+    top.rect(MET4, tab[0], c2_plate[3] - 1.0, tab[2], c1_rim[1] + 0.3)
     top.rect(MET4, c2_plate[2] - 1.0, c2_plate[1] + 10.0, width, c2_plate[1] + 14.0)
     top.label(MET4, "rf_out", width - 0.5, c2_plate[1] + 12.0, (width - 1.0, c2_plate[1] + 10.0, width, c2_plate[1] + 14.0))
     c2_rim = pc2.box("bottom")
@@ -705,17 +742,28 @@ def build(subckts):
     top.rect(MET3, c2_rim[2] - 8.0, 0.0, c2_rim[2] - 2.0, c2_rim[1] + 1.0)
     top.label(MET3, "vss", c2_rim[2] - 5.0, 0.5, (c2_rim[2] - 8.0, 0.0, c2_rim[2] - 2.0, 1.0))
     top.rect(MET3, strap_vss[0], strap_vss[1], c2_rim[0] + 1.0, strap_vss[3])
+    doubled = (spine[2] + 0.6, strap_vss[1], c2_rim[0] - 0.6, strap_vss[3])
+    top.rect(MET4, *doubled)
+    top.cuts(VIA3, doubled[0] + 0.1, doubled[1] + 0.1, doubled[2] - 0.1, doubled[3] - 0.1, 0.2, 0.2)
 
     # TANK
     c1_plate = pc1.box("top")
     top.rect(MET4, c1_plate[2] - 1.0, c1_plate[3] - 4.0, width, c1_plate[3] - 1.0)
     top.label(MET4, "tank", width - 0.5, c1_plate[3] - 2.5, (width - 1.0, c1_plate[3] - 4.0, width, c1_plate[3] - 1.0))
-    gap_row = max(r for r in range(grid - 1) if capm(r, 0)[1] + a + MIM_RIM + 0.3 < c1_plate[3] - 2.0)
-    bridge_y = capm(gap_row, 0)[1] + a + MIM_RIM + 0.3
-    top.rect(MET4, sheet[2] - 1.0, bridge_y, c1_plate[0] + 1.0, bridge_y + 0.6)
-    top.rect(MET4, sheet[2] - 1.0, min(bridge_y, sheet[3] - 1.0), sheet[2], bridge_y + 0.6)
-    if bridge_y < pbias.box("extent")[3] + 1.0:
-        sys.exit("layout: the tank bridge to C1 crosses the off-bias capacitor")
+    gap_x, gap_y = capm(bridge_row, last)
+    bridge = (sheet[2] - 1.0, gap_y - 1.0, c1_plate[0] + 1.0, gap_y + a + 1.0)
+    top.rect(MET4, *bridge)
+    lower = (gap_x + a + MIM_RIM + 0.5, bridge[1], channel_x - 0.5, bridge[3])
+    top.rect(MET3, *lower)
+    top.cuts(VIA3, lower[0] + 0.1, lower[1] + 0.1, lower[2] - 0.1, lower[3] - 0.1, 0.2, 0.2)
+
+    # The off-bias capacitor stands under the bridge, or over it where C2 leaves
+    # no room below.
+    bias_y = min(pc1.box("extent")[1], bridge[1] - 1.0 - mim_outer(bias_cap))
+    bias_below = bias_y >= pc2.box("extent")[3] + 1.2
+    if not bias_below:
+        bias_y = bridge[3] + 2.0
+    pbias = place_mim(top, bias_cap, pc1.box("extent")[0] - GAP_MIM - mim_outer(bias_cap), bias_y)
     pcfix = place_mim(top, cfix, channel_x, strap_vss[1] - 1.5 - mim_outer(cfix))
     fix_rim = pcfix.box("bottom")
     top.rect(MET3, fix_rim[0], fix_rim[3] - 0.1, fix_rim[0] + 2.0, strap_vss[1] + 0.1)
@@ -846,7 +894,8 @@ def build(subckts):
     top.rect(MET4, tank_heads[0][0], tank_heads[0][1], tank_heads[-1][2], tank_heads[0][3])
     top.rect(MET4, gap_x - 0.3, sheet[3] - 1.0, gap_x + 0.3, tank_heads[0][3])
     supply_heads = [prd.box(f"a{i}") for i in range(len(rd_names))]
-    height = max(supply_heads[0][3] + 0.6 + EDGE, pcb.box("extent")[3] + EDGE, pc1.box("extent")[3] + EDGE)
+    height = max(supply_heads[0][3] + 0.6 + EDGE, pcb.box("extent")[3] + EDGE, pc1.box("extent")[3] + EDGE,
+                 pbias.box("extent")[3] + EDGE)
     vdd_bar = (supply_heads[0][0], supply_heads[0][1], supply_heads[-1][2], supply_heads[0][3])
     top.rect(MET1, *vdd_bar)
     top.via(MET1, MET2, *vdd_bar)
@@ -866,17 +915,39 @@ def build(subckts):
         top.label(MET3, "vss", 0.5, rim[1] + 12.0, (0.0, rim[1] + 10.0, 1.0, rim[1] + 14.0))
 
     # LEFT COLUMN RETURN
-    # Cf and Cb share their bottom plates and reach the bank's dummy ring, so
-    # the two left-edge vss pins belong to the one ground.
+    # Cf and Cb share their bottom plates, and Cb's joins the top row of the
+    # bank's dummy ring. The ring's rims are bridged into one metal 3 frame
+    # whose top right corner reaches the off-bias capacitor's plate, which a
+    # wide strap joins to C2's.
     cf_rim, cb_rim = pcf.box("bottom"), pcb.box("bottom")
-    top.rect(MET3, cf_rim[0] + 3.0, cf_rim[3] - 0.6, cf_rim[0] + 9.0, cb_rim[1] + 0.6)
-    join_row = next(r for r in range(grid) if capm(r, 0)[1] > cas_top + 1.0)
-    join_y = capm(join_row, 0)[1] + 1.0
-    top.rect(MET3, cb_rim[2] - 0.6, join_y, capm(join_row, 0)[0] - MIM_RIM + 0.6, join_y + 3.0)
+    top.rect(MET3, cf_rim[0] + 3.0, cf_rim[3] - 0.6, cf_rim[2] - 3.0, cb_rim[1] + 0.6)
+    ring_box = lambda r, c: (capm(r, c)[0] - MIM_RIM, capm(r, c)[1] - MIM_RIM,
+                             capm(r, c)[0] + a + MIM_RIM, capm(r, c)[1] + a + MIM_RIM)
+    top_row = ring_box(grid - 1, 0)
+    join = (max(cb_rim[1], top_row[1]), min(cb_rim[3], top_row[3]))
+    if join[1] - join[0] < 4.0:
+        sys.exit("layout: Cb's plate does not reach the top row of the dummy ring")
+    top.rect(MET3, cb_rim[2] - 0.6, join[0], top_row[0] + 0.6, join[1])
+    last = grid - 1
+    for k in range(last):
+        for r, c, right in ((0, k, True), (last, k, True), (k, 0, False), (k, last, False)):
+            here = ring_box(r, c)
+            there = ring_box(r, c + 1) if right else ring_box(r + 1, c)
+            if right:
+                top.rect(MET3, here[2] - 0.1, here[1], there[0] + 0.1, here[3])
+            else:
+                top.rect(MET3, here[0], here[3] - 0.1, here[2], there[1] + 0.1)
 
     # BIAS CAPACITOR RETURN
     bias_rim = pbias.box("bottom")
-    top.rect(MET3, pc2.box("bottom")[0] + 8.0, pc2.box("bottom")[3] - 0.6, pc2.box("bottom")[0] + 12.0, bias_rim[1] + 0.6)
+    side = ring_box(bridge_row - 1 if bias_below else bridge_row + 1, last)
+    level = (max(side[1], bias_rim[1] + 0.6), min(side[3], bias_rim[3] - 0.6))
+    if level[1] - level[0] < 4.0:
+        sys.exit("layout: the dummy ring does not face the off-bias capacitor")
+    top.rect(MET3, side[2] - 0.6, level[0], bias_rim[0] + 0.6, level[1])
+    c2_bottom = pc2.box("bottom")
+    top.rect(MET3, c2_bottom[0] + 1.0, c2_bottom[3] - 0.6,
+             min(bias_rim[2], pc1.box("bottom")[0] - 1.5), bias_rim[1] + 0.6)
 
     # SUBSTRATE RING
     # A closed ring of substrate taps round the cell, returned to C2's bottom

@@ -50,7 +50,7 @@ def header(corner, temp, vdd, mismatch_seed=None, res=None, cap=None):
     return "\n".join(lines) + "\n"
 
 
-EXTRACTED_CORE = ROOT / "build/layout/lna_core.merged.spice"
+EXTRACTED_CORE = ROOT / "build/layout/lna_core.reduced.spice"
 
 
 def cells_netlist(extracted=True):

@@ -17,9 +17,13 @@ MIRROR_RATIO = 10
 PORT_RESISTANCE = 45.0      # seen through Lg; gives the top level's Ls of 3.33 nH at L = 0.5
 GAIN_TARGET_DB = 11.0       # calibrated S21 at the best code, tank ideally tuned
 MIM_SHARE_MAX = 0.30        # Ce as a fraction of Ct
-FINGER_WIDTH = 5.0
+FINGER_WIDTH = 2.5         # a quarter of the gate poly resistance of 5 um fingers
 PAD_CAPACITANCE = 0.2e-12
 INPUT_COUPLING = 3.0e-12    # Cin, large against Ct
+# The drawn core adds about 28 fF from gate to src in Magic's extraction (M1's
+# strap beside its source bar, and the fingers beside their source stripes), in
+# parallel with Ce, so Ce is drawn that much smaller less a margin.
+GATE_SOURCE_WIRING = 25e-15
 BIAS_RESISTANCE = 20e3      # Rg, short enough for the gate to settle within 1 us of power-up
 M1_VDS = 0.6
 VCAS = 1.2
@@ -335,6 +339,10 @@ def optimise():
     return best, tank
 
 
+def drawn_ce(design):
+    return design["ce"] - GATE_SOURCE_WIRING
+
+
 def core_lines(design, tank):
     geometry = tables.mos_geometry
     w1, nf1 = design["width"], design["fingers"]
@@ -342,7 +350,7 @@ def core_lines(design, tank):
     rows = {
         "xm1": f"w={w1:g} l={design['length']:g} nf={nf1} {geometry(w1, nf1)}",
         "xm3": f"w={w3:g} l={design['length']:g} nf={nf3} {geometry(w3, nf3)}",
-        "xce": f"w={mim_side(design['ce'])} l={mim_side(design['ce'])}",
+        "xce": f"w={mim_side(drawn_ce(design))} l={mim_side(drawn_ce(design))}",
         "xrd": f"w={RD_WIDTH} l={tank['rd_segment_length']}",
         "xc1": f"w={tank['tap_series_side']} l={tank['tap_series_side']}",
         "xc2": f"w={tank['tap_shunt_side']} l={tank['tap_shunt_side']}",
@@ -624,7 +632,8 @@ def report(design, tank):
     print(f"gm1 = {design['gm1'] * 1e3:.2f} mS  gds1 = {design['gds1'] * 1e3:.3f} mS  "
           f"gm2 = {design['gm2'] * 1e3:.2f} mS")
     print(f"Cgs1 = {design['cgs1'] * 1e15:.0f} fF  Ce = {design['ce'] * 1e15:.1f} fF "
-          f"(MIM side {mim_side(design['ce'])} um, {design['ce'] / ct * 100:.0f}% of Ct)  "
+          f"({design['ce'] / ct * 100:.0f}% of Ct, drawn as {drawn_ce(design) * 1e15:.1f} fF on a MIM side of "
+          f"{mim_side(drawn_ce(design))} um beside the layout's gate to source wiring)  "
           f"Ct = {ct * 1e15:.0f} fF")
     print(f"Ls = {design['ls'] * 1e9:.2f} nH  Lg = {design['lg'] * 1e9:.1f} nH")
     print(f"Rd = {tank['rd']:.0f} ohm ({RD_SEGMENTS} x w={RD_WIDTH} l={tank['rd_segment_length']})  "
@@ -677,6 +686,8 @@ def main():
         print(f"s21_model_db = {design['gain_db']:.2f}")
         print(f"s21_ngspice_db = {simulated['s21_db']:.2f}")
         print(f"s11_ngspice_db = {simulated['s11_db']:.2f}")
+        print(f"# The schematic's Ce is {GATE_SOURCE_WIRING * 1e15:.0f} fF short of the model's, which the drawn")
+        print("# core's gate to src wiring makes up, so ngspice's gain is a little above the model's here.")
 
         print()
         print("CALIBRATED GAIN AGAINST RES AND CAP CORNERS (bias current follows 1/Rb)")
