@@ -14,7 +14,7 @@ RTL := rtl/tune_fsm.sv rtl/tune_fsm_cosim.sv
 # interpreter comes first on PATH for every recipe.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv rtl layout extract tables size bench blocks cal model check-model model-run fsm flow \
+.PHONY: all venv rtl layout extract mim-check tables size bench blocks cal model check-model model-run fsm flow \
   crossings carrier datasheet test check clean
 
 all: rtl
@@ -46,7 +46,12 @@ extract: layout
 	mv build/extracted/lna_core.spice build/layout/lna_core.rc.spice
 	$(SIGNOFF) extract layout/extract.toml lna_core
 	$(PYTHON) layout/reduce.py build/extracted/lna_core.spice build/layout/lna_core.rc.spice build/layout/lna_core.reduced.spice
-	$(PYTHON) layout/reduce.py build/extracted/lna_core.spice build/layout/lna_core.rc.spice build/layout/lna_core_reduced.spice lna_core_reduced
+	$(PYTHON) layout/reduce.py --without-mim-overlap build/extracted/lna_core.spice build/layout/lna_core.rc.spice build/layout/lna_core.corrected.spice
+
+# The sparam bench on the reduced netlist less Magic's metal 4 to metal 3 overlap
+# under each MIM, which signoff does not sign off (signoff/pending).
+mim-check: extract
+	for corner in tt ss ff; do $(SIGNOFF) sim $(CONFIG) sparam --corner $$corner -D core=corrected || exit 1; done
 
 tables: venv
 	$(PYTHON) -m rapidtune.tables

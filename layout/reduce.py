@@ -204,10 +204,45 @@ def reduce(c_text, values, subckt):
     return merged, counts
 
 
+# Magic's sky130A tech adds the metal 4 to metal 3 overlap under every capm on
+# top of the MIM model, which holds the whole plate capacitance already.
+MIM_OVERLAP = 84.03e-18  # F/um2, defaultoverlap allm4 over allm3
+
+
+def without_mim_overlap(text):
+    """The netlist less each MIM's overlap, taken from the wiring between its plates."""
+    lines = text.splitlines()
+    home = {node: net for _, net, _, _, node in PATHS}
+    overlap = {}
+    for words in devices(lines):
+        if model(words) == MIM:
+            top, bottom = home.get(words[1], words[1]), home.get(words[2], words[2])
+            if top != bottom:
+                key = frozenset((top, bottom))
+                overlap[key] = overlap.get(key, 0.0) + MIM_OVERLAP * float(side(words, "w")) * float(side(words, "l"))
+    wiring = {}
+    for line in lines:
+        words = line.split()
+        if words and words[0].startswith("Cw") and frozenset(words[1:3]) in overlap:
+            wiring[frozenset(words[1:3])] = wiring.get(frozenset(words[1:3]), 0.0) + float(words[3])
+    out = []
+    for line in lines:
+        words = line.split()
+        key = frozenset(words[1:3]) if words and words[0].startswith("Cw") else None
+        if key in overlap:
+            scale = max(0.0, 1.0 - overlap[key] / wiring[key])
+            words[3] = f"{float(words[3]) * scale:.6g}"
+            line = " ".join(words)
+        out.append(line)
+    return "\n".join(out) + "\n"
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
+    corrected = "--without-mim-overlap" in argv
+    argv = [word for word in argv if word != "--without-mim-overlap"]
     if len(argv) not in (3, 4):
-        print("usage: reduce.py C_NETLIST RC_NETLIST OUTPUT [SUBCKT]", file=sys.stderr)
+        print("usage: reduce.py [--without-mim-overlap] C_NETLIST RC_NETLIST OUTPUT [SUBCKT]", file=sys.stderr)
         return 2
     c_path, rc_path, target = argv[:3]
     subckt = argv[3] if len(argv) == 4 else "lna_core"
@@ -220,7 +255,10 @@ def main(argv=None):
     except (OSError, NetlistError) as error:
         print(f"reduce: {error}", file=sys.stderr)
         return 1
-    header = [f"* Written by layout/reduce.py from {c_path} and {rc_path}.",
+    if corrected:
+        reduced = without_mim_overlap(reduced)
+    header = [f"* Written by layout/reduce.py from {c_path} and {rc_path}"
+              + (", less Magic's metal 4 to metal 3 overlap under each MIM." if corrected else "."),
               "* Lumped resistances from the RC netlist, ohm:"]
     header += [f"*   {name:14s} {values[name][0]:8.3f}  ({values[name][1]} terminals)" for name, *_ in PATHS]
     with open(target, "w") as handle:
