@@ -50,7 +50,7 @@ tables: venv
 size: tables
 	$(PYTHON) -m rapidtune.size
 
-bench: venv
+bench: venv extract
 	$(SIGNOFF) sim $(CONFIG) sparam --corner $(CORNER) --at temp=$(TEMP) --at vdd=$(VDD)
 	$(PYTHON) -m rapidtune.sparam --table \
 	  --dir "$$(ls -d build/signoff/rapidtune.sim.sparam/spec/sparam/$(CORNER)_* | head -n 1)" \
@@ -105,6 +105,8 @@ check: test size extract
 	  echo "== signoff run $$config"; \
 	  $(SIGNOFF) run $$config || exit 1; \
 	done
+	@echo "== signoff/pending"
+	@cat signoff/pending
 
 clean:
 	rm -rf build

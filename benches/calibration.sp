@@ -21,10 +21,12 @@ rl rf_out 0 50
 
 * CLOCK
 * 20 MHz from 100 ohm with 1 ns edges, through a kit inverter; rising edges of clk
-* fall at 25 ns, 75 ns and so on, away from the reset release.
+* fall at 25 ns, 75 ns and so on, away from the reset release. The inverter has a
+* supply of its own, so that vsup and power_mw count the IP alone.
+vbench vdd_bench 0 pwl(0 0 1u {vdd})
 vclk clk_drive 0 pulse(0 {vdd} 0 1n 1n 24n 50n)
 rclk clk_drive clk_in 100
-xclk clk_in 0 0 vdd vdd clk sky130_fd_sc_hd__inv_2
+xclk clk_in 0 0 vdd_bench vdd_bench clk sky130_fd_sc_hd__inv_2
 
 * START CODE
 vs3 s3 0 {vdd*floor(start_code/8)}
@@ -34,11 +36,11 @@ vs0 s0 0 {vdd*(start_code-2*floor(start_code/2))}
 
 * TUNING LOGIC
 aadc [da_above_b s3 s2 s1 s0 rst_n clk] [g_ab g_s3 g_s2 g_s1 g_s0 g_rst g_clk] to_logic
-.model to_logic adc_bridge(in_low=0.9 in_high=0.9 rise_delay=10p fall_delay=10p)
+.model to_logic adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)
 afsm [g_ab g_s3 g_s2 g_s1 g_s0 g_rst g_clk] [g_done g_cmp g_dr g_sb g_sa g_c3 g_c2 g_c1 g_c0] tune_fsm
 .model tune_fsm d_cosim simulation="ivlng" sim_args=["build/rtl/tune_fsm.vvp"] delay=100p
 adac [g_cmp g_dr g_sb g_sa g_c3 g_c2 g_c1 g_c0 g_done] [dcompare ddet_reset dsample_b dsample_a dcode3 dcode2 dcode1 dcode0 done] to_analog
-.model to_analog dac_bridge(out_low=0 out_high=1.8 t_rise=200p t_fall=200p)
+.model to_analog dac_bridge(out_low=0 out_high={vdd} t_rise=200p t_fall=200p)
 
 .options interp
 .save v(vdd) v(rst_n) v(done) i(vsup) v(xdut.xdet.det) v(xdut.hold_a) v(xdut.hold_b) v(xdut.code3) v(xdut.code2) v(xdut.code1) v(xdut.code0)

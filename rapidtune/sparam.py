@@ -5,10 +5,21 @@ from pathlib import Path
 
 import numpy as np
 
-from .rf import db20, noise_figure_db, rollett_k, s_from_ac, worst_near_best
+from .rf import MeasurementError, db20, noise_figure_db, rollett_k, s_from_ac, worst_near_best
 from .spice import SimulationError, read_wrdata
 
 CODES = range(16)
+
+
+def edwards_sinsky_mu(s):
+    """Edwards-Sinsky stability factor for each frequency of an (n, 2, 2) array; the
+    two-port is unconditionally stable where it exceeds 1."""
+    s = np.asarray(s, dtype=complex)
+    delta = s[..., 0, 0] * s[..., 1, 1] - s[..., 0, 1] * s[..., 1, 0]
+    below = np.abs(s[..., 1, 1] - delta * np.conj(s[..., 0, 0])) + np.abs(s[..., 0, 1] * s[..., 1, 0])
+    if np.any(below == 0):
+        raise MeasurementError("S22 - delta S11* and S12 S21 are both zero, so mu is undefined")
+    return (1 - np.abs(s[..., 0, 0]) ** 2) / below
 
 
 def port_voltages(path):
@@ -44,6 +55,7 @@ def code_figures(folder, code):
         "s22_db": float(db20(s[0, 1, 1])),
         "nf_db": float(noise_figure_db(noise[0, 1])),
         "k_min": float(np.min(rollett_k(s_band))),
+        "mu_min": float(np.min(edwards_sinsky_mu(s_band))),
         "band": band,
         "s_band": s_band,
     }
@@ -57,6 +69,7 @@ def summary(rows):
         "s11_db": worst_near_best(gains, [row["s11_db"] for row in rows]),
         "s22_db": worst_near_best(gains, [row["s22_db"] for row in rows]),
         "k_min": min(row["k_min"] for row in rows),
+        "mu_min": min(row["mu_min"] for row in rows),
         "s21_best_db": best["s21_db"],
         "best_code": best["code"],
     }
@@ -71,6 +84,7 @@ def summary_codes(rows):
         values = np.array([rows[index][name] for index in near])
         codes[name] = int(near[np.argmax(values)])
     codes["k_min"] = int(np.argmin([row["k_min"] for row in rows]))
+    codes["mu_min"] = int(np.argmin([row["mu_min"] for row in rows]))
     return codes
 
 
@@ -101,13 +115,14 @@ def main(argv=None):
     folder = Path(folder)
     try:
         rows = [code_figures(folder, code) for code in CODES]
-    except (SimulationError, ValueError) as exc:
+    except (SimulationError, MeasurementError, ValueError) as exc:
         print(f"sparam: {exc}", file=sys.stderr)
         return 1
     if args.table:
         for row in rows:
             print(f"# code {row['code']:2d}  S21 {row['s21_db']:6.2f} dB  S11 {row['s11_db']:6.2f} dB"
-                  f"  S22 {row['s22_db']:6.2f} dB  NF {row['nf_db']:5.2f} dB  Kmin {row['k_min']:6.2f}")
+                  f"  S22 {row['s22_db']:6.2f} dB  NF {row['nf_db']:5.2f} dB  Kmin {row['k_min']:6.2f}"
+                  f"  mu min {row['mu_min']:6.3f}")
     figures = summary(rows)
     codes = summary_codes(rows)
     if args.touchstone:

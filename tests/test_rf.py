@@ -214,11 +214,56 @@ def test_summary_names_the_code_of_each_figure(order):
     gains = [9.0, 10.8, 11.2, 11.0, 10.1]
     nf = [3.0, 2.9, 2.1, 2.6, 1.0]
     k = [4.0, 2.0, 3.0, 1.5, 5.0]
-    rows = [{"code": code, "s21_db": g, "nf_db": n, "s11_db": -n, "s22_db": -n, "k_min": kk}
-            for code, (g, n, kk) in enumerate(zip(gains[::order], nf[::order], k[::order]))]
+    mu = [1.2, 1.05, 1.3, 1.4, 1.1]
+    rows = [{"code": code, "s21_db": g, "nf_db": n, "s11_db": -n, "s22_db": -n, "k_min": kk, "mu_min": m}
+            for code, (g, n, kk, m) in enumerate(zip(gains[::order], nf[::order], k[::order],
+                                                     mu[::order]))]
     codes = summary_codes(rows)
     figures = summary(rows)
     assert rows[codes["nf_db"]]["nf_db"] == figures["nf_db"] == 2.9
     assert rows[codes["s11_db"]]["s11_db"] == figures["s11_db"] == -2.1
     assert rows[codes["k_min"]]["k_min"] == figures["k_min"] == 1.5
+    assert rows[codes["mu_min"]]["mu_min"] == figures["mu_min"] == 1.05
     assert codes["best_code"] == figures["best_code"]
+
+
+# EDWARDS-SINSKY MU
+
+def test_mu_of_matched_pad():
+    pad = 10 ** (-3 / 20)
+    s = np.array([[[0.0, pad], [pad, 0.0]]])
+    from rapidtune.sparam import edwards_sinsky_mu
+    assert edwards_sinsky_mu(s)[0] == pytest.approx(1 / pad ** 2)
+
+
+def test_mu_of_series_resistor_is_one():
+    from rapidtune.sparam import edwards_sinsky_mu
+    r = 30.0
+    s = np.array([[[r / (r + 100), 100 / (r + 100)], [100 / (r + 100), r / (r + 100)]]])
+    assert edwards_sinsky_mu(s)[0] == pytest.approx(1.0)
+
+
+def test_mu_of_unilateral_amplifier_catches_swapped_ports():
+    from rapidtune.sparam import edwards_sinsky_mu
+    s = np.array([[[0.5, 0.0], [3.0, 0.25]], [[0.25, 0.0], [3.0, 0.5]]])
+    assert edwards_sinsky_mu(s) == pytest.approx([4.0, 2.0])
+
+
+def test_mu_of_potentially_unstable_two_port():
+    from rapidtune.sparam import edwards_sinsky_mu
+    s = np.array([[[0.9, 0.2], [4.0, 0.5]]])
+    assert edwards_sinsky_mu(s)[0] == pytest.approx(0.19 / (0.815 + 0.8))
+    assert rf.rollett_k(s)[0] < 1
+
+
+def test_mu_of_rc_network_agrees_with_k(tmp_path):
+    from rapidtune.sparam import edwards_sinsky_mu
+    s = simulate_two_port(tmp_path, RC_NETWORK)
+    assert np.all(edwards_sinsky_mu(s) > 1)
+    assert np.all(rf.rollett_k(s) > 1)
+
+
+def test_mu_of_an_open_two_port_is_undefined():
+    from rapidtune.sparam import edwards_sinsky_mu
+    with pytest.raises(rf.MeasurementError):
+        edwards_sinsky_mu(np.array([[[0.3, 0.0], [0.0, 0.0]]]))
