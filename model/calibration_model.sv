@@ -13,7 +13,7 @@ module calibration_model;
   logic [3:0] start_code = 4'd0;
   logic       a_above_b;
   logic [3:0] code;
-  logic       sample_a, sample_b, det_reset, compare, done;
+  logic       sample_a, sample_b, det_reset, compare, done, tuned;
 
   real carrier_hz;
   real carrier_emf_v;   // source peak EMF
@@ -111,8 +111,8 @@ module calibration_model;
         continue;
       end
 
-      $display("# start %0d: final code %0d, best code %0d, search %.3f us",
-               starts[n], code, best_code, (finished - released) * 1.0e-3);
+      $display("# start %0d: final code %0d, best code %0d, search %.3f us, tuned %0d",
+               starts[n], code, best_code, (finished - released) * 1.0e-3, tuned);
       $display("s21_db = %.4f", gain.s21_at(code, carrier_hz));
       $display("loss_db = %.4f", best_db - gain.s21_at(code, carrier_hz));
       $display("search_us = %.4f", (finished - released) * 1.0e-3);

@@ -71,10 +71,12 @@ module detector_hold (
     hold_b = (sample_b === 1'b0) ? holding_value(1) : tracked();
   endtask
 
+  // A hold with the detector in reset takes the reset level, as in the FSM's status step.
   task hold(int cap);
     realtime acquired;
     acquired = $realtime - reset_fell;
-    if (det_reset !== 1'b0 || reset_fell < 0.0 || acquired * 1.0e-9 < det_acquire_min_s) begin
+    if (det_reset !== 1'b1
+        && (det_reset !== 1'b0 || reset_fell < 0.0 || acquired * 1.0e-9 < det_acquire_min_s)) begin
       errors++;
       $display("model: error: hold %s at %.1f ns comes %.1f ns after det_reset fell, under det_acquire_min_s",
                cap ? "B" : "A", $realtime, acquired);

@@ -10,7 +10,7 @@ module fsm_reset_tb;
   logic [3:0] start_code = 4'bx;
   logic       a_above_b = 1'bx;
   logic [3:0] code;
-  logic       sample_a, sample_b, det_reset, compare, done;
+  logic       sample_a, sample_b, det_reset, compare, done, tuned;
 
   tune_fsm dut (.*);
 
@@ -37,6 +37,7 @@ module fsm_reset_tb;
       check("det_reset", det_reset);
       check("compare", compare);
       check("done", done);
+      check("tuned", tuned);
     end
 
   // A comparator answer that alternates keeps the climb moving.

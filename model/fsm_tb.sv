@@ -9,8 +9,11 @@ module fsm_tb;
   localparam real UNIT_F        = 80.0e-15;   // bank LSB
   localparam real SLOPE_V_PER_DB = 0.008;     // least detector slope at the best code, worst corner
   localparam real CARRIER_EMF_V = 0.03557;    // -25 dBm from 50 ohm
+  localparam real WEAK_EMF_V    = 0.01125;    // -35 dBm
+  localparam real NO_CARRIER_V  = 0.6;        // held level with no carrier
+  localparam real THRESHOLD_V   = 4.0e-3;     // reset level over NO_CARRIER_V, above the 2 mV offsets
   localparam real LOSS_LIMIT_DB = 0.5;
-  localparam int  CYCLE_LIMIT   = 67;         // 3.35 us from reset release
+  localparam int  CYCLE_LIMIT   = 71;         // 3.55 us from reset release
   localparam int  WAIT_LIMIT    = 200;
   localparam real HOLD_LEAD_NS  = 20.0;
 
@@ -19,9 +22,10 @@ module fsm_tb;
   logic [3:0] start_code = 4'd0;
   logic       a_above_b;
   logic [3:0] code;
-  logic       sample_a, sample_b, det_reset, compare, done;
+  logic       sample_a, sample_b, det_reset, compare, done, tuned;
 
   real s21_db, tank_db, amplitude;
+  real carrier_emf_v = CARRIER_EMF_V;
   real hold_a, hold_b, kick_a, kick_b;
   real carrier_hz = CARRIER_HZ;
 
@@ -30,7 +34,7 @@ module fsm_tb;
 
   lna_gain gain (.code, .frequency(carrier_hz), .s21_db, .tank_db);
 
-  always @(tank_db) amplitude = CARRIER_EMF_V * 10.0 ** (tank_db / 20.0);
+  always @(tank_db, carrier_emf_v) amplitude = carrier_emf_v * 10.0 ** (tank_db / 20.0);
 
   detector_hold detector (.amplitude, .det_reset, .sample_a, .sample_b, .kick_a, .kick_b,
                           .hold_a, .hold_b);
@@ -62,18 +66,20 @@ module fsm_tb;
     gain.evaluate();
   endtask
 
-  // A linear detector whose slope is SLOPE_V_PER_DB at the best code's amplitude, and
-  // falls with the amplitude away from it (d level / dB = gain A ln 10 / 20).
-  task automatic set_errors(input real offset_v);
+  // A linear detector whose slope is SLOPE_V_PER_DB at the best code's amplitude at
+  // -25 dBm, and falls with the amplitude away from it (d level / dB = gain A ln 10 / 20).
+  // Its reset level sits THRESHOLD_V above its no-carrier level.
+  task automatic set_errors(input real offset_v, input real emf_v = CARRIER_EMF_V);
     real best_amplitude;
     best_amplitude = CARRIER_EMF_V * 10.0 ** ((gain.s21_peak_db0 + gain.tank_over_s21_db) / 20.0);
-    detector.det_c0_v = 0.6;
+    carrier_emf_v = emf_v;
+    detector.det_c0_v = NO_CARRIER_V;
     detector.det_gain = SLOPE_V_PER_DB / (best_amplitude * $ln(10.0) / 20.0);
     detector.det_knee_v = 0.0;
     detector.det_a_to_b_v = 0.0;
     detector.det_droop_v_per_s = 0.0;
     detector.det_repeat_v = 0.0;
-    detector.det_reset_v = 0.9;
+    detector.det_reset_v = NO_CARRIER_V + THRESHOLD_V;
     detector.det_acquire_min_s = 50.0e-9;
     decision.cmp_cm_low_v = 0.6;
     decision.cmp_cm_high_v = 1.2;
@@ -116,7 +122,9 @@ module fsm_tb;
   endfunction
 
   // Waits for done from a release 25 ns ahead of a rising edge, then judges the search.
-  task automatic finish_case(input string label, input int start, input string fault_in_reset);
+  // The loss is judged at the -25 dBm carrier alone, and tuned against the expected value.
+  task automatic finish_case(input string label, input int start, input string fault_in_reset,
+                             input bit judge_loss = 1, input bit expect_tuned = 1);
     realtime released;
     int      cycles;
     int      errors_before;
@@ -141,12 +149,13 @@ module fsm_tb;
     reasons = fault_in_reset;
     if (!done) reasons = {reasons, ", no done"};
     if (cycles > CYCLE_LIMIT) reasons = {reasons, $sformatf(", %0d cycles", cycles)};
-    if (loss >= LOSS_LIMIT_DB) reasons = {reasons, ", loss"};
+    if (judge_loss && loss >= LOSS_LIMIT_DB) reasons = {reasons, ", loss"};
+    if (done && tuned !== expect_tuned) reasons = {reasons, $sformatf(", tuned %b", tuned)};
     if (detector.errors != errors_before) reasons = {reasons, ", short acquisition"};
     if (timing_errors != timing_before) reasons = {reasons, ", hold too close to compare"};
 
     cases++;
-    if (done && loss > worst_loss) worst_loss = loss;
+    if (done && judge_loss && loss > worst_loss) worst_loss = loss;
     if (done && cycles > worst_cycles) worst_cycles = cycles;
     if (reasons.len() != 0) begin
       failures++;
@@ -155,11 +164,12 @@ module fsm_tb;
     end
   endtask
 
-  task automatic run_case(input string label, input int start);
+  task automatic run_case(input string label, input int start, input bit judge_loss = 1,
+                          input bit expect_tuned = 1);
     rst_n = 1'b0;
     start_code = start[3:0];
     repeat (3) @(posedge clk);
-    #25 finish_case(label, start, "");
+    #25 finish_case(label, start, "", judge_loss, expect_tuned);
   endtask
 
   // rst_n falls a given time into a search from one start, and a search from a
@@ -176,9 +186,9 @@ module fsm_tb;
     #1;
     in_reset = "";
     if (code !== start_code || det_reset !== 1'b1 || sample_a !== 1'b1 || sample_b !== 1'b1
-        || compare !== 1'b0 || done !== 1'b0)
-      in_reset = $sformatf(", outputs in reset code %b det_reset %b sample %b%b compare %b done %b",
-                           code, det_reset, sample_a, sample_b, compare, done);
+        || compare !== 1'b0 || done !== 1'b0 || tuned !== 1'b0)
+      in_reset = $sformatf(", outputs in reset code %b det_reset %b sample %b%b compare %b done %b tuned %b",
+                           code, det_reset, sample_a, sample_b, compare, done, tuned);
     repeat (3) @(posedge clk);
     #25 finish_case(label, second, in_reset);
   endtask
@@ -236,6 +246,29 @@ module fsm_tb;
             label = $sformatf("bit 3 at 85%%, Q %.1f, best %0d, offset %.0f mV", q_values[i], best,
                               offsets[o] * 1e3);
             run_case(label, start);
+          end
+
+    // No carrier: every code holds the no-carrier level, and tuned must stay low
+    // whichever way the offset leans.
+    foreach (offsets[o])
+      for (int start = 0; start < 16; start++) begin
+        set_plant(3.0, 7, 1.0);
+        set_errors(offsets[o], 0.0);
+        label = $sformatf("no carrier, offset %.0f mV", offsets[o] * 1e3);
+        run_case(label, start, 0, 0);
+      end
+
+    // A -35 dBm carrier from the best code and its neighbours: the rise per code is near
+    // the offset, so the loss is not judged, but tuned must read high.
+    foreach (offsets[o])
+      foreach (q_values[i])
+        for (int best = 2; best <= 13; best++)
+          for (int start = best - 1; start <= best + 1; start++) begin
+            set_plant(q_values[i], best, 1.0);
+            set_errors(offsets[o], WEAK_EMF_V);
+            label = $sformatf("-35 dBm, Q %.1f, best %0d, offset %.0f mV", q_values[i], best,
+                              offsets[o] * 1e3);
+            run_case(label, start, 0, 1);
           end
 
     // Reset in the middle of a climb, at every phase of several steps.

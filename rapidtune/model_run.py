@@ -13,7 +13,7 @@ SOURCES = ["model/model_params.sv", "model/lna_gain.sv", "model/detector_hold.sv
            "model/comparator.sv", "model/calibration_model.sv", "rtl/tune_fsm.sv"]
 TOP = "calibration_model"
 
-START_LINE = re.compile(r"^# start (\d+): final code (\d+), best code (\d+), search (\S+) us$")
+START_LINE = re.compile(r"^# start (\d+): final code (\d+), best code (\d+), search (\S+) us, tuned ([01])$")
 NAME = re.compile(r"^[A-Za-z_][A-Za-z0-9_]*$")
 FIGURES = ("s21_db", "loss_db", "search_us")
 
@@ -79,8 +79,8 @@ def parse_model(text, starts):
     for line in text.splitlines():
         match = START_LINE.match(line.strip())
         if match:
-            start, code, best, _ = match.groups()
-            current = {"start": int(start), "code": int(code), "best": int(best)}
+            start, code, best, _, tuned = match.groups()
+            current = {"start": int(start), "code": int(code), "best": int(best), "tuned": int(tuned)}
             results.append(current)
             continue
         figures = parse_figures(line)
@@ -132,7 +132,7 @@ def main(argv=None):
         return 1
     for row in rows:
         print(f"# start {row['start']}: final code {row['code']}, best code {row['best']}, "
-              f"search {row['search_us']:.3f} us")
+              f"search {row['search_us']:.3f} us, tuned {row['tuned']}")
         print(f"s21_db = {row['s21_db']:.4f}")
         print(f"loss_db = {row['loss_db']:.4f}")
         print(f"search_us = {row['search_us']:.4f}")

@@ -11,10 +11,11 @@ module tune_fsm (
   output logic       sample_b,
   output logic       det_reset,
   output logic       compare,
-  output logic       done
+  output logic       done,
+  output logic       tuned        // with done: a carrier was seen and the code sits on a peak
 );
 
-  typedef enum logic [1:0] {MEASURE, CLIMB, RESTORE, FINISHED} state_t;
+  typedef enum logic [1:0] {MEASURE, CLIMB, STATUS, FINISHED} state_t;
 
   // RESET SYNCHRONISER
   logic [1:0] rst_sync;
@@ -39,6 +40,8 @@ module tune_fsm (
   logic       track_a;
   logic       track_b;
   logic       hold_early;   // set on the falling edge in the middle of cycle 2
+  logic       lower_below;  // the code under the best one held less
+  logic       lower_above;  // the code over the best one held less
 
   // DECISION AT THE END OF A STEP
   logic       new_wins;
@@ -60,13 +63,26 @@ module tune_fsm (
       code_q  <= start_code;
       start_q <= start_code;
     end else if (state == MEASURE && phase == 2'd3) begin
-      best_code <= code_q;
-      going_up  <= (code_q != 4'd15);
+      best_code   <= code_q;
+      lower_below <= 1'b0;
+      lower_above <= 1'b0;
+      going_up    <= (code_q != 4'd15);
       reversed  <= 1'b0;
       fails     <= 2'd0;
       code_q    <= (code_q != 4'd15) ? code_q + 4'd1 : code_q - 4'd1;
     end else if (state == CLIMB && phase == 2'd3) begin
       best_code <= best_next;
+
+      // A new best came from the code before it, which held less. A code that
+      // lost sits under the best when it is the best code's neighbour.
+      if (new_wins) begin
+        lower_below <= going_up;
+        lower_above <= !going_up;
+      end else begin
+        if ({1'b0, code_q} == {1'b0, best_code} + 5'd1) lower_above <= 1'b1;
+        if ({1'b0, code_q} + 5'd1 == {1'b0, best_code}) lower_below <= 1'b1;
+      end
+
       if (!side_over) begin
         fails  <= fails_next;
         code_q <= going_up ? code_q + 4'd1 : code_q - 4'd1;
@@ -83,6 +99,16 @@ module tune_fsm (
     end
   end
 
+  // STATUS
+  // The free cap samples the detector's reset level in the status step, and the
+  // reset level sits above the no-carrier level by more than the comparator's worst
+  // offset, so the best value beats it only when a carrier was seen.
+  logic best_above_reset;
+  logic bracketed;
+
+  assign best_above_reset = best_is_a ? a_above_b : !a_above_b;
+  assign bracketed        = (lower_below || best_code == 4'd0) && (lower_above || best_code == 4'd15);
+
   // CONTROL SEQUENCE
   // run falls at once with rst_n and rises on a clock edge, so it serves as the
   // asynchronous reset of the control flops.
@@ -96,6 +122,7 @@ module tune_fsm (
       det_reset <= 1'b1;
       compare   <= 1'b0;
       done      <= 1'b0;
+      tuned     <= 1'b0;
     end else begin
       case (state)
         MEASURE, CLIMB: begin
@@ -115,7 +142,7 @@ module tune_fsm (
                 state     <= CLIMB;
               end else begin
                 if (new_wins) best_is_a <= !best_is_a;
-                if (side_over && (reversed || !other_side)) state <= RESTORE;
+                if (side_over && (reversed || !other_side)) state <= STATUS;
               end
               det_reset <= 1'b1;
               track_a   <= (state == CLIMB) && (new_wins ? best_is_a : !best_is_a);
@@ -123,15 +150,25 @@ module tune_fsm (
             end
             default: ;
           endcase
-          // The restore step keeps both caps holding and the detector in reset.
-          if (phase == 2'd3 && state == CLIMB && side_over && (reversed || !other_side)) begin
-            track_a <= 1'b0;
-            track_b <= 1'b0;
-          end
         end
-        RESTORE: begin
-          state <= FINISHED;
-          done  <= 1'b1;
+
+        // The best code is restored and the detector stays in reset for the whole
+        // step, while the free cap takes the reset level.
+        STATUS: begin
+          phase   <= phase + 2'd1;
+          compare <= (phase == 2'd2);
+          case (phase)
+            2'd2: begin
+              track_a <= 1'b0;
+              track_b <= 1'b0;
+            end
+            2'd3: begin
+              state <= FINISHED;
+              done  <= 1'b1;
+              tuned <= best_above_reset && bracketed;
+            end
+            default: ;
+          endcase
         end
         default: ;
       endcase
@@ -141,7 +178,7 @@ module tune_fsm (
   // The free cap opens half a cycle into cycle 2, a quarter step before compare.
   always_ff @(negedge clk or negedge run)
     if (!run) hold_early <= 1'b0;
-    else      hold_early <= (state == MEASURE || state == CLIMB) && (phase == 2'd2);
+    else      hold_early <= (state != FINISHED) && (phase == 2'd2);
 
   assign code     = run ? code_q : start_code;
   assign sample_a = track_a && !hold_early;

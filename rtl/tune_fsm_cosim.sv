@@ -3,7 +3,7 @@
 
 module tune_fsm_cosim (
   input  logic [6:0] din,    // {a_above_b, start_code[3:0], rst_n, clk}
-  output logic [8:0] dout    // {done, compare, det_reset, sample_b, sample_a, code[3:0]}
+  output logic [9:0] dout    // {tuned, done, compare, det_reset, sample_b, sample_a, code[3:0]}
 );
 
   tune_fsm fsm (
@@ -16,7 +16,8 @@ module tune_fsm_cosim (
     .sample_b   (dout[5]),
     .det_reset  (dout[6]),
     .compare    (dout[7]),
-    .done       (dout[8])
+    .done       (dout[8]),
+    .tuned      (dout[9])
   );
 
 endmodule

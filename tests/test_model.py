@@ -138,9 +138,12 @@ def test_write_params_rejects_bad_values(tmp_path):
 
 
 def test_parse_model_needs_every_figure():
-    text = ("# start 0: final code 7, best code 7, search 2.125 us\n"
+    text = ("# start 0: final code 7, best code 7, search 2.125 us, tuned 1\n"
             "s21_db = 11.06\nloss_db = 0.0\nsearch_us = 2.125\nmodel_cases = 1\n")
     assert model_run.parse_model(text, [0])[0]["code"] == 7
+    assert model_run.parse_model(text, [0])[0]["tuned"] == 1
+    with pytest.raises(SimulationError, match="outside a start"):
+        model_run.parse_model(text.replace(", tuned 1", ""), [0])
     with pytest.raises(SimulationError, match="search_us"):
         model_run.parse_model(text.replace("search_us = 2.125\n", ""), [0])
     with pytest.raises(SimulationError, match="not a number"):

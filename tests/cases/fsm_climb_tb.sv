@@ -5,14 +5,14 @@ module fsm_climb_tb;
 
   localparam real SLOPE_MV_PER_DB = 8.0;   // least detector slope of the budget
   localparam real LOSS_LIMIT_DB   = 0.5;
-  localparam int  CYCLE_LIMIT     = 67;
+  localparam int  CYCLE_LIMIT     = 71;
 
   logic       clk = 1'b0;
   logic       rst_n = 1'b0;
   logic [3:0] start_code = 4'd0;
   logic       a_above_b = 1'b0;
   logic [3:0] code;
-  logic       sample_a, sample_b, det_reset, compare, done;
+  logic       sample_a, sample_b, det_reset, compare, done, tuned;
 
   tune_fsm dut (.*);
 
