@@ -37,17 +37,18 @@ vs0 s0 0 {vdd*(start_code-2*floor(start_code/2))}
 * TUNING LOGIC
 aadc [da_above_b s3 s2 s1 s0 rst_n clk] [g_ab g_s3 g_s2 g_s1 g_s0 g_rst g_clk] to_logic
 .model to_logic adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)
-afsm [g_ab g_s3 g_s2 g_s1 g_s0 g_rst g_clk] [g_done g_cmp g_dr g_sb g_sa g_c3 g_c2 g_c1 g_c0] tune_fsm
+afsm [g_ab g_s3 g_s2 g_s1 g_s0 g_rst g_clk] [g_tuned g_done g_cmp g_dr g_sb g_sa g_c3 g_c2 g_c1 g_c0] tune_fsm
 .model tune_fsm d_cosim simulation="ivlng" sim_args=["build/rtl/tune_fsm.vvp"] delay=100p
-adac [g_cmp g_dr g_sb g_sa g_c3 g_c2 g_c1 g_c0 g_done] [dcompare ddet_reset dsample_b dsample_a dcode3 dcode2 dcode1 dcode0 done] to_analog
+adac [g_cmp g_dr g_sb g_sa g_c3 g_c2 g_c1 g_c0 g_done g_tuned] [dcompare ddet_reset dsample_b dsample_a dcode3 dcode2 dcode1 dcode0 done tuned] to_analog
 .model to_analog dac_bridge(out_low=0 out_high={vdd} t_rise=200p t_fall=200p)
 
 .options interp
-.save v(vdd) v(rst_n) v(done) i(vsup) v(xdut.xdet.det) v(xdut.hold_a) v(xdut.hold_b) v(xdut.code3) v(xdut.code2) v(xdut.code1) v(xdut.code0)
+.save v(vdd) v(rst_n) v(done) v(tuned) i(vsup) v(xdut.xdet.det) v(xdut.hold_a) v(xdut.hold_b) v(xdut.code3) v(xdut.code2) v(xdut.code1) v(xdut.code0)
 
 * STRESS READ-OUT
-* Terminals of the devices on the tank, read by rapidtune.calibration.read_stress.
+* Terminals of the devices on and coupled to the tank, read by rapidtune.calibration.read_stress.
 .save v(xdut.tank) v(xdut.vcas) v(xdut.xcore.mid) v(xdut.xdet.follower_drain) v(xdut.xdet.gate)
+.save v(xdut.xcore.gate) v(xdut.src) v(xdut.det_reset) v(xdut.xdet.floor)
 .save v(xdut.xcore.xbank.n0) v(xdut.xcore.xbank.n1) v(xdut.xcore.xbank.n2) v(xdut.xcore.xbank.n3)
 .save v(xdut.xcore.xbank.g0) v(xdut.xcore.xbank.g1) v(xdut.xcore.xbank.g2) v(xdut.xcore.xbank.g3)
 .control
@@ -59,12 +60,12 @@ let tend = tdone + 0.3e-6
 delete all
 stop when time > $&tend
 resume
-wrdata calibration_tran.txt v(vdd) v(rst_n) v(done) i(vsup) v(xdut.hold_a) v(xdut.hold_b) v(xdut.code3) v(xdut.code2) v(xdut.code1) v(xdut.code0) v(xdut.xdet.det)
+wrdata calibration_tran.txt v(vdd) v(rst_n) v(done) v(tuned) i(vsup) v(xdut.hold_a) v(xdut.hold_b) v(xdut.code3) v(xdut.code2) v(xdut.code1) v(xdut.code0) v(xdut.xdet.det)
 
 * Stress read-out, with a header of vector names
 set wr_singlescale
 set wr_vecnames
-wrdata calibration_stress.txt v(done) v(xdut.tank) v(xdut.vcas) v(xdut.xcore.mid) v(xdut.xdet.follower_drain) v(xdut.xdet.gate) v(xdut.xdet.det) v(xdut.xcore.xbank.n0) v(xdut.xcore.xbank.n1) v(xdut.xcore.xbank.n2) v(xdut.xcore.xbank.n3) v(xdut.xcore.xbank.g0) v(xdut.xcore.xbank.g1) v(xdut.xcore.xbank.g2) v(xdut.xcore.xbank.g3)
+wrdata calibration_stress.txt v(done) v(vdd) v(xdut.xcore.gate) v(xdut.src) v(xdut.det_reset) v(xdut.xdet.floor) v(xdut.tank) v(xdut.vcas) v(xdut.xcore.mid) v(xdut.xdet.follower_drain) v(xdut.xdet.gate) v(xdut.xdet.det) v(xdut.xcore.xbank.n0) v(xdut.xcore.xbank.n1) v(xdut.xcore.xbank.n2) v(xdut.xcore.xbank.n3) v(xdut.xcore.xbank.g0) v(xdut.xcore.xbank.g1) v(xdut.xcore.xbank.g2) v(xdut.xcore.xbank.g3)
 unset wr_singlescale
 unset wr_vecnames
 .endc

@@ -1,28 +1,42 @@
 Carrier range
 =============
 
-The loop is designed for a reader carrier of -30 to -20 dBm at rf_in, while CI runs
-the calibration at -25 dBm alone. ``make carrier`` runs the whole calibration from
-start codes 0 and 15 at -30, -25 and -20 dBm at tt, ss and ff, and the five mismatch
-seeds (1 to 5) at ss with -30 dBm from both starts. For each run it gives the loss,
-search time, S21 at the calibrated code and the supply power, and the worst terminal
-voltages of the devices on the tank in steady state after done:
+The loop is designed for a reader carrier of -35 to -15 dBm at rf_in in high-gain
+mode. CI runs the calibration at -25 dBm, and at -35 dBm from both starts at tt, ss and
+ff outside the mismatch samples. ``make carrier`` runs the whole calibration from
+start codes 0 and 15 at -35, -30, -25, -20 and -15 dBm at tt, ss and ff, and the
+five mismatch seeds (1 to 5) at ss and ff at -35 and -15 dBm from both starts, 70
+calibrations in all. For each run it gives the loss, search time, S21 at the
+calibrated code, the supply power of the IP, the status output tuned, and the terminal
+voltages of the devices on or coupled to the tank:
 
-- M2, the cascode, whose drain is the tank
-- the four bank switches (bank_s0 to bank_s3)
-- the detector's input device (det_input, the follower, whose gate is AC-coupled from the tank)
+- M1 and M2, the input device and the cascode, whose drain is the tank
+- the four bank switches (bank_s0 to bank_s3), coupled to the tank by their MIM units
+- the detector's follower (det_follower), whose gate is AC-coupled from the tank, its
+  supply switch (det_supply) and the reset device on its output (det_reset)
+
+Each of these runs goes on for 1.3 us after done, and the voltages are read from 1 us
+after done to the end, after bit 3's off node has charged through its 200 kohm.
+Gate-source, gate-drain, drain-source and gate-bulk are held to 1.98 V (1.8 V and
+10%). Drain-bulk and source-bulk are junctions, which the tank's swing about vdd
+takes past 1.98 V on M2 at any carrier. They are printed apart, as the largest
+reverse bias and the largest forward bias. The kit's installed files give no
+reliability rating for the junctions of the 1.8 V devices. Its device models (SKY130
+primitive device models, 1.8 V NMOS, 1.8 V low-threshold NMOS and 1.8 V PMOS) carry
+a junction breakdown voltage (bvs) of 11.7, 11.9 and 12.69 V, and the read-out holds
+the reverse bias to the least of these, 11.7 V. A forward bias is printed with no
+limit.
 
 The run folders keep the waveforms. A subset is run with, for example,
-``make carrier RUNS=tt:-25:0,ss:-20:15,ff:-20:0``.
+``make carrier RUNS=tt:-15:0,ss:-35:15,ff:-15:0:3``.
 
 What was run
 ------------
 
-The whole sweep below ran on the redesigned detector and comparator, with lna_core
-as extracted from its layout and the other blocks as schematics. The figures of the
-detector's input device are those of its follower, whose gate is AC-coupled from the
-tank. A bulk pair (db) is a reverse-biased junction and is printed apart from the
-gate and channel pairs that the 1.98 V limit is about.
+The results below are those of the earlier sweep (-30 to -20 dBm, seeds at ss and
+-30 dBm, stress read from 0.1 us after done), on the redesigned detector and
+comparator, with lna_core as extracted from its layout and the other blocks as
+schematics. The sweep above has not been run in full yet.
 
 .. The text below is written by rapidtune.carrier.
 

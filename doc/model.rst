@@ -189,7 +189,7 @@ prints both side by side, start by start and code by code. From Python,
 ``rapidtune.model_run.write_params(path, mapping)`` writes a parameter file and
 ``run_model(params_path, folder, starts=None, seed=1)`` compiles
 and runs the model in folder, returning one dict a start (start, code, best, s21_db,
-loss_db, search_us). Any failure of the tools, a fatal, or a missing or garbled line
+loss_db, search_us, tuned). Any failure of the tools, a fatal, or a missing or garbled line
 raises SimulationError. For each start the model prints
 
 .. list-table::
@@ -197,8 +197,8 @@ raises SimulationError. For each start the model prints
 
    * - Line
      - Value
-   * - ``# start S: final code C, best code B, search T us``
-     - comment
+   * - ``# start S: final code C, best code B, search T us, tuned U``
+     - comment, with the FSM's status output at done (1 or 0)
    * - ``s21_db``
      - model S21 at 866 MHz at the final code (dB)
    * - ``loss_db``
@@ -222,7 +222,13 @@ S21 is 11.2 dB at every code with no input-match term. The detector is linear (n
 knee) with its slope at the best code's amplitude set to 8 mV/dB, the least slope of
 the budget at the worst corner at -25 dBm, so the slope in mV/dB falls in proportion
 to the amplitude away from the best code. A to B, droop, repeatability, noise and
-kickback are zero, and the offset stands for the whole decision error.
+kickback are zero, and the offset stands for the whole decision error. The
+detector's level with no carrier is 0.6 V and its reset level 4 mV above that, a
+threshold over the 2 mV offsets, so the status step decides whether the best value
+rose above the no-carrier level by more than the threshold. The other half of tuned,
+a final code with a lower neighbour on each side or at a bank end, follows from the
+climb itself (a direction ends only on two codes below the best or at a bank end),
+so no case drives it low.
 
 .. list-table::
    :header-rows: 1
@@ -241,17 +247,28 @@ kickback are zero, and the offset stands for the whole decision error.
      - bit 3 at 85% of its weight, so the step from code 7 to 8 lowers the
        capacitance, Q 3 and 3.5, best codes 6 to 9, same offsets, every start
      - 384
+   * - No carrier
+     - every code holds the no-carrier level, offsets 0, +2 and -2 mV, every start;
+       tuned must read low and the loss is not judged
+     - 48
+   * - Weak carrier
+     - -35 dBm (the best code's level 22 mV over the no-carrier level), Q 3 and 3.5,
+       best codes 2 to 13, same offsets, starts at the best code and at each
+       neighbour; tuned must read high and the loss is not judged
+     - 216
    * - Reset in a search
      - rst_n pulled low 310 to 1115 ns after release (24 times, 35 ns apart) in a
        search from 0 (best 10) and from 15 (best 4), then a search from 15 and
        from 0
      - 48
 
-A case fails if done does not rise within 67 cycles (3.35 us) of reset release, if
-the loss is 0.5 dB or more, if a hold comes less than 50 ns after det_reset fell,
-or if a cap is tracking or held less than 20 ns when compare rises. In the reset
-cases the outputs must also show the reset state 1 ns after rst_n falls (code equal
-to start_code, det_reset and both sample lines high, compare and done low).
+A case fails if done does not rise within 71 cycles (3.55 us) of reset release, if
+the loss is 0.5 dB or more, if tuned is not as expected (high in every case with a
+carrier), if a hold comes less than 50 ns after det_reset fell while the detector is
+out of reset, or if a cap is tracking or held less than 20 ns when compare rises. In
+the reset cases the outputs must also show the reset state 1 ns after rst_n falls
+(code equal to start_code, det_reset and both sample lines high, compare, done and
+tuned low).
 
 model/fsm_reset_tb.sv runs the clock with rst_n, start_code and a_above_b at X for
 five cycles, asserts reset, holds it four cycles with known inputs, releases it and
@@ -265,7 +282,7 @@ direction on its first failure instead of the second.
 Results
 -------
 
-The fsm rows come from the model with the bench's own parameters, on commit ffdc3fd
+The fsm rows come from the model with the bench's own parameters, on commit 45a87a3
 with the plant above. The model rows come from the sign-off run of .ci/run on commit
 d15ec99 (clean clone, 23 December 2026) at tt, ss and ff, each at -40 and 85 C and 1.7 and
 1.9 V (12 points, parameters from block simulations on the extracted core, with the
@@ -277,11 +294,12 @@ comparator after its common-mode mend).
    * - Run
      - Result
    * - ``python -m rapidtune.fsm_bench``
-     - failures 0 of 2112 cases, worst loss 0.285 dB, longest search 67 cycles;
-       unknown_outputs 0 of 1248 samples
-   * - one_failure_stop applied to a copy, ``python -m rapidtune.fsm_bench``
-     - failures 400 (129 climb at Q 3, 100 at Q 3.5, 119 flat top, 52
-       non-monotonic); unknown_outputs 0
+     - failures 0 of 2376 cases, worst loss 0.285 dB, longest search 70 cycles;
+       unknown_outputs 0 of 1456 samples
+   * - one_failure_stop applied to a copy, ``signoff sim signoff/rapidtune.toml fsm``
+     - failures 400; unknown_outputs 0
+   * - a copy whose tuned ignores the comparison with the reset level
+     - failures 48, every one a no-carrier case
    * - fsm_tb with ``+low_q`` (the listed miss below)
      - 17 of 576 cases fail, worst loss 0.845 dB
    * - model bench, 12 points

@@ -12,7 +12,8 @@ from .corners import compose, point_files
 from .spice import ROOT, SimulationError, read_wrdata, run_ngspice
 
 START_CODES = (0, 15)
-TRAN_VECTORS = ["vdd", "rst_n", "done", "i_vsup", "hold_a", "hold_b",
+TAIL_LINE = "let tend = tdone + 0.3e-6"     # the deck's run length after done
+TRAN_VECTORS = ["vdd", "rst_n", "done", "tuned", "i_vsup", "hold_a", "hold_b",
                 "code3", "code2", "code1", "code0", "detector"]
 FSM_IMAGE = ROOT / "build/rtl/tune_fsm.vvp"
 
@@ -58,10 +59,14 @@ def transient_figures(time, wave, vdd):
         raise SimulationError("the run stops too soon after done to read the supply current")
     power = -np.trapezoid(wave["i_vsup"][window] * wave["vdd"][window], time[window])
     power /= time[window][-1] - time[window][0]
+    tuned = wave["tuned"][-1] / vdd
+    if 0.2 < tuned < 0.8:
+        raise SimulationError(f"tuned sits at {tuned * vdd:.3f} V at the end of the run")
     return {
         "search_us": (finish - release) * 1e6,
         "code": code_at(wave, len(time) - 1, vdd),
         "power_mw": power * 1e3,
+        "tuned": int(tuned >= 0.8),
         "steps": code_steps(time, wave, vdd, release),
         "release": release,
         "finish": finish,
@@ -87,12 +92,14 @@ def bank_is_hierarchical(netlist_path):
                for text in texts)
 
 
-def run_transient(start_code, folder, header_path, netlist_path, carrier_dbm=-25.0):
+def run_transient(start_code, folder, header_path, netlist_path, carrier_dbm=-25.0, tail=None):
     if not FSM_IMAGE.is_file():
         raise SimulationError(f"missing {FSM_IMAGE}; run make rtl first")
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / f"calibration_start{start_code}.sp"
     replace = {'"build/rtl/tune_fsm.vvp"': f'"{FSM_IMAGE}"'}
+    if tail is not None:
+        replace[TAIL_LINE] = f"let tend = tdone + {tail:.4g}"
     if not bank_is_hierarchical(netlist_path):
         replace[BANK_PROBE] = FLAT_BANK_PROBE
     deck.write_text(compose(ROOT / "benches/calibration.sp", header_path, netlist_path,
@@ -105,6 +112,22 @@ def run_transient(start_code, folder, header_path, netlist_path, carrier_dbm=-25
     return read_transient(target)
 
 
+def timed_transient(start_code, folder, header_path, netlist_path, carrier_dbm, vdd):
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    time, wave = run_transient(start_code, folder, header_path, netlist_path, carrier_dbm)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+    print(f"# start {start_code}, {carrier_dbm:g} dBm: the transient took {cpu:.0f} CPU s")
+    return time, wave, transient_figures(time, wave, vdd)
+
+
+def weak_label(carrier_dbm):
+    """Figure-name part for a carrier level, 35 for -35 dBm."""
+    if carrier_dbm >= 0 or carrier_dbm != int(carrier_dbm):
+        raise ValueError(f"the weak carrier must be a whole number of dBm under 0, not {carrier_dbm:g}")
+    return str(-int(carrier_dbm))
+
+
 def run_small_signal(folder, header_path, netlist_path):
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / "sparam.sp"
@@ -114,17 +137,23 @@ def run_small_signal(folder, header_path, netlist_path):
 
 
 # STRESS READ-OUT
-# Terminals (drain, gate, source, bulk) of each 1.8 V device whose drain or gate sits on
-# the tank; "0" is the bench's ground.
+# Terminals (drain, gate, source, bulk) and polarity of each 1.8 V device on the tank or
+# coupled to it; "0" is the bench's ground and "vdd" its supply.
 STRESS_DEVICES = {
-    "m2": ("xdut.tank", "xdut.vcas", "xdut.xcore.mid", "0"),
-    "bank_s0": ("xdut.xcore.xbank.n0", "xdut.xcore.xbank.g0", "0", "0"),
-    "bank_s1": ("xdut.xcore.xbank.n1", "xdut.xcore.xbank.g1", "0", "0"),
-    "bank_s2": ("xdut.xcore.xbank.n2", "xdut.xcore.xbank.g2", "0", "0"),
-    "bank_s3": ("xdut.xcore.xbank.n3", "xdut.xcore.xbank.g3", "0", "0"),
-    "det_input": ("xdut.xdet.follower_drain", "xdut.xdet.gate", "xdut.xdet.det", "0"),
+    "m1": ("xdut.xcore.mid", "xdut.xcore.gate", "xdut.src", "0", "n"),
+    "m2": ("xdut.tank", "xdut.vcas", "xdut.xcore.mid", "0", "n"),
+    "bank_s0": ("xdut.xcore.xbank.n0", "xdut.xcore.xbank.g0", "0", "0", "n"),
+    "bank_s1": ("xdut.xcore.xbank.n1", "xdut.xcore.xbank.g1", "0", "0", "n"),
+    "bank_s2": ("xdut.xcore.xbank.n2", "xdut.xcore.xbank.g2", "0", "0", "n"),
+    "bank_s3": ("xdut.xcore.xbank.n3", "xdut.xcore.xbank.g3", "0", "0", "n"),
+    "det_follower": ("xdut.xdet.follower_drain", "xdut.xdet.gate", "xdut.xdet.det", "0", "n"),
+    "det_supply": ("xdut.xdet.follower_drain", "xdut.det_reset", "vdd", "vdd", "p"),
+    "det_reset": ("xdut.xdet.det", "xdut.det_reset", "xdut.xdet.floor", "0", "n"),
 }
-STRESS_SETTLE = 0.1e-6      # after done, before the window opens
+STRESS_SETTLE = 1.0e-6      # after done, before the window opens
+STRESS_TAIL = 1.3e-6        # run length after done for a stress read-out
+OXIDE_PAIRS = ("gs", "gd", "ds", "gb")
+JUNCTION_PAIRS = ("db", "sb")
 
 
 def read_named_columns(path):
@@ -140,9 +169,11 @@ def read_named_columns(path):
 
 
 def terminal_stress(columns, after, devices=None):
-    """Worst |V| between each device's terminal pairs from `after` to the end of the run.
+    """Worst terminal voltages of each device from `after` to the end of the run.
 
-    Returns {device: {"gs", "gd", "ds", "db"}} in volts.
+    Returns {device: pairs} in volts: the largest magnitude of gs, gd, ds and gb, and
+    for the junctions db and sb their largest reverse bias, with db_forward and
+    sb_forward their largest forward bias (negative when never forward).
     """
     devices = STRESS_DEVICES if devices is None else devices
     time = columns.get("time")
@@ -160,10 +191,17 @@ def terminal_stress(columns, after, devices=None):
         return columns[name][window]
 
     result = {}
-    for device, (drain, gate, source, bulk) in devices.items():
+    for device, (drain, gate, source, bulk, polarity) in devices.items():
+        if polarity not in ("n", "p"):
+            raise ValueError(f"{device}: polarity must be n or p, not {polarity!r}")
         d, g, s, b = node(drain), node(gate), node(source), node(bulk)
-        result[device] = {name: float(np.max(np.abs(pair)))
-                          for name, pair in (("gs", g - s), ("gd", g - d), ("ds", d - s), ("db", d - b))}
+        pairs = {name: float(np.max(np.abs(pair)))
+                 for name, pair in (("gs", g - s), ("gd", g - d), ("ds", d - s), ("gb", g - b))}
+        sign = 1.0 if polarity == "n" else -1.0
+        for name, junction in (("db", d - b), ("sb", s - b)):
+            pairs[name] = float(np.max(sign * junction))
+            pairs[name + "_forward"] = float(np.max(-sign * junction))
+        result[device] = pairs
     return result
 
 
@@ -231,6 +269,9 @@ def main(argv=None):
     parser.add_argument("--vdd", type=float, default=1.8)
     parser.add_argument("--carrier-dbm", type=float, default=-25.0,
                         help="carrier power available at rf_in (default -25 dBm)")
+    parser.add_argument("--weak-dbm", type=float, default=-35.0,
+                        help="weak carrier run from the same starts after the main one (default -35 dBm)")
+    parser.add_argument("--no-weak", action="store_true", help="skip the weak carrier runs")
     parser.add_argument("--dir", help="run folder (default: $SIGNOFF_DIR, else build/cal)")
     parser.add_argument("--schematic", action="store_true",
                         help="simulate lna_core's schematic instead of its extracted layout")
@@ -240,6 +281,11 @@ def main(argv=None):
                         help="print the model beside the transistors, start by start and code by code")
     args = parser.parse_args(argv)
     starts = args.start or list(START_CODES)
+    if not args.no_weak:
+        try:
+            weak_label(args.weak_dbm)
+        except ValueError as exc:
+            parser.error(str(exc))
     if any(not 0 <= start <= 15 for start in starts):
         parser.error("start codes run from 0 to 15")
     try:
@@ -254,13 +300,8 @@ def main(argv=None):
         best = float(max(gains))
         results = {}
         for start in starts:
-            before = resource.getrusage(resource.RUSAGE_CHILDREN)
-            time, wave = run_transient(start, folder / f"start{start}", header_path, netlist_path,
-                                       args.carrier_dbm)
-            after = resource.getrusage(resource.RUSAGE_CHILDREN)
-            cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
-            print(f"# start {start}: the transient took {cpu:.0f} CPU s")
-            figures = transient_figures(time, wave, vdd)
+            time, wave, figures = timed_transient(start, folder / f"start{start}", header_path,
+                                                  netlist_path, args.carrier_dbm, vdd)
             if args.steps:
                 for when, code in figures["steps"]:
                     print(f"# start {start}: {when * 1e6:7.3f} us  code {code}")
@@ -271,11 +312,28 @@ def main(argv=None):
             print(f"s21_db = {s21:.4f}")
             print(f"loss_db = {best - s21:.4f}")
             print(f"search_us = {figures['search_us']:.4f}")
-            print(f"power_mw = {figures['power_mw']:.4f}", flush=True)
+            print(f"power_mw = {figures['power_mw']:.4f}")
+            print(f"tuned = {figures['tuned']}", flush=True)
             if args.plot:
                 name = f"calibration_{corner}_{temp:g}C_{vdd:g}V_start{start}.png"
                 plot(ROOT / "build/cal" / name, time, wave, figures, start, point)
                 print(f"# plot: build/cal/{name}")
+
+        # WEAK CARRIER
+        # A mismatch sample runs the main carrier alone, to hold CI's time.
+        if args.no_weak or os.environ.get("SIGNOFF_SEED"):
+            print("# weak carrier: not run" + (" in a mismatch sample" if not args.no_weak else ""))
+        else:
+            weak_point = f"{corner}, {temp:g} C, {vdd:g} V, {args.weak_dbm:g} dBm"
+            label = weak_label(args.weak_dbm)
+            for start in starts:
+                time, wave, figures = timed_transient(start, folder / f"weak_start{start}", header_path,
+                                                      netlist_path, args.weak_dbm, vdd)
+                s21 = gains[figures["code"]]
+                print(f"# {weak_point}, start {start}: final code {figures['code']}, best code "
+                      f"{int(np.argmax(gains))}, search {figures['search_us']:.2f} us, tuned {figures['tuned']}")
+                print(f"s21_{label}_db = {s21:.4f}")
+                print(f"loss_{label}_db = {best - s21:.4f}", flush=True)
 
         # MODEL AGAINST TRANSISTORS
         # In a mismatch sample the block decks draw other devices than the whole

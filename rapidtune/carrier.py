@@ -12,19 +12,22 @@ from .crossings import rst_table
 from .spice import ROOT, SimulationError
 
 CORNER_POINTS = {"tt": (27.0, 1.8), "ss": (-40.0, 1.7), "ff": (85.0, 1.9)}
-LEVELS_DBM = (-30.0, -25.0, -20.0)
+LEVELS_DBM = (-35.0, -30.0, -25.0, -20.0, -15.0)
 STARTS = (0, 15)
 SEEDS = (1, 2, 3, 4, 5)
-SEED_CORNER = "ss"
-SEED_LEVEL_DBM = -30.0
+SEED_CORNERS = ("ss", "ff")
+SEED_LEVELS_DBM = (-35.0, -15.0)
 
 # LIMITS
 LOSS_LIMIT_DB = 0.5
 SEARCH_LIMIT_US = 4.0
 S21_LIMIT_DB = 10.0
 POWER_LIMIT_MW = 6.0        # at tt
-PAIR_LIMIT_V = 1.98         # gate-source, gate-drain and drain-source of a 1.8 V device
-PAIRS = ("gs", "gd", "ds", "db")
+PAIR_LIMIT_V = 1.98         # gate-source, gate-drain, drain-source and gate-bulk of a 1.8 V device
+# The kit states no reliability rating for the junctions of its 1.8 V devices. The
+# least junction breakdown (bvs) of their model cards, that of the 1.8 V NMOS, stands in.
+JUNCTION_LIMIT_V = 11.7
+PAIRS = calibration.OXIDE_PAIRS + calibration.JUNCTION_PAIRS
 
 MARKER = ".. The text below is written by rapidtune.carrier."
 
@@ -50,7 +53,8 @@ class Run:
 
 def full_sweep():
     runs = [Run(corner, level, start) for corner in CORNER_POINTS for level in LEVELS_DBM for start in STARTS]
-    runs += [Run(SEED_CORNER, SEED_LEVEL_DBM, start, seed) for seed in SEEDS for start in STARTS]
+    runs += [Run(corner, level, start, seed) for corner in SEED_CORNERS for level in SEED_LEVELS_DBM
+             for seed in SEEDS for start in STARTS]
     return runs
 
 
@@ -90,20 +94,21 @@ def prepare_group(group, base):
 def run_one(run, group):
     folder = group["folder"] / f"{run.carrier_dbm:g}dBm_start{run.start}"
     time, wave = calibration.run_transient(run.start, folder, group["header"], group["netlist"],
-                                           run.carrier_dbm)
+                                           run.carrier_dbm, tail=calibration.STRESS_TAIL)
     figures = calibration.transient_figures(time, wave, run.vdd)
     stress = calibration.read_stress(folder / "calibration_stress.txt", figures["finish"],
                                      group["netlist"])
     gains = group["gains"]
     return {"code": figures["code"], "best_code": int(np.argmax(gains)),
             "s21_db": gains[figures["code"]], "loss_db": max(gains) - gains[figures["code"]],
-            "search_us": figures["search_us"], "power_mw": figures["power_mw"], "stress": stress}
+            "search_us": figures["search_us"], "power_mw": figures["power_mw"],
+            "tuned": figures["tuned"], "stress": stress}
 
 
 # CHECKS
-def worst_pair(stress):
-    """The largest of gate-source, gate-drain and drain-source, with its pair."""
-    pair = max(("gs", "gd", "ds"), key=lambda name: stress[name])
+def worst_pair(stress, pairs=calibration.OXIDE_PAIRS):
+    """The largest of the given pairs, with its name."""
+    pair = max(pairs, key=lambda name: stress[name])
     return stress[pair], pair
 
 
@@ -121,15 +126,19 @@ def misses(run, result):
         value, pair = worst_pair(stress)
         if value > PAIR_LIMIT_V:
             found.append(f"{device} {pair} {value:.2f} V")
+        value, pair = worst_pair(stress, calibration.JUNCTION_PAIRS)
+        if value > JUNCTION_LIMIT_V:
+            found.append(f"{device} {pair} {value:.2f} V reverse")
     return found
 
 
 def row_text(run, result):
     text = (f"code {result['code']:2d} (best {result['best_code']:2d})  S21 {result['s21_db']:6.2f} dB  "
             f"loss {result['loss_db']:5.2f} dB  search {result['search_us']:5.2f} us  "
-            f"power {result['power_mw']:5.2f} mW")
+            f"power {result['power_mw']:5.2f} mW  tuned {result['tuned']}")
     for device, stress in result["stress"].items():
-        text += f"\n    {device:<10}" + "  ".join(f"{pair} {stress[pair]:.2f} V" for pair in PAIRS)
+        text += f"\n    {device:<13}" + "  ".join(f"{pair} {stress[pair]:.2f} V" for pair in PAIRS)
+        text += f"  forward db {stress['db_forward']:.2f} V  sb {stress['sb_forward']:.2f} V"
     return text
 
 
@@ -140,38 +149,45 @@ def write_doc(path, runs, results, failures, run):
     kept = path.read_text().split(MARKER)[0].rstrip() + "\n\n" if path.is_file() and MARKER in path.read_text() else ""
     lines = [MARKER, "", "Results", "-------", "",
              f"The run was ``{command}`` on commit {commit}, {date}.",
-             f"Calibrations run on the schematic: {len(runs)}. tt is 27 C and 1.8 V, ss is -40 C",
-             "and 1.7 V with res and cap high, and ff is 85 C and 1.9 V with res and cap low. S21 and",
-             "the loss are read at the calibrated code from the small-signal sweep of the same",
-             "corner and seed. The run folders are under build/carrier/.", ""]
+             f"Calibrations run: {len(runs)}, with lna_core as extracted from its layout and the",
+             "other blocks as schematics. tt is 27 C and 1.8 V, ss is -40 C and 1.7 V with res",
+             "and cap high, and ff is 85 C and 1.9 V with res and cap low. S21 and the loss are",
+             "read at the calibrated code from the small-signal sweep of the same corner and seed.",
+             "The run folders are under build/carrier/.", ""]
     body = []
     for item in runs:
         result = results.get(item.label)
         cells = [item.corner, "" if item.seed is None else str(item.seed), f"{item.carrier_dbm:g}", str(item.start)]
         if result is None:
-            cells += ["failed"] * 6
+            cells += ["failed"] * 7
         else:
             cells += [f"{result['code']} ({result['best_code']})", f"{result['s21_db']:.2f}",
                       f"{result['loss_db']:.2f}", f"{result['search_us']:.2f}", f"{result['power_mw']:.2f}",
-                      "; ".join(misses(item, result)) or "none"]
+                      str(result["tuned"]), "; ".join(misses(item, result)) or "none"]
         body.append(cells)
     lines += rst_table(["corner", "seed", "carrier (dBm)", "start", "code (best)", "S21 (dB)",
-                        "loss (dB)", "search (us)", "power (mW)", "misses"], body)
+                        "loss (dB)", "search (us)", "power (mW)", "tuned", "misses"], body)
     lines += ["", "Device voltage in steady state after done",
               "-----------------------------------------", "",
-              "Each row gives the largest magnitude of each terminal pair of one device, in volts,",
-              f"from {calibration.STRESS_SETTLE * 1e6:g} us after done to the end of the run. The limit is "
-              f"{PAIR_LIMIT_V:g} V on",
-              "gate-source, gate-drain and drain-source. Drain-bulk is given for the junction.", ""]
+              "Each row gives the worst voltage of each terminal pair of one device, in volts, from",
+              f"{calibration.STRESS_SETTLE * 1e6:g} us after done to "
+              f"{calibration.STRESS_TAIL * 1e6:g} us after it. Gate-source, gate-drain,",
+              f"drain-source and gate-bulk are magnitudes, held to {PAIR_LIMIT_V:g} V. Drain-bulk and",
+              "source-bulk are the junctions' largest reverse bias, held to "
+              f"{JUNCTION_LIMIT_V:g} V, and their largest",
+              "forward bias, which a negative value shows never came.", ""]
     body = []
     for item in runs:
         result = results.get(item.label)
         for device in calibration.STRESS_DEVICES:
             if result is None:
-                body.append([item.label, device] + ["failed"] * len(PAIRS))
+                body.append([item.label, device] + ["failed"] * (len(PAIRS) + 2))
                 continue
-            body.append([item.label, device] + [f"{result['stress'][device][pair]:.2f}" for pair in PAIRS])
-    lines += rst_table(["run", "device", "gate-source", "gate-drain", "drain-source", "drain-bulk"], body)
+            stress = result["stress"][device]
+            body.append([item.label, device] + [f"{stress[pair]:.2f}" for pair in PAIRS]
+                        + [f"{stress['db_forward']:.2f}", f"{stress['sb_forward']:.2f}"])
+    lines += rst_table(["run", "device", "gate-source", "gate-drain", "drain-source", "gate-bulk",
+                        "drain-bulk", "source-bulk", "drain-bulk forward", "source-bulk forward"], body)
     lines.append("")
     found = [f"- {item.label}: {', '.join(misses(item, results[item.label]))}"
              for item in runs if item.label in results and misses(item, results[item.label])]

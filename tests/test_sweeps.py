@@ -68,10 +68,12 @@ def stress_columns():
     tank = 1.8 + 0.5 * np.sin(2 * np.pi * 866e6 * time)
     tank[10] = 5.0     # before the window, so it must not count
     return {"time": time, "xdut.tank": tank, "xdut.vcas": np.full_like(time, 1.2),
-            "xdut.xcore.mid": np.full_like(time, 0.4)}
+            "xdut.xcore.mid": np.full_like(time, 0.4), "vdd": np.full_like(time, 1.8),
+            "xdut.det_reset": np.full_like(time, 0.3)}
 
 
-M2_ONLY = {"m2": ("xdut.tank", "xdut.vcas", "xdut.xcore.mid", "0")}
+M2_ONLY = {"m2": ("xdut.tank", "xdut.vcas", "xdut.xcore.mid", "0", "n")}
+PFET_ONLY = {"supply": ("xdut.tank", "xdut.det_reset", "vdd", "vdd", "p")}
 
 
 def test_terminal_stress_known_answer():
@@ -79,7 +81,25 @@ def test_terminal_stress_known_answer():
     assert stress["ds"] == pytest.approx(1.9, abs=0.01)
     assert stress["gd"] == pytest.approx(1.1, abs=0.01)
     assert stress["gs"] == pytest.approx(0.8, abs=1e-9)
+    assert stress["gb"] == pytest.approx(1.2, abs=1e-9)
     assert stress["db"] == pytest.approx(2.3, abs=0.01)
+    assert stress["db_forward"] == pytest.approx(-1.3, abs=0.01)
+    assert stress["sb"] == pytest.approx(0.4, abs=1e-9)
+    assert stress["sb_forward"] == pytest.approx(-0.4, abs=1e-9)
+
+
+def test_pfet_junctions_are_reversed_from_the_bulk():
+    stress = calibration.terminal_stress(stress_columns(), 0.5e-6, PFET_ONLY)["supply"]
+    assert stress["db"] == pytest.approx(0.5, abs=0.01)
+    assert stress["db_forward"] == pytest.approx(0.5, abs=0.01)
+    assert stress["sb"] == pytest.approx(0.0, abs=1e-9)
+    assert stress["gb"] == pytest.approx(1.5, abs=1e-9)
+
+
+def test_terminal_stress_refuses_an_unknown_polarity():
+    with pytest.raises(ValueError, match="polarity"):
+        calibration.terminal_stress(stress_columns(), 0.5e-6,
+                                    {"m2": ("xdut.tank", "xdut.vcas", "xdut.xcore.mid", "0", "x")})
 
 
 def test_terminal_stress_reads_only_the_window():
@@ -118,27 +138,38 @@ def test_named_columns_refuse_a_garbled_or_missing_file(tmp_path):
 
 
 # CARRIER
+def pairs(**values):
+    base = {"gs": 0.7, "gd": 1.1, "ds": 1.9, "gb": 1.0, "db": 2.3, "sb": 0.4,
+            "db_forward": -1.3, "sb_forward": -0.4}
+    return dict(base, **values)
+
+
 def test_worst_pair_in_both_orders():
-    assert carrier.worst_pair({"gs": 0.7, "gd": 1.9, "ds": 1.2, "db": 2.4}) == (1.9, "gd")
-    assert carrier.worst_pair({"gs": 1.9, "gd": 0.7, "ds": 1.2, "db": 2.4}) == (1.9, "gs")
+    assert carrier.worst_pair(pairs(gs=0.7, gd=1.9, ds=1.2, db=2.4)) == (1.9, "gd")
+    assert carrier.worst_pair(pairs(gs=1.9, gd=0.7, ds=1.2, db=2.4)) == (1.9, "gs")
+    assert carrier.worst_pair(pairs(gb=1.95, gs=0.2)) == (1.95, "gb")
+    junctions = calibration.JUNCTION_PAIRS
+    assert carrier.worst_pair(pairs(db=2.4, sb=0.3), junctions) == (2.4, "db")
+    assert carrier.worst_pair(pairs(db=0.3, sb=2.4), junctions) == (2.4, "sb")
 
 
 def test_carrier_misses_name_each_limit():
     run = carrier.Run("tt", -25, 0)
-    good = {"gs": 0.7, "gd": 1.1, "ds": 1.9, "db": 2.3}
+    good = pairs()
     result = {"loss_db": 0.1, "search_us": 3.0, "s21_db": 11.0, "power_mw": 3.8, "stress": {"m2": good}}
     assert carrier.misses(run, result) == []
     bad = dict(result, loss_db=0.6, search_us=4.2, s21_db=9.9, power_mw=6.1,
-               stress={"m2": dict(good, ds=2.05)})
+               stress={"m2": dict(good, ds=2.05), "bank_s3": pairs(sb=12.0)})
     found = carrier.misses(run, bad)
-    assert len(found) == 5
+    assert len(found) == 6
     assert "m2 ds 2.05 V" in found
+    assert "bank_s3 sb 12.00 V reverse" in found
 
 
 def test_drain_bulk_alone_is_not_a_miss():
     run = carrier.Run("ff", -20, 15)
     result = {"loss_db": 0.1, "search_us": 3.0, "s21_db": 11.0, "power_mw": 9.0,
-              "stress": {"m2": {"gs": 0.7, "gd": 1.1, "ds": 1.9, "db": 2.4}}}
+              "stress": {"m2": pairs(db=2.4)}}
     assert carrier.misses(run, result) == []
 
 
@@ -154,7 +185,9 @@ def test_runs_parse_and_refuse_garbage():
 
 def test_full_sweep_covers_levels_corners_and_seeds():
     runs = carrier.full_sweep()
-    assert len(runs) == 3 * 3 * 2 + 5 * 2
+    assert len(runs) == 3 * 5 * 2 + 2 * 2 * 5 * 2
     assert len({run.label for run in runs}) == len(runs)
     seeded = [run for run in runs if run.seed is not None]
-    assert {run.corner for run in seeded} == {"ss"} and {run.carrier_dbm for run in seeded} == {-30.0}
+    assert {run.corner for run in seeded} == {"ss", "ff"}
+    assert {run.carrier_dbm for run in seeded} == {-35.0, -15.0}
+    assert {run.carrier_dbm for run in runs if run.seed is None} == {-35.0, -30.0, -25.0, -20.0, -15.0}
