@@ -52,9 +52,9 @@ adac [g_cmp g_dr g_sb g_sa g_c3 g_c2 g_c1 g_c0 g_done g_tuned] [dcompare ddet_re
 .save v(xdut.xcore.xbank.n0) v(xdut.xcore.xbank.n1) v(xdut.xcore.xbank.n2) v(xdut.xcore.xbank.n3)
 .save v(xdut.xcore.xbank.g0) v(xdut.xcore.xbank.g1) v(xdut.xcore.xbank.g2) v(xdut.xcore.xbank.g3)
 .control
-* Stop 0.3 us after done; a search that never ends runs out at 6 us.
+* Stop 0.3 us after done; a search that never ends runs out at 6.5 us.
 stop when v(done) > 0.9
-tran 100p 6u 0 25p
+tran 100p 6.5u 0 25p
 let tdone = time[length(time)-1]
 let tend = tdone + 0.3e-6
 delete all

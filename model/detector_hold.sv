@@ -23,12 +23,17 @@ module detector_hold (
   real det_repeat_v;
   real det_reset_v;
   real det_acquire_min_s;
+  // A hold in the acquisition that follows a reset of more than two cycles reads this
+  // much high. Only the FSM bench sets it; the block fit leaves it at zero.
+  real det_first_v = 0.0;
 
   // STATE OF EACH CAP (0 is A, 1 is B)
   real     held [2];
   realtime held_at [2];
   real     kick_at_hold [2];
   realtime reset_fell = -1.0;   // ns; negative until det_reset first falls
+  realtime reset_rose = 0.0;
+  bit      after_long_reset = 1'b0;
   int      seed;
   int      errors = 0;
 
@@ -81,14 +86,19 @@ module detector_hold (
       $display("model: error: hold %s at %.1f ns comes %.1f ns after det_reset fell, under det_acquire_min_s",
                cap ? "B" : "A", $realtime, acquired);
     end
-    held[cap] = tracked() + (cap ? det_a_to_b_v : 0.0) + repeat_error();
+    held[cap] = tracked() + (cap ? det_a_to_b_v : 0.0) + repeat_error()
+              + ((det_reset === 1'b0 && after_long_reset) ? det_first_v : 0.0);
     held_at[cap] = $realtime;
     kick_at_hold[cap] = kick_on(cap);
     refresh();
   endtask
 
   // EVENTS
-  always @(negedge det_reset) reset_fell = $realtime;
+  always @(posedge det_reset) reset_rose = $realtime;
+  always @(negedge det_reset) begin
+    reset_fell = $realtime;
+    after_long_reset = ($realtime - reset_rose > 100.0);
+  end
   always @(negedge sample_a) hold(0);
   always @(negedge sample_b) hold(1);
   always @(amplitude, det_reset, sample_a, sample_b, kick_a, kick_b) refresh();

@@ -13,7 +13,8 @@ module fsm_tb;
   localparam real NO_CARRIER_V  = 0.6;        // held level with no carrier
   localparam real THRESHOLD_V   = 4.0e-3;     // reset level over NO_CARRIER_V, above the 2 mV offsets
   localparam real LOSS_LIMIT_DB = 0.5;
-  localparam int  CYCLE_LIMIT   = 71;         // 3.55 us from reset release
+  localparam real FIRST_HOLD_V  = 1.5e-3;     // first hold after the long reset, read high
+  localparam int  CYCLE_LIMIT   = 75;         // 3.75 us from reset release
   localparam int  WAIT_LIMIT    = 200;
   localparam real HOLD_LEAD_NS  = 20.0;
 
@@ -81,6 +82,7 @@ module fsm_tb;
     detector.det_repeat_v = 0.0;
     detector.det_reset_v = NO_CARRIER_V + THRESHOLD_V;
     detector.det_acquire_min_s = 50.0e-9;
+    detector.det_first_v = 0.0;
     decision.cmp_cm_low_v = 0.6;
     decision.cmp_cm_high_v = 1.2;
     decision.cmp_offset_low_v = offset_v;
@@ -196,6 +198,7 @@ module fsm_tb;
   // CASES
   real offsets [3] = '{0.0, 2.0e-3, -2.0e-3};
   real q_values [2] = '{3.0, 3.5};
+  int  far_starts [2] = '{0, 15};
 
   initial begin : cases_run
     string label;
@@ -246,6 +249,19 @@ module fsm_tb;
             label = $sformatf("bit 3 at 85%%, Q %.1f, best %0d, offset %.0f mV", q_values[i], best,
                               offsets[o] * 1e3);
             run_case(label, start);
+          end
+
+    // The first hold after the long reset reads high, which must not keep a far start.
+    foreach (offsets[o])
+      foreach (q_values[i])
+        for (int best = 2; best <= 13; best++)
+          foreach (far_starts[s]) begin
+            set_plant(q_values[i], best, 1.0);
+            set_errors(offsets[o]);
+            detector.det_first_v = FIRST_HOLD_V;
+            label = $sformatf("first hold high, Q %.1f, best %0d, offset %.0f mV", q_values[i], best,
+                              offsets[o] * 1e3);
+            run_case(label, far_starts[s]);
           end
 
     // No carrier: every code holds the no-carrier level, and tuned must stay low

@@ -13,6 +13,7 @@ from .spice import ROOT, SimulationError, read_wrdata, run_ngspice
 
 START_CODES = (0, 15)
 TAIL_LINE = "let tend = tdone + 0.3e-6"     # the deck's run length after done
+STOP_LINE = "tran 100p 6.5u 0 25p"
 TRAN_VECTORS = ["vdd", "rst_n", "done", "tuned", "i_vsup", "hold_a", "hold_b",
                 "code3", "code2", "code1", "code0", "detector"]
 FSM_IMAGE = ROOT / "build/rtl/tune_fsm.vvp"
@@ -100,6 +101,7 @@ def run_transient(start_code, folder, header_path, netlist_path, carrier_dbm=-25
     replace = {'"build/rtl/tune_fsm.vvp"': f'"{FSM_IMAGE}"'}
     if tail is not None:
         replace[TAIL_LINE] = f"let tend = tdone + {tail:.4g}"
+        replace[STOP_LINE] = f"tran 100p {6.2e-6 + tail:.4g} 0 25p"
     if not bank_is_hierarchical(netlist_path):
         replace[BANK_PROBE] = FLAT_BANK_PROBE
     deck.write_text(compose(ROOT / "benches/calibration.sp", header_path, netlist_path,

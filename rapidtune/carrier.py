@@ -24,10 +24,10 @@ SEARCH_LIMIT_US = 4.0
 S21_LIMIT_DB = 10.0
 POWER_LIMIT_MW = 6.0        # at tt
 PAIR_LIMIT_V = 1.98         # gate-source, gate-drain, drain-source and gate-bulk of a 1.8 V device
-# The kit states no reliability rating for the junctions of its 1.8 V devices. The
-# least junction breakdown (bvs) of their model cards, that of the 1.8 V NMOS, stands in.
-JUNCTION_LIMIT_V = 11.7
+JUNCTION_LIMIT_V = 5.0      # reverse bias of a junction, the kit's diode rating
+FORWARD_LIMIT_V = 0.3       # forward bias of a junction, the 1.8 V devices' body bias range
 PAIRS = calibration.OXIDE_PAIRS + calibration.JUNCTION_PAIRS
+FORWARD_PAIRS = ("db_forward", "sb_forward")
 
 MARKER = ".. The text below is written by rapidtune.carrier."
 
@@ -122,6 +122,8 @@ def misses(run, result):
         found.append(f"S21 {result['s21_db']:.2f} dB")
     if run.corner == "tt" and result["power_mw"] > POWER_LIMIT_MW:
         found.append(f"power {result['power_mw']:.2f} mW")
+    if result["tuned"] != 1:
+        found.append("tuned low")
     for device, stress in result["stress"].items():
         value, pair = worst_pair(stress)
         if value > PAIR_LIMIT_V:
@@ -129,6 +131,9 @@ def misses(run, result):
         value, pair = worst_pair(stress, calibration.JUNCTION_PAIRS)
         if value > JUNCTION_LIMIT_V:
             found.append(f"{device} {pair} {value:.2f} V reverse")
+        value, pair = worst_pair(stress, FORWARD_PAIRS)
+        if value > FORWARD_LIMIT_V:
+            found.append(f"{device} {pair[:2]} {value:.2f} V forward")
     return found
 
 
@@ -175,7 +180,8 @@ def write_doc(path, runs, results, failures, run):
               f"drain-source and gate-bulk are magnitudes, held to {PAIR_LIMIT_V:g} V. Drain-bulk and",
               "source-bulk are the junctions' largest reverse bias, held to "
               f"{JUNCTION_LIMIT_V:g} V, and their largest",
-              "forward bias, which a negative value shows never came.", ""]
+              f"forward bias, held to {FORWARD_LIMIT_V:g} V, where a negative value means the junction "
+              "was never forward biased.", ""]
     body = []
     for item in runs:
         result = results.get(item.label)

@@ -15,7 +15,7 @@ module tune_fsm (
   output logic       tuned        // with done: a carrier was seen and the code sits on a peak
 );
 
-  typedef enum logic [1:0] {MEASURE, CLIMB, STATUS, FINISHED} state_t;
+  typedef enum logic [2:0] {PRIME, MEASURE, CLIMB, STATUS, FINISHED} state_t;
 
   // RESET SYNCHRONISER
   logic [1:0] rst_sync;
@@ -114,7 +114,7 @@ module tune_fsm (
   // asynchronous reset of the control flops.
   always_ff @(posedge clk or negedge run) begin
     if (!run) begin
-      state     <= MEASURE;
+      state     <= PRIME;
       phase     <= 2'd0;
       best_is_a <= 1'b1;
       track_a   <= 1'b1;
@@ -125,19 +125,26 @@ module tune_fsm (
       tuned     <= 1'b0;
     end else begin
       case (state)
-        MEASURE, CLIMB: begin
+        // The prime step acquires the start code once and throws the value away. The
+        // measure's hold then follows one cycle of reset after an acquisition, as every
+        // later hold does, where a first hold after the long reset read up to 1.4 mV high.
+        PRIME, MEASURE, CLIMB: begin
           phase     <= phase + 2'd1;
           det_reset <= 1'b0;
           compare   <= (phase == 2'd2) && (state == CLIMB);
-          // Both caps take the start code's value in MEASURE, so that the comparator
-          // sees two held inputs at every decision, the first one included.
+          // A alone takes the start code's value in MEASURE, so that the detector drives
+          // one cap in every step. Two caps held the start 1 mV under a later hold of
+          // the same level. B keeps the prime step's value until it tracks the first
+          // new code.
           case (phase)
             2'd2: begin
               track_a <= 1'b0;
               track_b <= 1'b0;
             end
             2'd3: begin
-              if (state == MEASURE) begin
+              if (state == PRIME) begin
+                state <= MEASURE;
+              end else if (state == MEASURE) begin
                 best_is_a <= 1'b1;
                 state     <= CLIMB;
               end else begin
@@ -145,8 +152,8 @@ module tune_fsm (
                 if (side_over && (reversed || !other_side)) state <= STATUS;
               end
               det_reset <= 1'b1;
-              track_a   <= (state == CLIMB) && (new_wins ? best_is_a : !best_is_a);
-              track_b   <= (state == MEASURE) || (new_wins ? !best_is_a : best_is_a);
+              track_a   <= (state == PRIME) || ((state == CLIMB) && (new_wins ? best_is_a : !best_is_a));
+              track_b   <= (state == MEASURE) || ((state == CLIMB) && (new_wins ? !best_is_a : best_is_a));
             end
             default: ;
           endcase

@@ -36,8 +36,8 @@ def test_errors_of_1_mv_toward_the_new_sample(climb):
     assert climb["toward_new_1mv_failures"] == [0.0]
 
 
-def test_search_fits_70_cycles(climb):
-    assert climb["worst_cycles"] == [70.0]
+def test_search_fits_74_cycles(climb):
+    assert climb["worst_cycles"] == [74.0]
 
 
 @pytest.mark.xfail(strict=True, reason="listed miss: a one-signed 2 mV error toward each new "

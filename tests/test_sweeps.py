@@ -156,19 +156,23 @@ def test_worst_pair_in_both_orders():
 def test_carrier_misses_name_each_limit():
     run = carrier.Run("tt", -25, 0)
     good = pairs()
-    result = {"loss_db": 0.1, "search_us": 3.0, "s21_db": 11.0, "power_mw": 3.8, "stress": {"m2": good}}
+    result = {"loss_db": 0.1, "search_us": 3.0, "s21_db": 11.0, "power_mw": 3.8, "tuned": 1,
+              "stress": {"m2": good}}
     assert carrier.misses(run, result) == []
-    bad = dict(result, loss_db=0.6, search_us=4.2, s21_db=9.9, power_mw=6.1,
-               stress={"m2": dict(good, ds=2.05), "bank_s3": pairs(sb=12.0)})
+    bad = dict(result, loss_db=0.6, search_us=4.2, s21_db=9.9, power_mw=6.1, tuned=0,
+               stress={"m2": dict(good, ds=2.05), "bank_s3": pairs(sb=5.2),
+                       "bank_s0": pairs(db_forward=0.35)})
     found = carrier.misses(run, bad)
-    assert len(found) == 6
+    assert len(found) == 8
     assert "m2 ds 2.05 V" in found
-    assert "bank_s3 sb 12.00 V reverse" in found
+    assert "tuned low" in found
+    assert "bank_s3 sb 5.20 V reverse" in found
+    assert "bank_s0 db 0.35 V forward" in found
 
 
 def test_drain_bulk_alone_is_not_a_miss():
     run = carrier.Run("ff", -20, 15)
-    result = {"loss_db": 0.1, "search_us": 3.0, "s21_db": 11.0, "power_mw": 9.0,
+    result = {"loss_db": 0.1, "search_us": 3.0, "s21_db": 11.0, "power_mw": 9.0, "tuned": 1,
               "stress": {"m2": pairs(db=2.4)}}
     assert carrier.misses(run, result) == []
 

@@ -5,7 +5,7 @@ module fsm_climb_tb;
 
   localparam real SLOPE_MV_PER_DB = 8.0;   // least detector slope of the budget
   localparam real LOSS_LIMIT_DB   = 0.5;
-  localparam int  CYCLE_LIMIT     = 71;
+  localparam int  CYCLE_LIMIT     = 75;
 
   logic       clk = 1'b0;
   logic       rst_n = 1'b0;
