@@ -42,3 +42,41 @@ The stress read-out saves the bank's switch nodes as xdut.xcore.xbank.n0. Magic'
 netlist is flat and names the same net xbank_n0, so the first calibration run on the
 extracted core stopped with "no such vector". rapidtune.calibration now looks at the
 netlist it is given and renames the bank probes when the core is flat.
+
+First hold after the long reset
+-------------------------------
+
+Before the prime step, the FSM held the start code in the first acquisition after
+the long reset, with both caps on the detector, and every later code in an
+acquisition that followed one cycle of reset, with one cap. With no carrier (-100
+dBm, tt, start 15) the start code held 804.0 mV and the next codes 802.1 to 802.3 mV,
+so the start read about 1.8 mV high. At -35 dBm, where a code moves the held level
+by about 0.5 mV, the search kept its start code from both ends with done asserted
+(tt, loss 0.89 dB from start 0 and 2.99 dB from start 15). These runs used the
+detector and comparator of commit 5874a3f.
+
+- A prime step now acquires the start code once and discards the value, so that the
+  measure also follows one cycle of reset. The start code then held 801.1 mV, 1 mV
+  under the later holds of the same level, because both caps still loaded the
+  detector in the measure.
+- The measure now tracks on A alone, and B keeps the prime step's value until it
+  tracks the first new code. At -35 dBm the loss became 0.02 dB from start 0 and
+  0 dB from start 15 at tt, and 0 dB from start 15 at ss (search 3.68 us).
+
+The prime step costs four cycles, so the worst search is 74 cycles (3.7 us). The FSM
+bench has a group in which the first hold after a long reset reads 1.5 mV high, and
+the FSM without the prime step fails 8 of its 144 cases (loss up to 2.69 dB).
+
+Status with no carrier
+----------------------
+
+tuned compares the best held value with the detector's reset level, which the
+status step samples on the free cap. The model's bench puts the reset level 4 mV
+above the no-carrier level. In the circuit it sits far below it, because reset pulls
+det to the floor diode (578 mV at tt against 802 mV held with no carrier). With no
+carrier (-100 dBm, tt, start 15) the search ended at code 14 with tuned high. The
+fix belongs in peak_detector: a reset level, or a separate reference sampled in the
+status step, at the no-carrier level plus a margin above the worst comparator offset.
+The replica's source (shift) already sits at the follower's no-carrier level and is a
+natural base for it. Until then, tuned tells only that the final code is bracketed
+or at a bank end.

@@ -228,7 +228,14 @@ threshold over the 2 mV offsets, so the status step decides whether the best val
 rose above the no-carrier level by more than the threshold. The other half of tuned,
 a final code with a lower neighbour on each side or at a bank end, follows from the
 climb itself (a direction ends only on two codes below the best or at a bank end),
-so no case drives it low.
+so no case drives it low. Note that the circuit's reset level does not yet sit above
+its no-carrier level (doc/failures_calibration.rst, Status with no carrier), so this
+half of the status holds in the model alone.
+
+The bench also sets det_first_v, a level added to every hold in the acquisition that
+follows a reset of more than two cycles. It stands for the first hold after the long
+reset, which read up to 1.4 mV high in the detector bench. The block fit does not
+measure it and leaves it at zero.
 
 .. list-table::
    :header-rows: 1
@@ -247,6 +254,10 @@ so no case drives it low.
      - bit 3 at 85% of its weight, so the step from code 7 to 8 lowers the
        capacitance, Q 3 and 3.5, best codes 6 to 9, same offsets, every start
      - 384
+   * - First hold high
+     - det_first_v of 1.5 mV, Q 3 and 3.5, best codes 2 to 13, same offsets, starts 0
+       and 15
+     - 144
    * - No carrier
      - every code holds the no-carrier level, offsets 0, +2 and -2 mV, every start;
        tuned must read low and the loss is not judged
@@ -262,7 +273,7 @@ so no case drives it low.
        from 0
      - 48
 
-A case fails if done does not rise within 71 cycles (3.55 us) of reset release, if
+A case fails if done does not rise within 75 cycles (3.75 us) of reset release, if
 the loss is 0.5 dB or more, if tuned is not as expected (high in every case with a
 carrier), if a hold comes less than 50 ns after det_reset fell while the detector is
 out of reset, or if a cap is tracking or held less than 20 ns when compare rises. In
@@ -282,7 +293,7 @@ direction on its first failure instead of the second.
 Results
 -------
 
-The fsm rows come from the model with the bench's own parameters, on commit 45a87a3
+The fsm rows come from the model with the bench's own parameters, on commit 3ebb965
 with the plant above. The model rows come from the sign-off run of .ci/run on commit
 d15ec99 (clean clone, 23 December 2026) at tt, ss and ff, each at -40 and 85 C and 1.7 and
 1.9 V (12 points, parameters from block simulations on the extracted core, with the
@@ -294,10 +305,13 @@ comparator after its common-mode mend).
    * - Run
      - Result
    * - ``python -m rapidtune.fsm_bench``
-     - failures 0 of 2376 cases, worst loss 0.285 dB, longest search 70 cycles;
+     - failures 0 of 2520 cases, worst loss 0.285 dB, longest search 74 cycles;
        unknown_outputs 0 of 1456 samples
-   * - one_failure_stop applied to a copy, ``signoff sim signoff/rapidtune.toml fsm``
-     - failures 400; unknown_outputs 0
+   * - one_failure_stop applied to a copy
+     - failures 446; unknown_outputs 0
+   * - the FSM of commit 45a87a3, without the prime step
+     - failures 8, every one a first-hold case (start 15 kept at Q 3 with best codes 2
+       and 3, loss up to 2.69 dB)
    * - a copy whose tuned ignores the comparison with the reset level
      - failures 48, every one a no-carrier case
    * - fsm_tb with ``+low_q`` (the listed miss below)

@@ -25,7 +25,7 @@ S21_LIMIT_DB = 10.0
 POWER_LIMIT_MW = 6.0        # at tt
 PAIR_LIMIT_V = 1.98         # gate-source, gate-drain, drain-source and gate-bulk of a 1.8 V device
 JUNCTION_LIMIT_V = 5.0      # reverse bias of a junction, the kit's diode rating
-FORWARD_LIMIT_V = 0.3       # forward bias of a junction, the 1.8 V devices' body bias range
+FORWARD_LIMIT_V = {"n": 0.3, "p": 0.1}    # forward bias of a junction, from the body bias range
 PAIRS = calibration.OXIDE_PAIRS + calibration.JUNCTION_PAIRS
 FORWARD_PAIRS = ("db_forward", "sb_forward")
 
@@ -132,7 +132,7 @@ def misses(run, result):
         if value > JUNCTION_LIMIT_V:
             found.append(f"{device} {pair} {value:.2f} V reverse")
         value, pair = worst_pair(stress, FORWARD_PAIRS)
-        if value > FORWARD_LIMIT_V:
+        if value > FORWARD_LIMIT_V[calibration.STRESS_DEVICES[device][4]]:
             found.append(f"{device} {pair[:2]} {value:.2f} V forward")
     return found
 
@@ -180,8 +180,9 @@ def write_doc(path, runs, results, failures, run):
               f"drain-source and gate-bulk are magnitudes, held to {PAIR_LIMIT_V:g} V. Drain-bulk and",
               "source-bulk are the junctions' largest reverse bias, held to "
               f"{JUNCTION_LIMIT_V:g} V, and their largest",
-              f"forward bias, held to {FORWARD_LIMIT_V:g} V, where a negative value means the junction "
-              "was never forward biased.", ""]
+              f"forward bias, held to {FORWARD_LIMIT_V['n']:g} V on an NMOS and {FORWARD_LIMIT_V['p']:g} V on "
+              "a PMOS. A negative",
+              "forward bias means that the junction was never forward biased.", ""]
     body = []
     for item in runs:
         result = results.get(item.label)

@@ -161,9 +161,11 @@ def test_carrier_misses_name_each_limit():
     assert carrier.misses(run, result) == []
     bad = dict(result, loss_db=0.6, search_us=4.2, s21_db=9.9, power_mw=6.1, tuned=0,
                stress={"m2": dict(good, ds=2.05), "bank_s3": pairs(sb=5.2),
-                       "bank_s0": pairs(db_forward=0.35)})
+                       "bank_s0": pairs(db_forward=0.35), "det_supply": pairs(db_forward=0.15),
+                       "bank_s1": pairs(db_forward=0.25)})
     found = carrier.misses(run, bad)
-    assert len(found) == 8
+    assert len(found) == 9
+    assert "det_supply db 0.15 V forward" in found
     assert "m2 ds 2.05 V" in found
     assert "tuned low" in found
     assert "bank_s3 sb 5.20 V reverse" in found

@@ -23,8 +23,10 @@ loads, and the FSM is synthesisable SystemVerilog.
 | d_a_above_b | out | comparator decision, hold_a above hold_b, through a kit buffer |
 
 tune_fsm (rtl/tune_fsm.sv) has the ports clk (20 MHz), rst_n (synchronised inside),
-start_code[3:0], a_above_b, code[3:0], sample_a, sample_b, det_reset, compare and done. While
-rst_n is low it holds start_code on the bank, det_reset asserted and both hold caps tracking.
+start_code[3:0], a_above_b, code[3:0], sample_a, sample_b, det_reset, compare, done and tuned.
+While rst_n is low it holds start_code on the bank, det_reset asserted and both hold caps
+tracking. tuned rises with done when the best held value beat the detector's reset level and the
+final code has a lower neighbour on each side or is a bank end.
 
 ## Operating conditions
 
@@ -34,7 +36,7 @@ rst_n is low it holds start_code on the bank, det_reset asserted and both hold c
 | Temperature | -40 to 85 C |
 | Carrier at rf_in, for calibration | -30 to -20 dBm at 866 MHz, -25 dBm in CI |
 | Clock | 20 MHz |
-| Search | starts at reset release, done within 67 clock cycles (3.35 us) |
+| Search | starts at reset release, done within 74 clock cycles (3.7 us) |
 | Inductors | Ls 3.33 nH and Ld 11.7 nH with Q 8 in the IP's top level, Lg on the board |
 
 ## Characteristics
@@ -87,10 +89,11 @@ the simulation.
 
 ## Calibration
 
-At reset release the FSM measures the start code, climbs up (down from 15) one code per
-four-cycle step, ends a direction after two codes that fail to beat the held best, searches
-the other side of the start, and restores the best code. The worst case is 67 cycles
-(3.35 us). The plot shows both starts on the whole circuit at tt.
+At reset release the FSM acquires the start code once and discards the value, measures
+it, climbs up (down from 15) one code per four-cycle step, ends a direction after two codes
+that fail to beat the held best, searches the other side of the start, and restores the best
+code in a status step that compares the best value with the detector's reset level. The
+worst case is 74 cycles (3.7 us). The plot shows both starts on the whole circuit at tt.
 
 ![Calibration from start codes 0 and 15](plots/datasheet_calibration.png)
 
