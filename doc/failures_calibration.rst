@@ -80,3 +80,20 @@ status step, at the no-carrier level plus a margin above the worst comparator of
 The replica's source (shift) already sits at the follower's no-carrier level and is a
 natural base for it. Until then, tuned tells only that the final code is bracketed
 or at a bank end.
+
+Detector follower's gate-bulk at -15 dBm
+----------------------------------------
+
+The stress read-out of ``make carrier`` holds every oxide pair under 1.98 V at -35
+to -20 dBm, but at -15 dBm the detector follower's gate reaches 2.19 to 2.24 V
+above its bulk at tt, ss and ff and up to 2.30 V in the mismatch seeds (both starts,
+1 us after done). Its gate sits about
+1.6 V above ground, at the bias that keeps the follower on, and xcouple puts the
+whole tank swing on top of it, while the bulk is the substrate. Gate-source stays at
+1.58 to 1.73 V, because the source follows the peak. The worst figure at -20 dBm is
+1.92 V (ff).
+
+The fix belongs in peak_detector, which this work did not change. The follower can
+sit in its own p-well over deep n-well with the well tied to its source, which makes
+gate-bulk equal to gate-source, or its gate can see a fraction of the tank through a
+capacitive divider, at the cost of the slope that the -35 dBm carrier needs.
