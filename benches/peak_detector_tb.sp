@@ -1,12 +1,20 @@
 Peak detector testbench
 .include circuits/peak_detector.spice
 .include circuits/strongarm.spice
+.include circuits/bias_gen.spice
 
-* SUPPLIES AND BIAS
+* SUPPLIES
 vsupply vdd 0 {vdd}
 vdetector vdd_det 0 {vdd}
 vcomparator vdd_cmp 0 {vdd}
-ibias vdd ibias_det 20u
+
+* BIAS
+* bias_gen's detector current moves from about 13 uA at ss to 30 uA at ff, so the
+* margins below are read at the current the detector really gets. ibias stands in
+* for the core's mirror.
+xbias ibias vcas ibias_det vdd 0 bias_gen
+xcore_mirror ibias ibias 0 0 sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+vbias_det ibias_det ibias_det_in dc 0
 
 * STAND-IN TANK
 * The carrier runs at 866 MHz from vdd through 200 ohm. A step lasts 173.2 carrier
@@ -52,25 +60,34 @@ xbuf_sample_b sample_b_in 0 0 vdd vdd sample_b sky130_fd_sc_hd__buf_2
 xbuf_compare compare_in 0 0 vdd vdd compare sky130_fd_sc_hd__buf_2
 
 * DETECTOR, COMPARATOR AND LOAD
-xdet tank det_reset sample_a sample_b hold_a hold_b ibias_det ibias_cmp vdd_det 0 peak_detector
+xdet tank det_reset sample_a sample_b hold_a hold_b ibias_det_in ibias_cmp vdd_det 0 peak_detector
 xcmp hold_a hold_b compare decision ibias_cmp vdd_cmp 0 strongarm
 xload decision 0 0 vdd vdd decision_buf sky130_fd_sc_hd__buf_2
 cw_hold_a hold_a 0 10f
 cw_hold_b hold_b 0 10f
 cw_ibias_cmp ibias_cmp 0 20f
+cw_ibias_det ibias_det 0 20f
 
 .control
-save vdd hold_a hold_b decision_buf xdet.track xdet.gate xdet.det xdet.follower_drain vdetector#branch vcomparator#branch
+save vdd hold_a hold_b decision_buf xdet.track xdet.gate xdet.det xdet.follower_drain xdet.bias vdetector#branch
++ vcomparator#branch vbias_det#branch
++ @m.xdet.xcomparator_sink.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdet.xcomparator_sink.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdet.xreplica_sink.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdet.xreplica_sink.msky130_fd_pr__nfet_01v8_lvt[vdsat]
++ @m.xdet.xreplica_source.msky130_fd_pr__pfet_01v8[vds]
++ @m.xdet.xreplica_source.msky130_fd_pr__pfet_01v8[vdsat] @m.xdet.xfloor_source.msky130_fd_pr__pfet_01v8[vds] @m.xdet.xfloor_source.msky130_fd_pr__pfet_01v8[vdsat] @m.xdet.xsink.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdet.xsink.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 op
 let value = v(vdd)/2
 set threshold = "$&value"
 set steps = ( 1 2 3 4 5 6 7 8 9 10 11 )
 
-foreach amplitude 0.12 0.3 0.6
+* The 70 mV case is the tank's swing at a -35 dBm carrier.
+foreach amplitude 0.07 0.12 0.3 0.6
   alter vscale dc = $amplitude
   set case = nominal
   if $amplitude lt 0.2
     set case = small
+  end
+  if $amplitude lt 0.1
+    set case = weak
   end
   if $amplitude gt 0.4
     set case = large
@@ -189,10 +206,35 @@ foreach amplitude 0.12 0.3 0.6
   meas tran ds_max max follower_ds from=50n to=1600n
   meas tran gs_done max follower_gs from=2450n to=2600n
 
+  * BIAS HEADROOM
+  * The detector's sink is cut through each reset by design, so its margin is read
+  * from 25 ns after the reset to the end of each step.
+  let margin_comparator_sink = @m.xdet.xcomparator_sink.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdet.xcomparator_sink.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+  let margin_replica_sink = @m.xdet.xreplica_sink.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdet.xreplica_sink.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+  let margin_replica_source = @m.xdet.xreplica_source.msky130_fd_pr__pfet_01v8[vds] - @m.xdet.xreplica_source.msky130_fd_pr__pfet_01v8[vdsat]
+  let margin_floor_source = @m.xdet.xfloor_source.msky130_fd_pr__pfet_01v8[vds] - @m.xdet.xfloor_source.msky130_fd_pr__pfet_01v8[vdsat]
+  let margin_sink = @m.xdet.xsink.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdet.xsink.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+  meas tran low_comparator_sink min margin_comparator_sink from=50n to=2400n
+  meas tran low_replica_sink min margin_replica_sink from=50n to=2400n
+  meas tran low_replica_source min margin_replica_source from=50n to=2400n
+  meas tran low_floor_source min margin_floor_source from=50n to=2400n
+  let low_sink = 1
+  foreach k $steps
+    let t_start = $k*200e-9 + 75e-9
+    let t_stop = $k*200e-9 + 199e-9
+    meas tran sink_now min margin_sink from=$&t_start to=$&t_stop
+    if sink_now lt low_sink
+      let low_sink = sink_now
+    end
+  end
+  let headroom = v(vdd) - v(xdet.bias)
+  meas tran gate_headroom min headroom from=50n to=2400n
+
   * CURRENT
   meas tran detector_current avg i(vdetector) from=200n to=1000n
   meas tran comparator_current avg i(vcomparator) from=200n to=1000n
-  let current_ua = -1e6*(detector_current + comparator_current) + 20
+  meas tran bias_current avg i(vbias_det) from=200n to=1000n
+  let current_ua = 1e6*(bias_current - detector_current - comparator_current)
 
   echo "det_level_v_$case = $&level_v"
   echo "det_settle_mv_$case = $&settle_mv"
@@ -209,6 +251,12 @@ foreach amplitude 0.12 0.3 0.6
   echo "det_follower_vds_max_$case = $&ds_max"
   echo "det_follower_vgs_after_done_$case = $&gs_done"
   echo "det_current_ua_$case = $&current_ua"
+  echo "det_gate_headroom_v_$case = $&gate_headroom"
+  echo "det_margin_comparator_sink_v_$case = $&low_comparator_sink"
+  echo "det_margin_replica_sink_v_$case = $&low_replica_sink"
+  echo "det_margin_replica_source_v_$case = $&low_replica_source"
+  echo "det_margin_floor_source_v_$case = $&low_floor_source"
+  echo "det_margin_sink_v_$case = $&low_sink"
   destroy all
 end
 .endc

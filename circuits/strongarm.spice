@@ -1,38 +1,41 @@
 .subckt strongarm hold_a hold_b compare a_above_b ibias_cmp vdd vss
 
 * BIAS
-* The mirrors run at about 0.6 uA a square, which keeps their saturation voltage low
-* enough for 50 mV of margin on the tail at ss with 1.3 V held and on the sinks at
-* ss with 0.8 V held.
+* ibias_cmp moves from about 3 uA at ss to 8 uA at ff with bias_gen. The mirrors run
+* at about 0.3 to 0.8 uA a square, which keeps 50 mV of margin on the tail with
+* 1.3 V held and on the sinks with 0.8 V held at every corner.
 xbias_diode ibias_cmp ibias_cmp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xpre_tail pre_tail ibias_cmp vdd vdd sky130_fd_pr__pfet_01v8 w=192 l=2 ad=55.68 as=55.68 pd=384.58 ps=384.58
 xsink_source sink_bias ibias_cmp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xsink_diode sink_bias sink_bias vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xsink_a source_a sink_bias vss vss sky130_fd_pr__nfet_01v8 w=128 l=4 ad=37.12 as=37.12 pd=256.58 ps=256.58
-xsink_b source_b sink_bias vss vss sky130_fd_pr__nfet_01v8 w=128 l=4 ad=37.12 as=37.12 pd=256.58 ps=256.58
+xsink_a source_a sink_bias vss vss sky130_fd_pr__nfet_01v8 w=256 l=4 ad=74.24 as=74.24 pd=512.58 ps=512.58
+xsink_b source_b sink_bias vss vss sky130_fd_pr__nfet_01v8 w=256 l=4 ad=74.24 as=74.24 pd=512.58 ps=512.58
 
 * INPUT FOLLOWERS
 * Each hold cap drives only its own follower, whose current is fixed. A pair with
 * a shared tail straight on the caps let the level held on one cap shift the
 * other by several mV, most of all while the free cap sits at its reset level.
 * The followers are lvt, which keeps the sinks saturated at ss, -40 C with 0.8 V
-* held and the lvt pair below out of triode at ff with 0.8 V held. Their 40 uA
-* charges the pair's gates within a few ns after the free cap opens.
-xfollow_a vdd hold_a source_a vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xfollow_b vdd hold_b source_b vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* held and the lvt pair below out of triode at ff with 0.8 V held. They run 16
+* times ibias_cmp because the free cap's step from its reset level settles at the
+* pair's gates mostly through them.
+xfollow_a vdd hold_a source_a vss sky130_fd_pr__nfet_01v8_lvt w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
+xfollow_b vdd hold_b source_b vss sky130_fd_pr__nfet_01v8_lvt w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
 
 * PREAMPLIFIER
 * The pair is lvt because a 100/4 pfet_01v8 needs about 1.2 V from gate to
 * source at ss, -40 C, which left the tail 20 mV with 1.3 V held at 1.7 V.
-* The pair carries 30 uA a side into 24 kohm, so its outputs settle within 0.1 mV
-* in the 25 ns from the hold to compare. The MIM caps limit the noise bandwidth and
-* the latch's kick on pre_a and pre_b.
-xpre_a pre_a source_a pre_tail vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=4 ad=29 as=29 pd=200.58 ps=200.58
-xpre_b pre_b source_b pre_tail vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=4 ad=29 as=29 pd=200.58 ps=200.58
-xload_a pre_a vss vss sky130_fd_pr__res_high_po w=0.69 l=50
-xload_b pre_b vss vss sky130_fd_pr__res_high_po w=0.69 l=50
-xfilter_a pre_a vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xfilter_b pre_b vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+* Each side carries 6 times ibias_cmp into 16 kohm, so that the outputs settle within
+* 0.1 mV in the 25 ns from the hold to compare. The current rises about 2.7 times
+* from ss to ff, so the loads are kept low enough that the outputs stay near 0.7 V
+* at ff, where a 100/4 pair with 24 kohm was in triode with a gain of 1.1. The MIM
+* caps limit the noise bandwidth and the latch's kick on pre_a and pre_b.
+xpre_a pre_a source_a pre_tail vdd sky130_fd_pr__pfet_01v8_lvt w=200 l=4 ad=58 as=58 pd=400.58 ps=400.58
+xpre_b pre_b source_b pre_tail vdd sky130_fd_pr__pfet_01v8_lvt w=200 l=4 ad=58 as=58 pd=400.58 ps=400.58
+xload_a pre_a vss vss sky130_fd_pr__res_high_po w=0.69 l=33
+xload_b pre_b vss vss sky130_fd_pr__res_high_po w=0.69 l=33
+xfilter_a pre_a vss sky130_fd_pr__cap_mim_m3_1 w=5.8 l=5.8
+xfilter_b pre_b vss sky130_fd_pr__cap_mim_m3_1 w=5.8 l=5.8
 
 * CLOCK
 xclock_p compare_n compare vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

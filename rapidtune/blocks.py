@@ -5,10 +5,17 @@ import sys
 from concurrent.futures import ThreadPoolExecutor, as_completed
 from pathlib import Path
 
+import numpy as np
+
 from .corners import CELLS, CORNERS, compose, header, schematic_netlist
 from .spice import ROOT, SimulationError, parse_figures, run_ngspice
 
 CELL_INCLUDE = re.compile(r"^\.include\s+circuits/(\w+)\.spice\s*$", re.IGNORECASE)
+
+# Benches that write the calibration's sequence for sequence_figures
+SEQUENCE_BENCHES = {"strongarm_tb"}
+SEQUENCE_FILE = re.compile(r"^seq_(?P<level>[0-9.]+)_(?P<delta>-?\d+)_(?P<edge>\d+)\.txt$")
+EARLY_EDGE, SETTLED_EDGE = 200, 400
 
 
 def strip_cell_includes(deck_text):
@@ -20,6 +27,63 @@ def strip_cell_includes(deck_text):
             continue
         lines.append(line)
     return "\n".join(lines) + "\n"
+
+
+def read_columns(path):
+    """A wrdata file with one time column and named vectors, as a dict of arrays."""
+    lines = Path(path).read_text().splitlines()
+    if len(lines) < 3:
+        raise SimulationError(f"{path}: no data")
+    names = lines[0].split()
+    try:
+        data = np.array([[float(value) for value in line.split()] for line in lines[1:]])
+    except ValueError as exc:
+        raise SimulationError(f"{path}: {exc}") from exc
+    if data.ndim != 2 or data.shape[1] != len(names):
+        raise SimulationError(f"{path}: {len(names)} names against {data.shape[-1]} columns")
+    return {name: data[:, index] for index, name in enumerate(names)}
+
+
+def at_edge(columns, clock="v(compare)"):
+    """Every other column at the first rising crossing of half the clock's peak, by
+    linear interpolation."""
+    time, level = columns["time"], columns[clock]
+    threshold = level.max() / 2
+    above = np.nonzero((level[1:] >= threshold) & (level[:-1] < threshold))[0]
+    if level.max() <= 0 or not len(above):
+        raise SimulationError(f"{clock} never rises")
+    index = above[0]
+    share = (threshold - level[index]) / (level[index + 1] - level[index])
+    return {name: values[index] + share * (values[index + 1] - values[index])
+            for name, values in columns.items()}
+
+
+def sequence_figures(folder):
+    """The preamplifier's residual at the early compare edge from its difference at the
+    settled edge (mV at its outputs), and that residual referred to the holds (mV of
+    hold_a - hold_b) through the gain between the +delta and -delta cases of a level."""
+    runs = {}
+    for path in sorted(Path(folder).glob("seq_*.txt")):
+        match = SEQUENCE_FILE.match(path.name)
+        if not match:
+            raise SimulationError(f"{path.name}: not a sequence file")
+        key = (float(match["level"]), int(match["delta"]))
+        runs.setdefault(key, {})[int(match["edge"])] = at_edge(read_columns(path))
+    if not runs:
+        raise SimulationError(f"{folder}: no sequence files")
+    figures = {"cmp_seq_residual_mv": [], "cmp_seq_error_mv": []}
+    for (level, delta), edges in sorted(runs.items()):
+        if set(edges) != {EARLY_EDGE, SETTLED_EDGE} or (level, -delta) not in runs:
+            raise SimulationError(f"sequence case {level} V, {delta} mV is incomplete")
+        pair = runs[(level, -delta)]
+        if SETTLED_EDGE not in pair:
+            raise SimulationError(f"sequence case {level} V, {-delta} mV is incomplete")
+        settled, other = edges[SETTLED_EDGE], pair[SETTLED_EDGE]
+        gain = (settled["pre_diff"] - other["pre_diff"]) / (settled["hold_diff"] - other["hold_diff"])
+        residual = edges[EARLY_EDGE]["pre_diff"] - settled["pre_diff"]
+        figures["cmp_seq_residual_mv"].append(1e3 * residual)
+        figures["cmp_seq_error_mv"].append(1e3 * residual / gain)
+    return figures
 
 
 def run_bench(bench, folder, corner="tt", temp=27.0, vdd=1.8, res=None, cap=None, seed=None,
@@ -42,10 +106,14 @@ def run_bench(bench, folder, corner="tt", temp=27.0, vdd=1.8, res=None, cap=None
     stripped.write_text(strip_cell_includes(source.read_text()))
     deck = folder / f"{bench}.sp"
     deck.write_text(compose(stripped, header_path, netlist_path, params=params))
+    for stale in folder.glob("seq_*.txt"):
+        stale.unlink()
     log = run_ngspice(deck, folder)
     figures = parse_figures(log)
     if not figures:
         raise SimulationError(f"{bench}: ngspice printed no figures")
+    if bench in SEQUENCE_BENCHES:
+        figures.update(sequence_figures(folder))
     return figures
 
 
@@ -83,19 +151,82 @@ def run_note(command):
             "it for.")
 
 
-def rst_table(bench, runs):
-    """A list-table of one bench: a row a run, a column a figure (its range over the
-    bench's cases where it prints more than one)."""
-    names = []
-    for _, figures in runs:
-        names += [name for name in figures if name not in names]
-    lines = [f".. list-table:: {bench}", "   :header-rows: 1", "",
-             "   * - point"] + [f"     - {name}" for name in names]
-    for label, figures in runs:
-        lines.append(f"   * - {label}")
-        lines += [f"     - {figure_range(figures[name]) if name in figures else 'not printed'}"
-                  for name in names]
+# Tables of doc/blocks.rst: a title and its columns (heading, figure) for each bench.
+# A figure printed once for each carrier case carries the case as its suffix.
+CASES = ("weak", "small", "nominal", "large")
+TABLES = {
+    "peak_detector_tb": [
+        ("Detector, held values", [("Level (V)", "det_level_v"), ("Settling (mV)", "det_settle_mv"),
+                                   ("A to B (mV)", "det_a_to_b_mv"), ("Slope (mV/dB)", "det_slope_mv_db"),
+                                   ("Repeat (mV)", "det_repeat_mv")]),
+        ("Detector, kickback and droop", [("Kick common (mV)", "det_kick_common_mv"),
+                                          ("Kick differential (mV)", "det_kick_diff_mv"),
+                                          ("Kick residual (mV)", "det_kick_residual_mv"),
+                                          ("Droop (mV)", "det_droop_mv"),
+                                          ("2 dB decision right", "det_decision_ok")]),
+        ("Detector, follower voltages", [("Vgs max (V)", "det_follower_vgs_max"),
+                                         ("Vgd max (V)", "det_follower_vgd_max"),
+                                         ("Vds max (V)", "det_follower_vds_max"),
+                                         ("Vgs after done (V)", "det_follower_vgs_after_done")]),
+        ("Detector, bias", [("Current (uA)", "det_current_ua"),
+                            ("Gate under vdd (V)", "det_gate_headroom_v"),
+                            ("Comparator sink (V)", "det_margin_comparator_sink_v"),
+                            ("Replica sink (V)", "det_margin_replica_sink_v"),
+                            ("Replica source (V)", "det_margin_replica_source_v"),
+                            ("Floor source (V)", "det_margin_floor_source_v"),
+                            ("Sink (V)", "det_margin_sink_v")]),
+    ],
+    "strongarm_tb": [
+        ("Comparator, held inputs", [("Decision (ns)", "cmp_decide_ns"), ("Cases", "cmp_cases"),
+                                     ("Wrong", "cmp_wrong"), ("Offset (mV)", "cmp_offset_mv"),
+                                     ("Noise (uV rms)", "cmp_noise_uv"), ("Gain", "cmp_preamp_gain")]),
+        ("Comparator, kickback", [("Common (mV)", "cmp_kick_common_mv"),
+                                  ("Differential (mV)", "cmp_kick_diff_mv"),
+                                  ("Residual (mV)", "cmp_kick_residual_mv")]),
+        ("Comparator, calibration sequence", [("Residual at compare (mV)", "cmp_seq_residual_mv"),
+                                              ("Error at the holds (mV)", "cmp_seq_error_mv"),
+                                              ("Flips", "cmp_seq_flips")]),
+        ("Comparator, bias", [("Tail (V)", "cmp_margin_tail_v"),
+                              ("Sink source (V)", "cmp_margin_sink_source_v"),
+                              ("Sink A (V)", "cmp_margin_sink_a_v"),
+                              ("Sink B (V)", "cmp_margin_sink_b_v")]),
+    ],
+}
+
+
+def list_table(title, headings, rows):
+    lines = [f".. list-table:: {title}", "   :header-rows: 1", ""]
+    for row in [headings] + rows:
+        lines.append(f"   * - {row[0]}")
+        lines += [f"     - {cell}" for cell in row[1:]]
     return "\n".join(lines) + "\n"
+
+
+def rst_tables(bench, runs):
+    """The bench's tables, with a row for each run and carrier case and a column for
+    each figure (its range over the run's cases where it is printed more than once).
+    Figures that no table names go into a last table, one row for each figure."""
+    named = set()
+    tables = []
+    for title, columns in TABLES.get(bench, []):
+        cased = any(f"{name}_{case}" in figures for _, figures in runs
+                    for _, name in columns for case in CASES)
+        rows = []
+        for label, figures in runs:
+            for case in CASES if cased else [None]:
+                keys = [name if case is None else f"{name}_{case}" for _, name in columns]
+                named.update(keys)
+                if case is not None and not any(key in figures for key in keys):
+                    continue
+                cells = [figure_range(figures[key]) if key in figures else "not printed" for key in keys]
+                rows.append([label] + ([case] if cased else []) + cells)
+        headings = ["Point"] + (["Case"] if cased else []) + [heading for heading, _ in columns]
+        tables.append(list_table(title, headings, rows))
+    others = [(label, name, figures[name]) for label, figures in runs for name in figures if name not in named]
+    if others:
+        rows = [[label, name, figure_range(values)] for label, name, values in others]
+        tables.append(list_table(f"{bench}, other figures", ["Point", "Figure", "Value"], rows))
+    return tables
 
 
 def main(argv=None):
@@ -150,9 +281,9 @@ def main(argv=None):
     if failed:
         return 1
     if args.rst:
-        tables = [rst_table(bench, [(point[1], results[(bench, point[1])])
-                                    for point in points if point[0] == bench])
-                  for bench in args.benches]
+        tables = [table for bench in args.benches
+                  for table in rst_tables(bench, [(point[1], results[(bench, point[1])])
+                                                  for point in points if point[0] == bench])]
         command = "python -m rapidtune.blocks " + " ".join(argv if argv is not None else sys.argv[1:])
         title = "Block benches over corners and mismatch"
         Path(args.rst).write_text("\n".join([title, "=" * len(title), "", run_note(command), ""] + tables))
