@@ -218,7 +218,7 @@ foreach amplitude 0.07 0.12 0.3 0.6
   meas tran low_replica_sink min margin_replica_sink from=50n to=2400n
   meas tran low_replica_source min margin_replica_source from=50n to=2400n
   meas tran low_floor_source min margin_floor_source from=50n to=2400n
-  let low_sink = 1
+  let low_sink = 10
   foreach k $steps
     let t_start = $k*200e-9 + 75e-9
     let t_stop = $k*200e-9 + 199e-9

@@ -194,10 +194,10 @@ set wr_vecnames
 alter vsample_a pwl = [ 0 $supply 25n $supply 25.5n 0 ]
 alter vsample_b pwl = [ 0 $supply 175n $supply 175.5n 0 ]
 set flips = 0
-set margin_pre_tail = 1
-set margin_sink_source = 1
-set margin_sink_a = 1
-set margin_sink_b = 1
+set margin_pre_tail = 10
+set margin_sink_source = 10
+set margin_sink_a = 10
+set margin_sink_b = 10
 foreach cm_now $cm_low $cm_high
   let value = 0.5 - $cm_now
   alter vreset_depth dc = $&value

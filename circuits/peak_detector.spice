@@ -12,9 +12,9 @@ xreplica_source bias replica_mirror vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2
 * diode sets the detector's zero-carrier level. bias_gen's current rises by
 * about 2.3 times from ss to ff, so a shift of xshift alone put the follower's
 * gate 0.16 V under vdd at ff. The diode carries most of the shift and falls
-* as the current and temperature rise, which keeps the gate at least 0.18 V
-* under vdd and xreplica_source saturated at every corner. The cap on bias keeps
-* the carrier that comes back through xbias off the replica.
+* as the current and temperature rise, so the gate sits about 0.39 V under vdd at
+* ff and 0.19 V at ss, with xreplica_source saturated at every corner. The cap on
+* bias keeps the carrier that comes back through xbias off the replica.
 xreplica bias bias shift vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xshift shift shift_diode vss sky130_fd_pr__res_high_po w=0.35 l=45
 xshift_diode shift_diode shift_diode vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
