@@ -200,8 +200,9 @@ Final design
 ------------
 
 The tank drives the follower's gate through a 0.26 pF MIM, and the gate is
-biased through 30 kohm from a replica of the follower that sits on xshift. The
-detector's output therefore starts near 0.7 V with no carrier and rises with the
+biased through 30 kohm from a replica of the follower that sits on xshift over an
+lvt diode. The detector's output therefore starts near 0.75 V at ss and 0.9 V at ff
+with no carrier and rises with the
 carrier's peak, and no device has its gate on the tank. The follower (lvt,
 8/0.15) charges 0.5 pF against a 40 uA sink, a two-pole filter (3 kohm into
 1 pF, then 1.5 kohm) removes the ripple, and lvt transmission gates sample onto
@@ -209,20 +210,18 @@ carrier's peak, and no device has its gate on the tank. The follower (lvt,
 the filter and the track node are pulled to a diode floor. The detector also
 sinks the comparator's 5 uA bias.
 
-Each hold cap drives its own 80/1 lvt NMOS follower into a 16/4 sink of 10 uA.
-A 100/4 lvt PMOS pair with 145 kohm loads and a 50 fF MIM cap on each output
-amplifies the difference of the followers' outputs by 6.5 to 11 and feeds a
-PMOS StrongARM latch with 4/1 lvt inputs and the SR latch of before. The lvt
-devices keep the sinks, the pair and its tail saturated from 0.8 V held at ss,
--40 C, 1.7 V to 1.3 V held at ff, 85 C, 1.9 V, and at ss the gain is still 9
-with 0.6 V held (operating point). The MIM caps set the noise bandwidth and take
-up the latch's kick on the preamplifier's outputs. The comparator's bias
-currents are those of before.
+Each hold cap drives its own 80/1 lvt NMOS follower into a 256/4 sink that runs
+16 times ibias_cmp (about 5 uA at tt, 3 uA at ss and 8 uA at ff from bias_gen). A
+200/4 lvt PMOS pair on a tail of 12 times ibias_cmp, with 16 kohm loads and a 67 fF
+MIM cap on each output, amplifies the difference of the followers' outputs by 4.1 to
+5.0 and feeds a PMOS StrongARM latch with 4/1 lvt inputs and the SR latch of before.
+The MIM caps set the noise bandwidth and take up the latch's kick on the
+preamplifier's outputs.
 
-The figures below are from ``make blocks JOBS=2`` on commit 2489c42 (schematic,
-seeds 1 to 5 at each corner, 0.8, 1.05 and 1.3 V held). The detector bench's kick
-on the holds with the comparator attached is at most 0.38 mV common and
-0.23 mV differential.
+The figures below are from ``make blocks JOBS=3`` on commit cbf5919 (schematic,
+seeds 1 to 5 at each corner, bias from bias_gen), whose tables are doc/blocks.rst.
+The residual is the preamplifier's output difference at the FSM's compare edge less
+its settled value, and the error is that residual referred to the holds.
 
 .. list-table:: Comparator (strongarm_tb)
    :header-rows: 1
@@ -230,38 +229,40 @@ on the holds with the comparator attached is at most 0.38 mV common and
    * - Corner
      - Decision (ns)
      - Offset (mV)
-     - Kick common (mV)
-     - Kick differential (mV)
      - Noise (uV rms)
      - Gain
+     - Residual at compare (mV)
+     - Error at the holds (mV)
    * - tt, 27 C, 1.8 V
-     - 2.15 to 2.58
-     - -2.75 to 1.69
-     - 0.20 to 0.22
-     - 0.008 to 0.030
-     - 118 to 119
-     - 8.2 to 8.3
+     - 2.18 to 3.17
+     - -4.77 to 1.19
+     - 155 to 159
+     - 4.6 to 4.8
+     - -0.070 to 0.020
+     - -0.004 to 0.016
    * - ss, -40 C, 1.7 V
-     - 2.94 to 6.72
-     - -2.43 to 1.19
-     - 0.09 to 0.10
-     - 0.005 to 0.017
-     - 84 to 85
-     - 10.5 to 10.7
+     - 3.51 to 8.42
+     - -8.95 to 2.85
+     - 126 to 131
+     - 4.1 to 4.4
+     - -0.116 to 0.086
+     - -0.020 to 0.031
    * - ff, 85 C, 1.9 V
-     - 1.67 to 2.13
-     - -3.22 to 2.39
-     - 0.35 to 0.39
-     - 0.012 to 0.045
-     - 158 to 160
-     - 6.7 to 6.8
+     - 1.72 to 2.19
+     - -3.07 to 1.95
+     - 182 to 185
+     - 4.9 to 5.0
+     - -0.546 to 0.527
+     - -0.287 to 0.220
 
-Every seed now resolves at every common mode, and each seed's offset moves by
-less than 0.1 mV from 0.8 to 1.3 V held. The offset itself is set by mismatch of
-the lvt followers and pair, about 0.85 mV rms at the preamplifier in an operating
-point over seeds 1 to 5, so the seeds whose offset exceeds 1 mV (2 and 3 at ss,
-2, 3 and 5 at tt and ff) still decide 3 of the 6 cases on +-1 mV wrongly. That
-miss stands in signoff/pending under budget:comparator_ss.
+The preamplifier settles within 0.03 mV at the holds at tt and ss. At ff the two
+cases with 0.8 V held leave up to 0.29 mV, because the pair's gain there falls to
+about 1.8 as it nears triode with its outputs near 0.69 V. The detector never holds
+under 0.90 V at ff (its no-carrier level), and with 1.3 V held the error at ff is
+under 0.02 mV. Every decision on the sequence matches the settled one. The seeds
+with more than 1 mV of offset (three at tt and ff, four at ss) decide 3 of the 6
+cases on +-1 mV wrongly, and seeds 4 and 5 at ff one case with 0.8 V held. That miss
+stands in signoff/pending under budget:comparator_ss.
 
 .. list-table:: Ports
    :header-rows: 1
@@ -304,3 +305,139 @@ at ff, seed 1, 0.3 V on the comparator before its common-mode mend, showed where
 spread comes from: the first hold after the bench's opening reset read 1.43 mV above
 the later holds on A, which spread by 0.38 mV among themselves, and B's five holds
 spread by 0.17 mV.
+
+Preamplifier still settling at compare
+--------------------------------------
+
+The comparator of the first landing ran its pair at 5 uA a side into 145 kohm with
+50 fF on each output, a step response of about 21 ns. The FSM fires compare 25 ns
+after the free cap opens, and that cap has just stepped up from the reset level, so
+the preamplifier was still recovering when the latch fired. At tt, -25 dBm and start
+0 its difference was -5.2 mV at compare against about +10 mV settled, an error of
+about 2 mV at the holds toward the old sample (calibration, tt, waveform). The block
+bench held DC inputs and could not see it.
+
+strongarm_tb now replays the calibration's sequence. A samples its level and opens,
+B's track node falls to the reset level with det_reset, rises again with the
+detector's time constant, and B opens 25 ns before compare, as in the FSM. Every case
+(0.8 and 1.3 V held, +-1 and +-2 mV) runs once with compare at that edge and once
+200 ns later, and rapidtune.blocks reads the preamplifier's difference at both edges.
+The pair's current was raised six times and its loads cut by the same factor, which
+settled it within 0.07 mV at its outputs on the bench's fixed 5 uA bias
+(strongarm_tb, tt, ss and ff, no mismatch).
+
+Preamplifier in triode at ff on bias_gen's current
+--------------------------------------------------
+
+strongarm_tb fed the comparator from an ideal 5 uA, but bias_gen gives about 3 uA at
+ss and 8 uA at ff through the detector's mirror. With that current the fast pair of
+the previous section ran 48 uA a side into 24 kohm at ff, its outputs sat at 1.03 V,
+and with 0.8 V held its drain-source voltage was 0.10 V against a saturation voltage
+of 0.40 V (operating point, ff, 85 C, 1.9 V). The gain fell to 1.1 and the noise
+estimate rose to 392 uV. The bench now takes its current from bias_gen through a copy
+of the detector's mirror. The pair was widened to 200/4, which lowers its saturation
+voltage, and the loads were cut to 16 kohm, so the outputs stay near 0.69 V at ff.
+
+Noise against settling
+----------------------
+
+At a fixed current, a preamplifier that settles faster integrates more noise: the
+residual falls as exp(-t/RC), and the noise referred to the input goes as
+kT/(gm RC). Only more gm, in the followers and in the pair, improves both. The
+variants below were run on one case of the sequence (1.3 V held, +-2 mV), with the
+residual taken at the preamplifier's outputs, the worst of the two signs.
+
+.. list-table:: Preamplifier variants (trial copies of strongarm_tb)
+   :header-rows: 1
+
+   * - Variant
+     - Bias
+     - Residual at ss (mV)
+     - Residual at ff (mV)
+     - Noise at ff (uV rms)
+   * - 100/4 pair, 24 kohm, 50 fF, 40/1 followers
+     - fixed 5 uA
+     - 0.07
+     - 0.065
+     - 247
+   * - the same with 8 times the original pair current and 18 kohm
+     - fixed 5 uA
+     - not run
+     - 0.062
+     - 262
+   * - 80/1 followers at twice the current
+     - fixed 5 uA
+     - not run
+     - 0.013
+     - 244
+   * - 200/4 pair
+     - fixed 5 uA
+     - not run
+     - 1.20
+     - 183
+   * - 200/4 pair and 80/1 followers
+     - fixed 5 uA
+     - 0.25
+     - 0.15
+     - 180
+   * - 100/4 pair, 24 kohm, 50 fF, 40/1 followers
+     - bias_gen
+     - 0.11
+     - 0.17 (triode)
+     - 392
+   * - 200/4 pair, 16 kohm, 50 fF, 80/1 followers
+     - bias_gen
+     - 0.075
+     - 0.010
+     - 196
+   * - the same with 84 fF
+     - bias_gen
+     - 0.109
+     - 0.022
+     - 173
+   * - the same with 67 fF (kept)
+     - bias_gen
+     - 0.088
+     - 0.014
+     - 183
+
+The kept version costs current: the comparator draws about 0.23 mA at tt, against
+0.04 mA before. The followers alone take 16 times ibias_cmp each.
+
+Detector slope at 70 mV
+-----------------------
+
+At -35 dBm the tank swings about 70 mV. The detector bench's 70 mV case gives
+1.82 to 2.02 mV/dB at ff, 2.77 to 2.88 mV/dB at tt and 3.60 to 3.68 mV/dB at ss
+(``make blocks``, seeds 1 to 5). An ideal peak detector gives 8.08 mV/dB at that
+swing, because 70 mV times (10^(1/20) - 10^(-1/20))/2 is 8.08 mV, so the 8 mV/dB
+that a 2 mV decision error needs is out of reach of any unity-gain detector. The
+follower's bulk is at vss, so its source moves by only about 1/n of its gate, and at
+70 mV the carrier is only two to three times nVt, so the follower conducts over a
+large part of each cycle rather than at the peak. The slope is lowest at ff, where
+the follower runs at the highest current density.
+
+A follower four times as wide (32/0.15, with its replica 4/0.15), which puts it near
+weak inversion at ff, gave 1.92 against 1.94 mV/dB and doubled the repeatability at
+ff from 0.32 to 0.63 mV (trial copy of peak_detector_tb, ff, 85 C, 1.9 V, 70 and
+120 mV cases), so it was not kept. At these slopes a 0.25 dB resolution needs a
+decision error of at most 0.46 mV at ff, 0.69 mV at tt and 0.90 mV at ss, while the
+comparator's offset alone reaches about 2 mV in the worst seed. Either gain ahead of
+the follower or a comparator with its offset cancelled is needed, and both change
+the scheme.
+
+Offset raised by the low output level
+-------------------------------------
+
+The kept comparator has a larger worst offset than the version before it. On the
+same bench and sample (strongarm_tb, ss, -40 C, 1.7 V, seed 3, bias from bias_gen)
+the first landing's comparator gives -4.4 to -4.6 mV, the six-times-faster version
+with 24 kohm loads -3.1 to -3.3 mV, and the kept one -8.5 to -9.0 mV. The kept
+loads put the preamplifier's outputs near 0.3 V at ss, so the latch's lvt inputs
+run with about 1.4 V from gate to source and their mismatch is larger, and the
+preamplifier's gain there is only 4.1 to 4.4. Loads of 20 kohm (l=40) gave -5.3 to
+-5.6 mV at ss, but at ff with 0.8 V held they gave -5.8 mV and left 0.64 mV at the
+holds at compare (same seed). The output level follows bias_gen's current, which
+moves 2.7 times from ss to ff, so resistor loads cannot suit both ends. Loads or a
+common-mode loop that hold the outputs at a fixed level would remove the trade, and
+that changes the comparator's scheme.

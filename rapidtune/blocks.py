@@ -205,7 +205,8 @@ def list_table(title, headings, rows):
 def rst_tables(bench, runs):
     """The bench's tables, with a row for each run and carrier case and a column for
     each figure (its range over the run's cases where it is printed more than once).
-    Figures that no table names go into a last table, one row for each figure."""
+    Figures of the bench's own prefix that no table names go into a last table, one row
+    for each figure. ngspice also echoes every measure, and those lines are left out."""
     named = set()
     tables = []
     for title, columns in TABLES.get(bench, []):
@@ -222,7 +223,9 @@ def rst_tables(bench, runs):
                 rows.append([label] + ([case] if cased else []) + cells)
         headings = ["Point"] + (["Case"] if cased else []) + [heading for heading, _ in columns]
         tables.append(list_table(title, headings, rows))
-    others = [(label, name, figures[name]) for label, figures in runs for name in figures if name not in named]
+    prefixes = {name.split("_")[0] + "_" for _, columns in TABLES.get(bench, []) for _, name in columns}
+    others = [(label, name, figures[name]) for label, figures in runs for name in figures
+              if name not in named and (not prefixes or name.startswith(tuple(prefixes)))]
     if others:
         rows = [[label, name, figure_range(values)] for label, name, values in others]
         tables.append(list_table(f"{bench}, other figures", ["Point", "Figure", "Value"], rows))

@@ -40,10 +40,12 @@ def test_detector_table_has_a_row_for_each_case():
     assert rows[1].split("\n     - ")[1:3] == ["large", "1.2"]
 
 
-def test_unnamed_figure_is_kept():
-    tables = blocks.rst_tables("strongarm_tb", [("tt, seed 1", {"cmp_new_figure": [2.5]})])
+def test_unnamed_figure_is_kept_and_measure_echoes_dropped():
+    tables = blocks.rst_tables("strongarm_tb", [("tt, seed 1", {"cmp_new_figure": [2.5],
+                                                                "latched": [1.8]})])
     assert "strongarm_tb, other figures" in tables[-1]
     assert "- cmp_new_figure\n     - 2.5" in tables[-1]
+    assert "latched" not in "".join(tables)
 
 
 def write_sequence(folder, level, delta, edge, pre_at_edge, hold, slope=0.0):
