@@ -1,9 +1,9 @@
 .subckt strongarm hold_a hold_b compare a_above_b ibias_cmp vdd vss
 
 * BIAS
-* ibias_cmp moves from about 3 uA at ss to 8 uA at ff with bias_gen. The mirrors run
-* at about 0.3 to 0.8 uA a square, which keeps 50 mV of margin on the tail with
-* 1.3 V held and on the sinks with 0.8 V held at every corner.
+* ibias_cmp moves from about 3 uA at ss to 8 uA at ff with bias_gen. The long
+* mirrors keep at least 50 mV of margin on the tail with 1.3 V held and on the sinks
+* with 0.8 V held at every corner.
 xbias_diode ibias_cmp ibias_cmp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xpre_tail pre_tail ibias_cmp vdd vdd sky130_fd_pr__pfet_01v8 w=192 l=2 ad=55.68 as=55.68 pd=384.58 ps=384.58
 xsink_source sink_bias ibias_cmp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
