@@ -441,3 +441,18 @@ holds at compare (same seed). The output level follows bias_gen's current, which
 moves 2.7 times from ss to ff, so resistor loads cannot suit both ends. Loads or a
 common-mode loop that hold the outputs at a fixed level would remove the trade, and
 that changes the comparator's scheme.
+
+Calibration at ff stops at its start code
+-----------------------------------------
+
+With the kept comparator the calibration bench holds at tt (loss at most 0.018 dB,
+4.03 mW) and ss (loss 0 dB, 2.61 mW), but at ff, 85 C, 1.9 V the search from start 15
+stops at code 15 against a best code of 8 (loss 1.10 dB, S21 10.06 dB), and the
+power is 6.39 mW against 6 mW (``signoff sim signoff/rapidtune.toml calibration
+--corner ff --samples 0`` on commit 086abc8). The comparator draws about 0.37 mA at
+ff, where bias_gen's current is highest. Far from resonance the held level at ff is
+near the 0.90 V no-carrier level, where the preamplifier's gain and settling are at
+their worst (Offset raised by the low output level), so the first decisions from
+start 15 are the likely cause. This comparator therefore fails two locked rows at ff
+and must not replace the landed one until its output level no longer follows
+bias_gen's current.
