@@ -327,3 +327,125 @@ on the extracted core. Items M1 to M9 are the faults that the review showed.
      - The reset test makes start_code known before its first sample; the model's clock
        rises at 25 ns, 75 ns and so on.
      - fsm bench (unknown_outputs), model harness.
+
+Review of the drawn core and of the plan for it
+-----------------------------------------------
+
+The third landing was reviewed with its waveforms, mismatch seeds at ss and ff, and
+signoff's own RC extraction of the drawing (cases 17 to 26). The plan for the RF-grade
+core, the wider carrier range, the status output and the high-linearity mode was then
+reviewed by a fresh reviewer (cases 27 to 31).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 9 29 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 17
+     - M1's 40 fingers hung on a thin strap fed from one end, about 500 ohm effective,
+       which no capacitance-only netlist sees (S21 -0.83 dB at tt on the RC extraction).
+     - fatal
+     - Redrawn: 80 fingers of 2.5 um, each contacted by its own cut block, a metal 4
+       gate bus from Cin along the whole strap (3.7 ohm with the fingers' own poly, about
+       0.9 ohm of feed). The core is signed off on the RC extraction.
+     - core_s21 and core_s21_budget in signoff/lna_core.toml; fault m1_gate_end_fed;
+       doc/layout.rst.
+   * - 18
+     - C2 and the bank switches returned to vss through single vias and long thin rails.
+     - serious
+     - Via rows round every bottom plate, a 4 um metal 3 and 4 switch strap into C2's
+       plate, a bridged metal 3 dummy ring for Cb and Cf, vss pins on three edges.
+     - Returns table in doc/layout.rst; core_s21 on the RC extraction.
+   * - 19
+     - Magic counts the metal 4 to metal 3 overlap under every capm on top of the MIM.
+     - serious
+     - Confirmed from the tech file and the extraction. The corrected netlist is the own
+       check; the tank is not yet re-centred on it.
+     - ``make mim-check`` (doc/layout.rst); mim:overlap and mim:tank_centre in
+       signoff/pending.
+   * - 20
+     - The comparator fired before its preamplifier settled, about 2 mV against every
+       new sample.
+     - serious
+     - Preamplifier and followers at four to six times the current (commit 5874a3f).
+       The residual at compare is under 0.1 mV at tt but not at ss and ff.
+     - strongarm_tb on the calibration's hold sequence (``make blocks``,
+       doc/blocks.rst); budget:preamp_settling; tests/test_fsm_climb.py.
+   * - 21
+     - The loop ended far from the best code below -30 dBm with done asserted.
+     - serious
+     - The first hold after the long reset is thrown away and the search measures on
+       hold cap A; the status output tuned.
+     - ``make carrier`` over -35 to -15 dBm (doc/carrier.rst); cal_loss_35, cal_s21_35
+       and cal_tuned in CI; carrier:-35dbm_mismatch in signoff/pending.
+   * - 22
+     - Gate-bulk and source-bulk were never read, and the read-out window was not steady
+       state.
+     - serious
+     - Every pair of every 1.8 V device on or coupled to the tank, read at least 1 us after
+       done.
+     - The stress table of ``make carrier``; budget:stress_follower_gate_bulk.
+   * - 23
+     - The detector's bias source was out of saturation at ff and the comparator's
+       sinks had 20 mV of margin at ss.
+     - serious
+     - Gate shift over an lvt diode; margins printed by the block benches.
+     - peak_detector_tb and strongarm_tb margins (doc/blocks.rst).
+   * - 24
+     - Ports inside the cell, a 384 by 95 um strip, M3 apart from M1 without dummies,
+       an open ring.
+     - serious
+     - Three-column floor plan, 202 by 113 um, ports on the edges, M3 in M1's row with
+       dummies, a closed ring.
+     - doc/layout.rst and its plot; LVS and DRC in signoff/lna_core.toml.
+   * - 25
+     - make bench failed on a fresh clone, no pending list in CI, bridge levels fixed at
+       1.8 V, power_mw counted the bench's clock, K alone, a stale bias_gen bench, a wide
+       blocks table.
+     - minor
+     - Each mended; mu is printed beside K; the bias_gen bench is removed.
+     - ``make check`` prints signoff/pending; the sparam bench's mu row; doc/blocks.rst.
+   * - 26
+     - The only layout fault was one that LVS catches.
+     - minor
+     - A fault that feeds M1's gate along the li1 strap from one end, clean in DRC and
+       LVS.
+     - m1_gate_end_fed in signoff/lna_core.toml (core_s21 on the RC extraction).
+   * - 27
+     - A 5 ohm gate feed costs 0.37 dB, and the unmerged RC netlist costs about 290 CPU s
+       a transient.
+     - serious
+     - Gate feed about 0.9 ohm; the whole circuit runs the reduced netlist with lumped
+       resistances, checked against the RC netlist in the core's configuration.
+     - core_reduced bench and its rows (lna_core:spec:reduced_s21 listed, 0.14 dB at tt).
+       The crossings were not rerun on the reduced netlist in this change.
+   * - 28
+     - M2's drain-bulk cannot meet 1.98 V at -15 dBm in this architecture.
+     - fatal as written
+     - Oxide pairs at 1.98 V; drain-bulk and source-bulk held to the kit's junction
+       rating.
+     - The stress table of ``make carrier``.
+   * - 29
+     - At -35 dBm the detector's 2 to 4 mV/dB gives 0.5 to 0.95 dB of resolution.
+     - serious
+     - Not met: the detector gives 1.8 to 3.7 mV/dB at 70 mV, and an ideal peak detector
+       gives only 8.1 mV/dB there, so the decision error must fall under 1 mV. A
+       comparator with a fixed output level and stored offset is proposed, not built.
+     - peak_detector_tb 70 mV case; budget:resolution_35dbm.
+   * - 30
+     - A status that says only "a rise was seen" reads wrong at ss, near the best code
+       and with no carrier.
+     - serious
+     - tuned compares the best held value with the detector's reset level and requires
+       a bracketed code or a bank end. The reset level sits 0.22 V under the no-carrier
+       level, so with no carrier tuned still reads high.
+     - FSM bench cases with no carrier and near the best code; budget:status_no_carrier.
+   * - 31
+     - The high-linearity mode with the board's Lg and the kept tap.
+     - fatal for two circuits
+     - Not built; the mode is the next piece of work.
+     - None yet.

@@ -11,271 +11,263 @@ script and the PNG are committed.
 
 .. figure:: plots/lna_core_layout.png
 
-   The drawn lna_core as written by ``make layout`` (drawing, not a
-   simulation). Metal 4 is ochre, metal 3 cyan, MIM top plates dark brown,
+   The drawn lna_core as written by ``make layout`` at commit 6d8f0a8 (drawing,
+   not a simulation). Metal 4 is ochre, metal 3 cyan, MIM top plates dark brown,
    res_high_po bodies pink.
 
 Floor plan
 ----------
 
-The cell is 384.0 um by 95.2 um. From left to right:
+The cell is 202.3 um by 113.2 um (22,895 um2, aspect 1.79). It has three
+columns:
 
-- A column with Cb (vcas) under Cf (ibias). Their bottom plates are one metal 3
-  shape on vss.
-- Cin with Ce to its right, under the transistors. The gate taps of M1 and Rg
-  come down to metal 4 stubs on Cin's top plate, and a metal 4 bridge joins Ce's
-  top plate.
-- Rg, upright, left of M3. Its upper head is on the ibias column beside M3.
-- M3 and M1 in one row, with M2 stacked on M1 so that M1's drain bar is M2's
-  source bar (the mid node is that one metal 1 bar). A substrate tap strip runs
-  under the row, up the right side and over M2.
-- Rd, then Cfix, C1 and C2 hanging from the tank band. C1's bottom plate
-  reaches C2's top plate through a metal 3 tab and via3.
-- The bank: a 6 by 6 array of unit MIMs with its bit buses, switches and gate
-  lines underneath, and the bank resistors standing to the right of the array.
-- The off-node bias of the bank: its divider stands in the resistor field, and
-  its 1 pF decoupling MIM to the right of the field, with the top plate brought
-  down to the off_bias channel and the bottom plate to the vss rail.
+- Left: Cin at the bottom with rf_in on the left edge, Cf (ibias) and Cb (vcas)
+  above it. Cf and Cb share their bottom plates, and each has a vss pin on the
+  left edge. ibias and vcas enter on metal 2 on the left edge in the gaps
+  between the MIMs.
+- Middle: M3 and M1 in one row at the bottom, M2 above M1, the tank bus, the
+  bank switches and their lines, the 6 by 6 bank array and Rd above it with
+  the vdd pin on the top edge. Ce stands right of M1 beside the src drop to the
+  bottom edge.
+- Right: C2 at the bottom with the bank's resistor field under its plate and
+  the code pins on the bottom edge, C1 above it with the tank pin on the right
+  edge, the off-bias capacitor beside C1, and rf_out, vss and vdd pins on the
+  right edge.
 
-tank runs on a 3 um metal 4 band from M2's drain bar over Rd's tank heads and
-the tops of Cfix and C1 to a spine into the bank's top plate sheet. vss is a
-metal 1 rail along the bottom edge. Every vss piece reaches it in metal, and
-the core has no second ground. There is no n-well in the core, so it holds
-substrate taps only.
+A closed substrate tap ring runs round the cell and is returned to C2's
+bottom plate by its own via stack. The core has one ground, vss, and no n-well.
 
 Devices
 -------
-
-Each device kind has one drawing class, placed as a subcell.
 
 .. list-table::
    :header-rows: 1
 
    * - Kind
      - Drawn as
-   * - nfet_01v8, nfet_01v8_lvt
-     - One row of w/nf fingers with 0.33 um source and drain stripes, each
-       carrying a licon column, li and a metal 1 strip. A poly strap with
-       licons under NPC runs along one side. The stripes that cross the strap
-       end on the far bar, the others on the near bar. LVTN covers the lvt
-       devices.
+   * - M1, M2, M3 (RfNfet)
+     - One row of 2.5 um fingers between 0.33 um source and drain stripes.
+       Each stripe carries a licon column, li, metal 1 and via1 to one of two
+       metal 2 bars over the diffusion, sources on the low bar and drains on
+       the high bar. Each finger's poly is contacted in a strap beyond the
+       diffusion by its own block of licons, mcons and via1. M1 and M3 have a
+       dummy finger at each end tied to the outer source stripe.
+   * - bank switches (Nfet)
+     - The earlier single-row drawing, with their sources dropped to a metal 3
+       strap.
    * - cap_mim_m3_1
-     - capm of w by l over a metal 3 bottom plate with a 0.6 um rim, via3 on a
-       0.8 um pitch and a metal 4 top plate. The top plate is the first pin of
-       the instance.
+     - capm over a metal 3 bottom plate with a 0.6 um rim, via3 on a 0.8 um
+       pitch and a metal 4 top plate. The top plate is the first pin.
    * - res_high_po
-     - Poly of width w with the POLYRES body, 2.16 um heads with 0.19 by 2 um
-       licon slots, and RPM, PSDM and NPC over the whole cell. Each bank
-       resistor is split into an even number of equal segments of at most
-       50 um in series, joined head to head on metal 1, so both ends come out
-       at the bottom.
+     - Poly with the POLYRES body, 2.16 um heads with licon slots, RPM, PSDM
+       and NPC over the cell, split into segments joined head to head on
+       metal 1.
+
+Every array of cuts is drawn in blocks of at most 3 by 3 cuts with one cut left
+out between blocks. Magic reads touching cuts as one contact, and its
+resistance extraction joins the two layers at a single point of that contact.
+An unbroken row of licons along M1's strap therefore extracted as a feed from
+the strap's middle (70.9 ohm effective), and the blocks brought it to 4.7 ohm
+on the same 40-finger drawing. The S/D stripes keep unbroken columns, because
+each stripe is one device terminal in the extraction anyway.
 
 Matching
 --------
 
-- M3 stands beside M1 in the same row, 2.5 um away, with the same 5 um
-  fingers, the same L, the same orientation and its gate strap on the same
-  side. Both sit on the same tap strip.
-- M2 has M1's finger width and sits directly on M1, which keeps the cascode
-  node short.
+- M3 stands in M1's row with the same 2.5 um fingers, the same L and the same
+  orientation, with dummies at both ends of each and a tap column between them.
+- M2 sits on M1 with the same finger width, and M1's drain bar joins M2's
+  source bar on metal 2.
 - The 15 bank units share one array. The inner 4 by 4 block is placed common
   centroid, with bit 3 on the edges, bit 2 on the corners and bits 1 and 0
-  around the centre. One of the four centre positions is a dummy with both
-  plates on tank.
-  A ring of 20 dummies with both plates on vss surrounds the block, so every
-  unit has the same neighbours. All unit top plates lie under one metal 4
-  sheet, and each bottom plate drops through via2 onto its bit's metal 2
-  track in its column.
-- The four Rd resistors stand side by side in one implant, all the same way up.
+  round the centre, whose fourth place is a dummy with both plates on tank. A
+  ring of dummies with both plates on vss surrounds the block. One ring place
+  facing C1 is left as a bare metal 3 plate, so that the tank bridge can pass
+  at a unit's height.
+- The four Rd resistors stand side by side in one implant.
 
-.. list-table:: Bank placement, inner block (row 1 at the bottom)
-   :header-rows: 0
+Feeds and returns
+-----------------
 
-   * - row 4
-     - bit 2
-     - bit 3
-     - bit 3
-     - bit 2
-   * - row 3
-     - bit 3
-     - bit 1
-     - dummy (tank)
-     - bit 3
-   * - row 2
-     - bit 3
-     - bit 0
-     - bit 1
-     - bit 3
-   * - row 1
-     - bit 2
-     - bit 3
-     - bit 3
-     - bit 2
+The hand estimates below were read from the drawing with the sheet resistances
+and contact resistances of Magic's sky130A tech (li1 12.8 ohm/sq, poly 48, metal 1
+and 2 0.125, metal 3 and 4 0.047, a poly licon 152 ohm, a diffusion licon 185 ohm,
+via2 and via3 3.4 ohm). A sheet fed from one end that feeds taps spread evenly
+along it counts a third of its end-to-end resistance. The extracted figures are
+the effective resistances that layout/reduce.py computes on signoff's RC
+extraction (``make extract``, drawing of commit 6d8f0a8): the feed node is
+grounded and every terminal draws the same share of the current. Magic lumps
+each finger's gate at its middle, which counts the poly of a single-sided finger
+as Rsh W/(2L) where a distributed gate gives Rsh W/(3L).
 
-Ports
------
-
-Every port is labelled in the top cell on the metal given below.
-
-.. list-table::
+.. list-table:: Feeds and returns, ohm
    :header-rows: 1
 
-   * - Port
-     - Layer
-     - Place
-   * - rf_in
-     - metal 3
-     - left rim of Cin
-   * - rf_out
-     - metal 3
-     - tab on the right rim of C1
-   * - tank
-     - metal 4
-     - tank band above M2
-   * - src
-     - metal 1
-     - M1 source bar
-   * - ibias
-     - metal 1
-     - M3 drain bar
-   * - vcas
-     - metal 2
-     - vcas route beside Cb
-   * - code3 to code0
-     - metal 1
-     - first head of each bank gate resistor
-   * - vdd
-     - metal 1
-     - joined heads of Rd
-   * - vss
-     - metal 1
-     - left end of the bottom rail
+   * - Path
+     - Drawn as
+     - Hand estimate
+     - RC extraction
+     - Limit
+   * - Cin's top plate to M1's gates
+     - metal 4 bus 3 um by 70 um fed from Cin, a via stack and a licon block
+       (4 cuts) on every finger
+     - 0.4 bus, 0.5 contacts, 1.5 finger poly
+     - 3.71 in all, of which 2.8 is the fingers' own poly as Magic lumps it
+       and about 0.9 the feed
+     - 1 (feed)
+   * - Cb's top plate to M2's gates
+     - metal 3 riser 1 um by 65 um, metal 4 across Rg's drop, straps on both
+       ends of every finger
+     - 3.4 wiring, 1.7 finger poly
+     - 10.3 (18.3 from the vcas pin)
+     - 20
+   * - Cf's top plate to M3's gates
+     - metal 2 riser 0.6 um by 35 um, one-sided strap
+     - 7 wiring, 15 finger poly, 5 contacts
+     - 39.5
+     - 50
+   * - M1's sources to the src pin
+     - metal 3 and 4 sheet 2.5 um by 70 um over the row, drop 3 um wide
+     - 0.2 sheet, 0.65 diffusion contacts
+     - 1.18 with the contacts
+     - 0.5 (wiring)
+   * - C2's bottom plate to vss
+     - the plate carries the vss pins on the right and bottom edges
+     - 0.02
+     - 0.04
+     - 0.5
+   * - Cfix's bottom plate to vss
+     - metal 3 tab to the switch strap, then into C2's plate
+     - 0.26
+     - 0.21
+     - 0.5
+   * - Cb and Cf to vss
+     - their own left-edge pins, 4 um metal 3 each
+     - 0.01 to their pins, 0.75 to the pin at C2 through the ring and the
+       off-bias capacitor's plate
+     - 0.75 and 0.80 to the pin at C2, the one node that the RC netlist gives
+       the port
+     - 0.5
+   * - bank switch sources to vss
+     - via stacks into a 4 um metal 3 strap doubled on metal 4
+     - 0.3 wiring, about 1 for the switches' diffusion contacts
+     - 1.34 with the contacts
+     - 0.5 (wiring)
+   * - tank pin to the bank's units
+     - C1's plate, a unit-tall metal 4 bridge (8.75 um by 80 um) with metal 3
+       under half of it, the sheet over the units
+     - 0.45
+     - 1.17
+     -
+   * - tank pin to C1, C1 to C2
+     - C1's own plate; a 14 um tab with a via3 array onto C2's top plate
+     - 0.05; 0.05
+     - 0.05; 0.14
+     -
+
+The limits are those of the issue that asked for the redraw. The RC netlist
+ties each port to one point of its net: for vss that is the label by C2, so the
+extracted figures for Cb and Cf run to that pin, while their own pins are beside
+them. The source and switch figures include the diffusion contacts, which the
+stripes' width fixes. Without them the wiring is within its limit by hand.
+
+The RF returns have little inductance against the lumped parts. A strip of
+length l and width w has about 0.2 l (ln(2l/w) + 0.5) nH with l in mm: the src
+drop and sheet about 20 pH against Ls of 3.33 nH, the gate bus about 60 pH
+against 44 nH of Lg, the tank bridge about 55 pH against Ld of 11.7 nH (0.5%),
+and the switch strap about 55 pH, 0.3 ohm of reactance at 866 MHz in series with
+a bit's switch.
 
 Netlist for simulation
 ----------------------
 
-Magic extracts one device for every gate stripe, 164 of them in the seven
-transistors, and a calibration transient on that netlist took about 290 CPU s
-against about 100 s on the schematic. ``make extract`` therefore runs Magic
-through ``signoff extract`` with layout/extract.toml, and layout/merge_fingers.py
-writes the result back with the fingers of each transistor (same gate, bulk,
-model, length and pair of diffusion nets) as one multi-finger device, keeping
-every wiring capacitor. signoff signs off that netlist (the ``extracted`` key of
-lna_core), and its pex check compares it with the schematic.
+``make extract`` runs ``signoff extract`` twice: layout/extract_rc.toml gives
+Magic's RC netlist (build/layout/lna_core.rc.spice, about 20,000 resistors) and
+layout/extract.toml its capacitance-only netlist. layout/reduce.py merges the
+fingers of the latter (layout/merge_fingers.py) and puts one resistor, the
+effective resistance from the RC netlist, in front of each terminal group in
+the table above and of each bit's units (build/layout/lna_core.reduced.spice).
+signoff/rapidtune.toml simulates that netlist, whose calibration transient costs
+about what the merged one did, where the RC netlist's operating point alone
+takes about 40 s with the Sparse solver.
 
-Results
--------
+The core configuration runs both side by side (core_reduced bench,
+rapidtune/core_compare.py, one deck for each netlist).
 
-``signoff run signoff/lna_core.toml`` in the clean-clone CI run of commit fae4030 gave
-SIGNOFF PASS: DRC clean in KLayout and Magic, LVS matched, pex of the merged netlist
-accepted, and the planted fault caught by LVS. The core's sizes are those re-centred for
-the passive crossings (M1 at W = 200, L = 0.5, C1 2.29 pF, C2 6 pF) with the bank's
-off-node bias, and the top level's Ld is 11.7 nH.
+MIM overlap
+-----------
 
-.. list-table::
-   :header-rows: 1
+Magic's sky130A tech applies ``defaultoverlap allm4 metal4 allm3 metal3 84.03``
+and allm3 holds the mimcap type, so every capm adds 84 aF/um2 between its plates
+on top of the MIM model, which holds the whole plate capacitance. The extraction
+shows it: 90.5 fF between gate and rf_in across Cin against 86.0 fF of overlap,
+283 fF across C2 against 251 fF, 102 fF across C1 against 95 fF. ``make
+mim-check`` writes the reduced netlist less that overlap (939 of Magic's 1647 fF
+of wiring remain) and runs the sparam bench on it with ``-D core=corrected``:
 
-   * - Figure
-     - Value
-   * - lna_core.area_um2
-     - 36,565 um2
-   * - lna_core.wiring_fF
-     - 1,384 fF
-
-.. list-table:: core_s21, benches/core.sp on the extracted core, dB (limit at least 10)
+.. list-table:: sparam on the corrected netlist (make mim-check, drawing of commit 6d8f0a8)
    :header-rows: 1
 
    * - Corner
-     - -40 C
-     - 27 C
-     - 85 C
-   * - tt, 1.8 V
-     - 10.82
-     - 10.89
-     - 10.88
-   * - ss, 1.7 V
-     - 10.43
-     - 10.54
-     - 10.55
-   * - ff, 1.9 V
-     - 11.14
-     - 11.18
-     - 11.15
-
-The breakdown below was read from the first drawing (commit 0b76f52, wiring 1,139 fF,
-C2 of 2 pF); the larger C1 and C2 of the re-centred core add their own plate fringe.
-
-Most of the 1,139 fF is the fringe of the MIM plates, about 5% of each MIM,
-which lies in parallel with the MIM itself (130 fF gate to rf_in across Cin,
-about 105 fF each across Cb and Cf, 100 fF across C2). The parts that move the
-circuit are these:
-
-- On the gate, 16 fF to src, 16 fF to vss and 7 fF to mid. Gate to mid can
-  only come from M1's drain stripes beside its gates, and its source stripes
-  should add about as much to src, which leaves about 9 fF for Ce's fringe.
-  All of it adds to Ct, which costs gain.
-- On tank, 280 fF in all: 86 fF to vss (Cfix's fringe alone is about 50 fF
-  at the 5% seen on the other MIMs), 47 fF to mid
-  through M2's interleaved strips, 45 fF across C1, and 94 fF to the bank's bit
-  nodes, in parallel with the units and keeping their binary ratio.
-
-The tank capacitance moves the best code about three codes down. The sparam
-bench of signoff/rapidtune.toml, which now simulates the extracted core, gave
-these figures for the first drawing (commit 0b76f52, before the core was
-re-centred) at tt with ``signoff sim signoff/rapidtune.toml sparam --corner
-tt -j 2``, against the same bench with ``--schematic``. The present core's
-figures are in the README and doc/datasheet.md.
-
-.. list-table:: sparam at tt, 1.8 V (extracted core / schematic core)
-   :header-rows: 1
-
-   * - Temperature
      - S21, dB
      - NF, dB
      - S11, dB
      - Best code
-   * - -40 C
-     - 10.57 / 10.76
-     - 1.13 / 1.06
-     - -13.9 / -22.8
-     - 4 / 7
-   * - 27 C
-     - 11.02 / 11.16
-     - 1.40 / 1.32
-     - -14.9 / -21.1
-     - 4 / 7
-   * - 85 C
-     - 11.23 / 11.34
-     - 1.63 / 1.54
-     - -15.3 / -20.1
-     - 4 / 7
+   * - ss, -40 / 27 / 85 C
+     - 10.08 / 10.23 / 10.29
+     - 1.57 / 1.96 / 2.29
+     - -15.5 / -15.8 / -15.9
+     - 2 / 1 / 1
+   * - tt
+     - 10.29 / 10.40 / 10.46
+     - 1.48 / 1.86 / 2.17
+     - -17.0 / -17.0 / -16.9
+     - 4 / 4 / 4
+   * - ff
+     - 10.46 / 10.55 / 10.58
+     - 1.40 / 1.76 / 2.06
+     - -17.4 / -17.0 / -16.8
+     - 7 / 7 / 7
 
-At ss the same bench gave S21 of 10.28 dB, S11 of -11.1 dB and best code 1 at
--40 C, and at ff 10.71 dB, -17.2 dB and code 7. The extra gate capacitance
-moves the input match, and at ss the tank sits one code above the bottom of the
-bank. On a scratch copy with Cfix at 19 um by 19 um, the core bench gave best
-code 7 at tt and 4 at ss, with S21 of 10.54 dB at tt, -40 C and 10.19 dB at
-ss, -40 C, so centring costs about 0.1 dB of the worst S21. The schematic keeps
-Cfix at 22.32 um until the gain is re-centred.
+The corrected netlist moves the best code up by one at tt. The tank still sits
+in the lower half of the bank, which is listed in signoff/pending
+(mim:tank_centre), and signoff signs off on Magic's capacitance (mim:overlap).
 
-The calibration bench also runs on the extracted core. ``signoff sim
-signoff/rapidtune.toml calibration --corner tt --samples 0 -j 2`` ended at
-code 3 from starts 0 and 15 (best code 4), with S21 of 11.02 dB, a loss of
-0.007 dB, search times of 1.33 and 3.13 us and 3.69 mW. At ss (1.7 V, -40 C)
-the same command ended at code 1 from both starts, with S21 of 10.28 dB, no
-loss, search times of 0.93 and 3.33 us and 2.38 mW. The calibration at ff and
-its mismatch samples were not run.
+Results
+-------
 
-We also ran the script on a scratch copy with other sizes (M1 in 50 fingers,
-M2 at 330 um in 66 fingers, Cin 35 um, Ce 9.5 um, Cfix 20 um, C1 23 um, units
-7.2 um, Rd 12 um, Rg 25 um, the bit 0 gate resistor 300 um) and with a
-100 um plus 100 um divider feeding the pull-ups from a new node. DRC and LVS
-passed with no change to the script (area 33,511 um2). A new resistor in the
-bank is drawn in the resistor field and wired by its nets: a net other than a
-bit bus, vss or a code gets its own gate line.
+``signoff sim signoff/lna_core.toml core`` on the drawing of commit 6d8f0a8
+(RC extraction, best code of each point):
 
-Not run here: the whole ``signoff run signoff/rapidtune.toml``, antenna rules
-and density (signoff runs neither on this cell).
+.. list-table:: core bench on the RC extraction
+   :header-rows: 1
+
+   * - Corner
+     - S21, dB (-40 / 27 / 85 C)
+     - NF, dB
+     - S11, dB
+     - Best code
+   * - ss
+     - 10.23 / 10.37 / 10.42
+     - 1.56 / 1.95 / 2.28
+     - -14.9 / -15.4 / -15.6
+     - 1
+   * - tt
+     - 10.51 / 10.61 / 10.66
+     - 1.46 / 1.84 / 2.15
+     - -17.6 / -17.9 / -18.0
+     - 3
+   * - ff
+     - 10.71 / 10.78 / 10.79
+     - 1.38 / 1.73 / 2.03
+     - -21.0 / -20.6 / -20.4
+     - 7
+
+The locked core_s21 row (10 dB) is met at every point. The drawn core's budget of
+10.3 dB is missed at ss, -40 C by 0.07 dB, and NF stays under its 2.5 dB. The
+planted end-fed gate strap (tests/faults/m1_gate_end_fed.patch) drops S21 to
+3.05 dB at tt on the reduced netlist of the patched drawing, with 338 ohm of gate
+feed. The clean-clone CI run's figures are in the README.
 
 Design failures
 ---------------
@@ -316,3 +308,47 @@ Core bench printed the code
    signoff/lna_core.toml core --corner tt``. Indexing the one-point ac result
    then failed with "indexing a scalar". The vectors now live in the const
    plot, as in the sparam bench, and the one-point result is used as a scalar.
+
+First RF redraw fed from the strap's middle
+   The redraw with a metal gate bus along M1's strap gave S21 of 8.22 dB at tt on
+   signoff's RC extraction (``signoff sim signoff/lna_core.toml core --corner tt``).
+   Magic had read the strap's licon, mcon and via1 rows as single contacts, each
+   joined at its middle, so the fingers were fed along 40 um of poly and li1
+   (70.9 ohm effective). Cuts are now drawn in blocks of 3 by 3.
+
+Gate capacitance of double straps and short fingers
+   Contacting every finger at both ends on 80 fingers of 2.5 um brought the
+   gate's resistance to 2.0 ohm but its wiring to 70 fF to vss, 32 fF to src and
+   26 fF to mid, because M1's drain join crossed the far strap. S21 on the
+   reduced netlist stayed at 9.97 dB at tt. One strap, on the source side, and
+   a metal 4 gate bus clear of the substrate took the gate wiring to 42, 31 and
+   10 fF and S21 to 10.42 dB.
+
+A 0.6 um tank bridge
+   The bank reached C1 and the tank pin through a 0.6 um metal 4 bridge in a
+   gap of the dummy ring. The tank's circulating current crosses it, and
+   shorting the tank's resistors in the RC netlist raised S21 by 0.34 dB. The
+   bridge now passes at a unit's height where one dummy is left out, with metal
+   3 under half of it, and C1's tab holds a via3 array; S21 rose from 10.11 to
+   10.47 dB at tt on the RC netlist.
+
+Cb and Cf returned through the bank's track lines
+   Cb and Cf reached the pin at C2 through 0.8 um metal 1 lines (38 ohm). The
+   ring's rims are bridged into one metal 3 frame joined to the off-bias
+   capacitor's plate and through a wide strap to C2's (0.75 ohm).
+
+Input match moved by the drawn gate
+   The drawn gate adds about 42 fF to vss, 31 fF to src and 10 fF to mid, which
+   put the input's resonance under 866 MHz (S11 -10.9 dB and S21 9.87 dB at ss,
+   -40 C on the reduced netlist). Ce is drawn 25 fF short of its sized value,
+   and Cin is 2.07 pF rather than the sizing's 3 pF. At ss, -40 C S21 rose to
+   10.09 dB on the same bench and S11 to -14.8 dB.
+
+Reduced netlist under the RC extraction
+   The first reduced netlist lumped only the gate, source and return
+   resistances and read 0.52 dB above the RC extraction at tt. Lumping the
+   tank's, rf_out's and each bit's resistances as well brought it within 0.07 dB
+   of that drawing, but on the present one it reads 0.14 dB under the RC
+   extraction at tt (core_reduced bench). Each lump alone moves S21 as much in
+   both netlists, so the miss is in how the lumps act together; it is listed in
+   signoff/pending.
