@@ -9,7 +9,9 @@ FSM hill-climb the bank code on the reader's own carrier leakage, so the tank la
 AC-coupled from the tank and biased from a replica, so no device keeps its gate on the
 tank, and each hold capacitor drives its own follower ahead of the comparator's PMOS
 preamplifier, so the comparator draws no charge from the held values. lna_core is drawn by a
-gdstk script and every sign-off bench simulates its extracted layout. A real-number
+gdstk script as an RF layout and signed off on signoff's RC extraction of that drawing; the
+whole circuit simulates a reduced netlist of it, Magic's capacitance with the extracted feed and
+return resistances lumped in front of the merged devices. A real-number
 SystemVerilog model of the gain against code and frequency, of the detector with its holds
 and of the comparator runs the FSM unchanged from every start code, with its parameters
 fitted to block simulations at the same corner. The FSM has its own self-checking bench
@@ -123,10 +125,11 @@ every configuration in signoff/. The other targets are:
 | `make fsm` | the FSM's self-checking bench and reset test (build/fsm) |
 | `make flow` | the OpenROAD flow of the FSM, timed at the slow and fast corners (build/flow, doc/flow.rst) |
 | `make layout` | draws lna_core (build/layout/lna_core.gds, doc/plots/lna_core_layout.png) |
-| `make extract` | Magic's extraction of the drawn core, written back as multi-finger devices for simulation |
+| `make extract` | Magic's RC and capacitance extractions of the drawn core, and the reduced netlist that the whole circuit simulates (layout/reduce.py) |
+| `make mim-check` | the sparam bench at tt, ss and ff on the reduced netlist less Magic's MIM overlap (doc/layout.rst) |
 | `make blocks` | the detector and comparator benches at tt, ss and ff with five mismatch seeds (doc/blocks.rst) |
 | `make crossings` | each block's shortest bench at ss and ff with all four res and cap pairings, -40 and 85 C, 1.7 and 1.9 V (doc/crossings.rst) |
-| `make carrier` | the calibration at -30, -25 and -20 dBm at every corner, and five seeds at ss at -30 dBm (doc/carrier.rst) |
+| `make carrier` | the calibration from -35 to -15 dBm at every corner, five seeds at ss and ff at -35 and -15 dBm, and the devices' stress 1 us after done (doc/carrier.rst) |
 | `make datasheet` | the datasheet's curves (doc/plots/datasheet_*.png, doc/datasheet_curves.rst) |
 
 `JOBS=N` sets how many simulations `make blocks`, `crossings`, `carrier` and `datasheet` run
@@ -166,7 +169,7 @@ The design review and the design failures met so far are in doc/.
 | Folder | Contents |
 |---|---|
 | circuits/ | one SPICE subcircuit a block, the lumped inductors and the top level rapidtune_lna |
-| layout/ | the gdstk script that draws lna_core, its plot, and the finger merge of the extraction |
+| layout/ | the gdstk script that draws lna_core, its plot, the extraction configurations, and the finger merge and reduction of the extraction |
 | rtl/ | the tuning FSM and its d_cosim wrapper |
 | model/ | the real-number model (one module a block), its harness, the FSM's self-checking bench and reset test |
 | flow/ | the OpenROAD flow's configuration, constraints and timing scripts for the FSM |
