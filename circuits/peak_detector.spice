@@ -4,20 +4,16 @@
 xdiode ibias_det ibias_det vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xcomparator_sink ibias_cmp ibias_det vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xreplica_sink replica_mirror ibias_det vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xreplica_diode replica_mirror replica_mirror vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xreplica_source bias replica_mirror vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xreplica_diode replica_mirror replica_mirror vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xreplica_source bias replica_mirror vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * GATE BIAS
-* The replica runs at the follower's current density, and xshift over an lvt
-* diode sets the detector's zero-carrier level. bias_gen's current rises by
-* about 2.3 times from ss to ff, so a shift of xshift alone put the follower's
-* gate 0.16 V under vdd at ff. The diode carries most of the shift and falls
-* as the current and temperature rise, so the gate sits about 0.39 V under vdd at
-* ff and 0.19 V at ss, with xreplica_source saturated at every corner. The cap on
-* bias keeps the carrier that comes back through xbias off the replica.
+* The replica runs at the follower's current density, and xshift sets the
+* detector's zero-carrier level near 0.7 V, high enough for the comparator's
+* NMOS followers at ss. The cap on bias keeps the carrier that comes back
+* through xbias off the replica.
 xreplica bias bias shift vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xshift shift shift_diode vss sky130_fd_pr__res_high_po w=0.35 l=45
-xshift_diode shift_diode shift_diode vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xshift shift vss vss sky130_fd_pr__res_high_po w=0.35 l=170
 xbias bias gate vss sky130_fd_pr__res_high_po w=0.35 l=30
 xbias_filter bias vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 xcouple gate tank sky130_fd_pr__cap_mim_m3_1 w=11.3 l=11.3
@@ -40,7 +36,7 @@ xsink sink_top ibias_det vss vss sky130_fd_pr__nfet_01v8_lvt w=80 l=0.5 ad=23.2 
 xreset_det det det_reset floor vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xreset_filter filter det_reset floor vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xreset_track track det_reset floor vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xfloor_source floor replica_mirror vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xfloor_source floor replica_mirror vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xfloor floor floor vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xreset_p reset_n det_reset vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xreset_n reset_n det_reset vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
