@@ -33,65 +33,65 @@ The datasheet is doc/datasheet.md.
 
 ## Results
 
-The figures below come from the sign-off run of .ci/run (`make check`) on commit d15ec99 in a
-clean clone with an empty HOME (23 December 2026). The run was repeated on commit 29bf981,
-whose only code change keeps iverilog's temporary files in the model's run folder, and on
-commit bba4f71, which makes one deck runner serve the model and the datasheet, and both gave
-the same figures in every row (bba4f71: 21 min of wall time, 118 CPU minutes). lna_core is simulated as extracted from
-its layout (Magic's capacitance, fingers merged into multi-finger devices), and bias_gen,
-peak_detector and strongarm as schematics, with the wire loads of the routing between
-blocks; signoff's table calls these rows "met on the schematic" because three of the four
-cells are schematics. Each row holds at the locked corners tt (1.8 V, 27 C), ss (1.7 V,
--40 C, res and cap high) and ff (1.9 V, 85 C, res and cap low); rows marked with a
-temperature sweep also at -40, 27 and 85 C at each corner, and the model's rows at -40 and
-85 C and 1.7 and 1.9 V at each corner.
+The figures below come from the sign-off run of .ci/run (`make check`) on commit 48a22f1 in a
+clean clone with an empty HOME (23 December 2026, 30.9 min of wall time and 179 CPU minutes
+on 8 cores). That run ended
+SIGNOFF OPEN for signoff/lna_core.toml and SIGNOFF FAIL for signoff/rapidtune.toml, on
+cal_mismatch, cal_loss_35 and cal_s21_35. Those three rows were added to signoff/pending after
+the run, with their figures and reasons, and no CI run has been made since. "RC extraction"
+is signoff's own RC extraction of the drawn core (signoff/lna_core.toml); "reduced netlist"
+is the reduced netlist of the same drawing that signoff/rapidtune.toml simulates, with
+bias_gen, peak_detector and strongarm as schematics and their wire loads estimated. Each row
+holds at the locked corners tt (1.8 V, 27 C), ss (1.7 V, -40 C, res and cap high) and ff
+(1.9 V, 85 C, res and cap low); temperature sweeps also at -40, 27 and 85 C, and the model's
+rows at -40 and 85 C and 1.7 and 1.9 V.
 
 | Figure | Source | Limit | Worst | Range over the points | Status |
 |---|---|---|---|---|---|
-| S21 at the calibrated code, starts 0 and 15 | extracted core | at least 10 dB | 10.38 dB (ss) | 10.38 to 11.15 dB | met |
-| NF, source at 290 K, temperature sweep | extracted core | at most 3.5 dB | 2.16 dB (ss, 85 C) | 1.26 to 2.16 dB | met |
-| S11, temperature sweep | extracted core | at most -9 dB | -11.8 dB (ss, -40 C) | -18.7 to -11.8 dB | met |
-| Rollett K, 0.1 to 5 GHz, every code | extracted core | above 1 | 11.8 (ff, 85 C) | 11.8 to 15.3 | met |
-| Calibration loss, starts 0 and 15 | extracted core | at most 0.5 dB | 0.117 dB (tt) | 0 to 0.117 dB | met |
-| Calibration loss, five mismatch seeds at tt, ss and ff | extracted core | at most 0.5 dB | 0.289 dB (tt, seed 3) | 0 to 0.289 dB | met |
-| Search time from reset release | extracted core | at most 4 us | 3.33 us (ss, start 15) | 0.93 to 3.33 us | met |
-| Power after calibration, tt | extracted core | at most 6 mW | 3.69 mW | 3.68 to 3.69 mW | met |
-| Bias start-up, ramps of 1 us and 20 us | extracted core | at most 1 us | 0.57 us (ss, -40 C) | 0 to 0.57 us | met |
-| Calibrated S21 in the model, every start code | model | at least 10 dB | 10.41 dB (ss, -40 C, 1.7 V) | 10.41 to 11.11 dB | met |
-| Calibration loss in the model, every start code | model | at most 0.5 dB | 0.072 dB (ss, 85 C, 1.7 V) | 0 to 0.072 dB | met |
-| Search time in the model, every start code | model | at most 4 us | 3.33 us (ss, -40 C, 1.7 V) | 1.13 to 3.33 us | met |
-| Calibrated S21, model against transistors, starts 0 and 15 | model and extracted core | at most 1 dB | 0.065 dB (tt) | 0.021 to 0.065 dB | met |
-| Calibrated S21 spread over corners, supplies and temperatures | model and extracted core | at most 2 dB | 0.77 dB | 10.38 to 11.15 dB | met |
-| FSM bench failures (2112 cases) | model | 0 | 0 | | met |
-| Unknown outputs after reset, Icarus | RTL | 0 | 0 | | met |
-| Setup slack, slow and fast corners, 5% derate | routed block | at least 0 | 12.23 ns | | met |
-| Hold slack, slow and fast corners, 5% derate | routed block | at least 0 | 0.10 ns | | met |
-| Routing and antenna violations | routed block | 0 | 0 | | met |
-| Drawn core's S21 (core bench, lna_core configuration), temperature sweep | extracted core | at least 10 dB | 10.43 dB (ss, -40 C) | 10.43 to 11.18 dB | met |
-| IIP3 at the best code, tt (stretch) | extracted core | at least -12 dBm | -4.2 dBm | | met |
-| Highest calibrated S21 (stretch) | extracted core | at most 12 dB | 11.15 dB (ff) | | met |
-| Highest calibrated S21 in the model (stretch) | model | at most 12 dB | 11.11 dB (ff, 85 C, 1.9 V) | | met |
-| S22 (stretch) | extracted core | at most -10 dB | -4.5 dB (ff, 27 C) | -6.3 to -4.5 dB | missed |
+| S21 at the calibrated code, starts 0 and 15, -25 dBm | reduced netlist | at least 10 | 10.03 dB (ss) | 10.03 to 10.67 dB | met |
+| S21 at the calibrated code, starts 0 and 15, -35 dBm (project row) | reduced netlist | at least 10 | 4.4084 dB (ss) | 4.4084 to 10.67 dB | missed (listed) |
+| NF, source at 290 K, temperature sweep | reduced netlist | at most 3.5 | 2.31325 dB (ss temp=85) | 1.4066 to 2.3133 dB | met |
+| S11, temperature sweep | reduced netlist | at most -9 | -14.7812 dB (ss temp=-40) | -18.94 to -14.781 dB | met |
+| Rollett K, 0.1 to 5 GHz, every code | reduced netlist | at least 1 | 11.8301 (ff temp=85) | 11.83 to 20.119 | met |
+| Edwards-Sinsky mu, 0.1 to 5 GHz, every code (project row) | reduced netlist | at least 1 | 1.00149 (ff temp=-40) | 1.0015 to 1.0023 | met |
+| Calibration loss, starts 0 and 15, -25 dBm | reduced netlist | at most 0.5 | 0.0569 dB (ss) | 0 to 0.0569 dB | met |
+| Calibration loss, starts 0 and 15, -35 dBm (project row) | reduced netlist | at most 0.5 | 5.6785 dB (ss) | 0 to 5.6785 dB | missed (listed) |
+| Calibration loss, five mismatch seeds at tt, ss and ff | reduced netlist | at most 0.5 | 1.6328 dB (ff sample 3) | 0 to 1.6328 dB | missed (listed) |
+| tuned with done, starts 0 and 15 (project row) | reduced netlist | at least 1 | 1 | 1 to 1 | met |
+| Search time from reset release | reduced netlist | at most 4 | 3.6754 us (ss) | 1.0754 to 3.6754 us | met |
+| Power after calibration, tt | reduced netlist | at most 6 | 3.8014 mW (tt) | 3.7909 to 3.8014 mW | met |
+| Bias start-up, ramps of 1 us and 20 us | reduced netlist | at most 1 | 0.56681 us (ss temp=-40) | 0 to 0.56681 us | met |
+| Calibrated S21 in the model, every start code | model | at least 10 | 10.0123 dB (ss temp=-40 vdd=1.7) | 10.012 to 10.574 dB | met |
+| Calibration loss in the model, every start code | model | at most 0.5 | 0.0703 dB (ff temp=85 vdd=1.7) | 0 to 0.0703 dB | met |
+| Search time in the model, every start code | model | at most 4 | 3.675 us (ss temp=-40 vdd=1.7) | 1.275 to 3.675 us | met |
+| Calibrated S21, model against transistors, starts 0 and 15 | model and reduced netlist | at most 1 | 0.1116 dB (ff) | 0.0177 to 0.1116 dB | met |
+| Calibrated S21 spread over corners, supplies and temperatures | model and reduced netlist | at most 2 | 0.6574 |  | met |
+| FSM bench failures | model | at most 0 | 0 |  | met |
+| Unknown outputs after reset, Icarus | RTL | at most 0 | 0 |  | met |
+| Setup slack, slow and fast corners, 5% derate | routed block | at least 0 | 12.1364 ns |  | met |
+| Hold slack, slow and fast corners, 5% derate | routed block | at least 0 | 0.1071 ns |  | met |
+| Routing and antenna violations | routed block | at most 0 | 0 |  | met |
+| Drawn core's S21, temperature sweep | RC extraction | at least 10 | 10.2287 dB (ss temp=-40) | 10.229 to 10.79 dB | met |
+| Drawn core's S21 against its budget (project row) | RC extraction | at least 10.3 | 10.2287 dB (ss temp=-40) | 10.229 to 10.79 dB | missed (listed) |
+| Drawn core's NF, temperature sweep (project row) | RC extraction | at most 2.5 | 2.28377 dB (ss temp=85) | 1.3777 to 2.2838 dB | met |
+| S21, reduced netlist against RC extraction (project row) | reduced and RC | at most 0.1 | 0.1418 dB (ss) | 0.1202 to 0.1418 dB | missed (listed) |
+| NF, reduced netlist against RC extraction (project row) | reduced and RC | at most 0.1 | 0.0266 dB (ff) | 0.0211 to 0.0266 dB | met |
+| abs(S11 reduced - S11 RC) (project row) | reduced and RC | at most 0.02 | 0.00391 (ff) | 0.00105 to 0.00391 | met |
 
-Both configurations end SIGNOFF PASS. signoff/lna_core.toml: DRC clean in KLayout and Magic,
-LVS matched, area 36,565 um2, and the planted bank fault is caught by LVS.
-signoff/rapidtune.toml: every row above, and its three planted faults are caught (the bias
-mirror with 7 of its 17 fingers by the model's S21, the start-up device removed by the
-start-up row, and a climb that ends on its first failure by the FSM bench). The power figure
-is the supply current of the transistors; the FSM runs in d_cosim and draws nothing in the
-simulation. The whole CI run on d15ec99 took 19 min of wall time and 111 CPU minutes on 8
-cores; on 29bf981 it took 25 min and 138 CPU minutes while `make check-model` shared the
-machine for its first 8 minutes. One calibration transient takes 99 to 186 CPU s on the
-quiet run (119 to 237 CPU s on the shared one), above the 120 s budget (signoff/pending).
+The stretch rows (IIP3, highest calibrated S21, S22) are printed by the same run as notes:
+IIP3 -4.8 dBm at tt, highest calibrated S21 10.67 dB, and S22 missed at -4.5 dB. In
+signoff/lna_core.toml DRC is clean in KLayout and Magic, LVS matches, the area is 22,895 um2,
+and both planted layout faults are caught (the bank unit by LVS, the end-fed gate strap by
+core_s21 on the RC extraction). signoff/rapidtune.toml's three planted faults are caught.
+The power figure is the supply current of the transistors; the FSM runs in d_cosim and draws
+nothing in the simulation.
 
-Outside CI, on the same circuits: `make crossings` (doc/crossings.rst) gives a lowest S21 of
-10.39 dB on the extracted core over the 32 crossings of transistor, res and cap corners,
-temperature and supply, with a spread of 0.85 dB. `make carrier` (doc/carrier.rst) runs the
-calibration from -30 to -20 dBm, and misses at ss, -30 dBm from start 15 in mismatch seeds 3
-and 5 (seeds 1, 3 and 5 rerun on the present comparator; the rest of the table is of the
-comparator before its common-mode mend). `make blocks` (doc/blocks.rst) runs the detector and comparator benches over
-the corners and five seeds. The datasheet's curves and figures are in doc/datasheet.md, and the
-layout in doc/plots/lna_core_layout.png and doc/layout.rst.
+Outside CI: `make carrier` (doc/carrier.rst) and `make blocks` (doc/blocks.rst) were run
+with the detector's lvt-diode gate shift, which was taken back after the CI run of commit
+c5de9fe (signoff/pending, budget:detector_headroom). `make crossings` (doc/crossings.rst) and
+`make datasheet` are of the first drawing and were not rerun. `make mim-check` and the feeds
+and returns of the drawn core are in doc/layout.rst. The layout is in
+doc/plots/lna_core_layout.png.
 
 ## Use
 
@@ -148,7 +148,7 @@ means that everything that failed is on the pending list.
 ## Open items
 
 signoff/pending, which `signoff run` prints, lists every figure not yet met with its reason
-and best figure. No locked row is among them. They are:
+and best figure. One locked row, cal_mismatch, is among them. They are:
 
 - the mixed res and cap pairings, which signoff's corners cannot express (`tool:` rows; run
   by `make crossings`, worst S21 10.39 dB on the extracted core);
@@ -158,9 +158,14 @@ and best figure. No locked row is among them. They are:
 - the S22 stretch row;
 - architecture budgets shown out of reach of this design after three recorded attempts: the
   calibration transient's CPU time, the bank's step range and the tank swing at -20 dBm;
-- architecture budgets still missed: the comparator's mismatch offset, the detector's
-  repeatability and its slope at the least tank swing, and the calibration at ss, -30 dBm
-  from start 15 in two of five mismatch seeds (`make carrier`).
+- architecture budgets still missed: the comparator's mismatch offset and settling, the
+  detector's repeatability, slope, -35 dBm resolution and headroom, the follower's gate-bulk
+  at -15 dBm, the status's no-carrier reference, and the -35 dBm mismatch seeds (`make
+  carrier`);
+- the drawn core's 10.3 dB budget at ss, -40 C, the reduced netlist's S21 agreement with the
+  RC extraction, Magic's MIM overlap (`tool:`) and the tank's centre on the corrected netlist;
+- three rows of the last CI run: the ff mismatch seed 3 at -25 dBm (cal_mismatch, a locked
+  row that the first landing met) and ss, -35 dBm from start 15 (cal_loss_35, cal_s21_35).
 
 The design review and the design failures met so far are in doc/.
 

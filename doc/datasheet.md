@@ -26,7 +26,8 @@ tune_fsm (rtl/tune_fsm.sv) has the ports clk (20 MHz), rst_n (synchronised insid
 start_code[3:0], a_above_b, code[3:0], sample_a, sample_b, det_reset, compare, done and tuned.
 While rst_n is low it holds start_code on the bank, det_reset asserted and both hold caps
 tracking. tuned rises with done when the best held value beat the detector's reset level and the
-final code has a lower neighbour on each side or is a bank end.
+final code has a lower neighbour on each side or is a bank end. The reset level sits under the
+no-carrier level in the circuit, so tuned also reads high with no carrier (signoff/pending).
 
 ## Operating conditions
 
@@ -34,7 +35,7 @@ final code has a lower neighbour on each side or is a bank end.
 |---|---|
 | Supply | 1.7 to 1.9 V |
 | Temperature | -40 to 85 C |
-| Carrier at rf_in, for calibration | -30 to -20 dBm at 866 MHz, -25 dBm in CI |
+| Carrier at rf_in, for calibration | -35 to -15 dBm at 866 MHz (make carrier, doc/carrier.rst, with its listed misses), -25 and -35 dBm in CI |
 | Clock | 20 MHz |
 | Search | starts at reset release, done within 74 clock cycles (3.7 us) |
 | Inductors | Ls 3.33 nH and Ld 11.7 nH with Q 8 in the IP's top level, Lg on the board |
@@ -45,8 +46,10 @@ Every figure is taken after calibration unless it says otherwise. "Extracted cor
 lna_core as extracted from its layout, with bias_gen, peak_detector and strongarm as
 schematics and their wire loads estimated; "model" means the real-number model with its
 parameters fitted to block simulations at the same point; "routed block" means the FSM after
-the OpenROAD flow. Unless a row names another run, the figure comes from the sign-off run of
-.ci/run on commit d15ec99 (23 December 2026, `make check` in a clean clone; repeated on
+the OpenROAD flow. The table below and the power and calibration sections were not redone
+for the redrawn core: they are of the first drawing, and the README's results table holds the
+figures of the last CI run (commit 48a22f1). Unless a row names another run, the figure below
+comes from the sign-off run of .ci/run on commit d15ec99 (23 December 2026, `make check` in a clean clone; repeated on
 29bf981 and bba4f71 with the same figures), at tt (1.8 V,
 27 C), ss (1.7 V, -40 C, res and cap high) and ff (1.9 V, 85 C, res and cap low), with the
 sparam and startup rows also at -40, 27 and 85 C and the model at -40 and 85 C and 1.7 and
@@ -105,8 +108,8 @@ simulations, ended at code 5 from both starts at tt.
 ## Curves
 
 The curves and the P1dB figure come from `make datasheet JOBS=4` (rapidtune/datasheet.py,
-doc/datasheet_curves.rst) on commit d15ec99, on the extracted core. Its calibration run at tt
-ended at the same codes as the CI run (3 and 6).
+doc/datasheet_curves.rst) on commit d15ec99, on the extracted core of the first drawing. They
+were not rerun on the redrawn core, whose tables above come from the CI run named there.
 
 ![S21 at every bank code](plots/datasheet_s21_codes.png)
 
@@ -116,7 +119,7 @@ ended at the same codes as the CI run (3 and 6).
 
 ![Layout of lna_core](plots/lna_core_layout.png)
 
-The drawn core measures 384.0 um by 95.2 um (36,565 um2, doc/layout.rst). The FSM's routed
+The drawn core measures 202.3 um by 113.2 um (22,895 um2, doc/layout.rst, drawing of commit 6d8f0a8). The FSM's routed
 block measures 77.2 um by 77.2 um with 242 cells (doc/flow.rst).
 
 ## Logic
