@@ -393,8 +393,10 @@ reviewed by a fresh reviewer (cases 27 to 31).
      - The detector's bias source was out of saturation at ff and the comparator's
        sinks had 20 mV of margin at ss.
      - serious
-     - Gate shift over an lvt diode; margins printed by the block benches.
-     - peak_detector_tb and strongarm_tb margins (doc/blocks.rst).
+     - Margins printed by the block benches. A gate shift over an lvt diode met the
+       headroom there but lost up to 1.62 dB in ff mismatch seeds in CI, so the first
+       landing's bias stays and the case is open.
+     - peak_detector_tb and strongarm_tb margins (doc/blocks.rst); budget:detector_headroom.
    * - 24
      - Ports inside the cell, a 384 by 95 um strip, M3 apart from M1 without dummies,
        an open ring.
