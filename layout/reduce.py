@@ -172,17 +172,13 @@ def resistances(rc_text):
     return values
 
 
-def reduce(c_text, values, subckt):
+def reduce(c_text, values):
     lines = joined_lines(c_text)
     moved = {target: node for _, _, _, target, node in PATHS}
     out = []
     counts = {}
     for line in lines:
         words = line.split()
-        if words and words[0].lower() == ".subckt":
-            words[1] = subckt
-            out.append(" ".join(words))
-            continue
         if words and words[0].lower() == ".ends":
             for name, net, _, target, node in PATHS:
                 if counts.get(target):
@@ -241,17 +237,16 @@ def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     corrected = "--without-mim-overlap" in argv
     argv = [word for word in argv if word != "--without-mim-overlap"]
-    if len(argv) not in (3, 4):
-        print("usage: reduce.py [--without-mim-overlap] C_NETLIST RC_NETLIST OUTPUT [SUBCKT]", file=sys.stderr)
+    if len(argv) != 3:
+        print("usage: reduce.py [--without-mim-overlap] C_NETLIST RC_NETLIST OUTPUT", file=sys.stderr)
         return 2
-    c_path, rc_path, target = argv[:3]
-    subckt = argv[3] if len(argv) == 4 else "lna_core"
+    c_path, rc_path, target = argv
     try:
         WIDTHS.update(schematic_widths(SCHEMATIC))
         with open(rc_path) as handle:
             values = resistances(handle.read())
         with open(c_path) as handle:
-            reduced, counts = reduce(handle.read(), values, subckt)
+            reduced, counts = reduce(handle.read(), values)
     except (OSError, NetlistError) as error:
         print(f"reduce: {error}", file=sys.stderr)
         return 1

@@ -17,7 +17,7 @@ def without_core(netlist):
     kept, inside = [], False
     for line in netlist.splitlines():
         words = line.split()
-        if words[:2] == [".subckt", "lna_core"] or (words[:1] == [".SUBCKT"] and words[1:2] == ["lna_core"]):
+        if words[:1] and words[0].lower() == ".subckt" and words[1:2] == ["lna_core"]:
             inside = True
         if not inside:
             kept.append(line)
